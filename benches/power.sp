@@ -14,7 +14,7 @@ vvin vin_source 0 sin(1.05 0.238 1meg 150n)
 .option klu
 .control
 save vdda refp_source refn_source vvdda#branch vrefp#branch vrefn#branch
-tran 250p 1150n
+tran 250p 1150n 0 1n
 let delivered = -(v(vdda) * i(vvdda) + v(refp_source) * i(vrefp) + v(refn_source) * i(vrefn))
 meas tran average_w avg delivered from=150n to=1150n
 let active_mw = 1000 * average_w

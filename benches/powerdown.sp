@@ -14,7 +14,7 @@ vpd pd_source 0 pwl(0 0 100n 0 100.1n {dvdd})
 .option klu
 .control
 save vvdda#branch
-tran 250p 400n
+tran 250p 400n 0 1n
 meas tran vdda_current avg i(vvdda) from=300n to=400n
 let idd_ua = -1e6 * vdda_current
 print idd_ua

@@ -14,7 +14,7 @@ vvin vin_source 0 pwl(0 0.78 150n 0.78 3325n 1.32)
 .option klu
 .control
 save code0 code1 code2 code3 code4 code5
-tran 250p 3400n
+tran 250p 3400n 0 1n
 set wr_singlescale
 wrdata codes.txt code0 code1 code2 code3 code4 code5
 rusage time

@@ -20,16 +20,17 @@ CLOCK_START = 150e-9
 CLOCK_EDGE = 100e-12
 SUPPLY_EDGE = 1e-9
 AMPLITUDE = 0.05
-HOLD = 8
-UPDATES = 10
+HOLD = 4
+UPDATES = {1: 10, 4: 7}
 LEADS_NS = (0.5, 1, 2, 4, 12)
 # ngspice runs at once, two unless the machine is shared more tightly
 AT_ONCE = int(os.environ.get("RIPPLE_RUNS_AT_ONCE", "2"))
 LEAD_TOLERANCE = 30e-12
+MAX_STEP = 1e-9
 
 DECK = ROOT / "benches/ripple.sp"
 TARGETS = ROOT / "tests/cases/ripple_targets.txt"
-REFERENCE_VVP = ROOT / "build/servo/agamo_servo_cosim.vvp"
+REFERENCE_VVP = ROOT / "build/servo/agamo_servo_cosim_ripple_reference.vvp"
 RIPPLE_VVP = ROOT / "build/servo/agamo_servo_cosim_ripple.vvp"
 
 # ngspice messages after which a run's results are not used
@@ -53,7 +54,7 @@ class Search:
 
     def stop(self):
         # falling edges: HOLD at the bottom, two for the latency step, one to start, then the updates
-        updates = 2 * UPDATES if self.phases == 1 else self.phases * UPDATES + 1
+        updates = 2 * UPDATES[1] if self.phases == 1 else self.phases * UPDATES[4] + 1
         last = HOLD + 3 + updates
         return CLOCK_START + PERIOD / 2 + (last + 1) * PERIOD
 
@@ -101,7 +102,7 @@ def write_deck(search, folder, header, netlist, pin_delay):
         '.model agamo_servo_vvp d_cosim simulation="ivlng" delay=0.5n sim_args=["./servo.vvp"]',
         ".control",
         "save v(vdda) v(clk)",
-        f"tran 250p {search.stop():.6g}",
+        f"tran 250p {search.stop():.6g} 0 {MAX_STEP:g}",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata waves.txt v(vdda) v(clk)",

@@ -18,7 +18,7 @@ vpd pd_source 0 0
 shell cp $ROOT/tests/cases/levels_targets.txt servo_targets.txt
 save code0 code1 code2 code3 code4 code5 done
 * latency check ends on falling edge 10, then 8 levels of 20 periods, and 2 periods to spare
-tran 250p 4470n
+tran 250p 4470n 0 1n
 rusage time
 .endc
 .end

@@ -41,7 +41,7 @@ cnbias nbias 0 100f
 .control
 set wr_singlescale
 save vpre#branch
-tran 0.2n 1300n
+tran 0.2n 1300n 0 0.2n
 wrdata startup.txt i(vpre)
 .endc
 .end

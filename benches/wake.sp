@@ -16,7 +16,7 @@ vpd pd_source 0 pwl(0 0 420n 0 420.1n {dvdd} 620n {dvdd} 620.1n 0)
 .option klu
 .control
 save code0 code1 code2 code3 code4 code5
-tran 250p 1320n
+tran 250p 1320n 0 1n
 set wr_singlescale
 wrdata codes.txt code0 code1 code2 code3 code4 code5
 rusage time

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the regular netlists: the ladder, the wire-load estimate, the top cell and the bench preamp row."""
+"""Types out the regular netlists: the ladder, the drawn core, the wire-load estimate, the top cell and the bench preamp row."""
 
 import sys
 from pathlib import Path
@@ -39,16 +39,13 @@ def ladder():
 
 
 def wires():
-    # long nets along the 63-slice array, about 10 um a slice
-    lines = [STAMP, f".subckt wires vssa vin ck nbias {taps()} {outputs()}", ""]
+    # nets at the core's edge: spines along the 63-slice row and the outputs to the encoder
+    lines = [STAMP, f".subckt wires vssa vin ck nbias {outputs()}", ""]
     lines += [
         "* array spines, 630 um of met2 at about 0.15 fF/um",
         "cvin vin vssa 100f",
         "cck ck vssa 120f",
         "cnbias nbias vssa 100f",
-        "",
-        "* taps, 30 um each from ladder to slice",
-        *(f"ctap{k} tap{k} vssa 5f" for k in range(1, SLICES + 1)),
         "",
         "* slice outputs to the encoder, about 100 um each",
         *(f"ct{k} t{k} vssa 15f" for k in range(1, SLICES + 1)),
@@ -58,12 +55,20 @@ def wires():
     return "\n".join(lines)
 
 
-def top():
-    lines = [STAMP, ".include ladder.sp", ".include slice.sp", ".include bias.sp", ".include clkdrv.sp",
-             ".include wires.sp", "", f".subckt agamo vdda vssa vin refp refn clk pd {outputs()}", ""]
-    lines += [f"xladder refp refn pd {taps()} ladder", "xbias vdda vssa pd nbias bias",
-              "xclkdrv vdda vssa clk pd ck clkdrv", f"xwires vssa vin ck nbias {taps()} {outputs()} wires", ""]
+def core():
+    lines = [STAMP, ".include ladder.sp", ".include slice.sp", "",
+             f".subckt core vdda vssa vin refp refn pd nbias ck {outputs()}", ""]
+    lines += [f"xladder refp refn pd {taps()} ladder", ""]
     lines += [f"xslice{k} vdda vssa vin tap{k} nbias ck t{k} slice" for k in range(1, SLICES + 1)]
+    lines += [".ends core", ""]
+    return "\n".join(lines)
+
+
+def top():
+    lines = [STAMP, ".include core.sp", ".include bias.sp", ".include clkdrv.sp", ".include wires.sp", "",
+             f".subckt agamo vdda vssa vin refp refn clk pd {outputs()}", ""]
+    lines += [f"xcore vdda vssa vin refp refn pd nbias ck {outputs()} core", "xbias vdda vssa pd nbias bias",
+              "xclkdrv vdda vssa clk pd ck clkdrv", f"xwires vssa vin ck nbias {outputs()} wires", ""]
     lines += [".ends agamo", ""]
     return "\n".join(lines)
 
@@ -76,7 +81,7 @@ def preamp_row():
 
 
 def main():
-    for path, text in ((CIRCUITS / "ladder.sp", ladder()), (CIRCUITS / "wires.sp", wires()),
+    for path, text in ((CIRCUITS / "ladder.sp", ladder()), (CIRCUITS / "wires.sp", wires()), (CIRCUITS / "core.sp", core()),
                        (CIRCUITS / "agamo.sp", top()), (BENCHES / "preamp_row.sp", preamp_row())):
         if "--check" in sys.argv:
             if path.read_text() != text:

@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+"""Runs the ramp and the servo levels at tt with their own maximum step and with 250 ps, and compares."""
+
+import concurrent.futures
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+WORK = ROOT / "build/step_check"
+CONFIG = ROOT / "signoff/agamo.toml"
+BENCHES = {"ramp": "benches/ramp.sp", "servo_levels": "benches/servo_levels.sp"}
+FINE_STEP = "250p"
+LEVEL_TOLERANCE_LSB = 0.02
+VLSB = 7.4375e-3
+
+
+def fine_deck(relative):
+    deck = ROOT / relative
+    lines = []
+    for line in deck.read_text().split("\n"):
+        include = re.match(r"(?i)(\.include\s+)(\S+)$", line)
+        if include and not include[2].startswith("$ROOT"):
+            line = include[1] + str((deck.parent / include[2]).resolve())
+        tran = re.match(r"(?i)^tran\s+(\S+)\s+(\S+)\s+0\s+(\S+)\s*$", line)
+        if tran:
+            line = f"tran {tran[1]} {tran[2]} 0 {FINE_STEP}"
+        lines.append(line)
+    if not any(re.match(rf"(?i)^tran\s.*\s{FINE_STEP}$", line) for line in lines):
+        sys.exit(f"{relative}: no 'tran TSTEP TSTOP 0 TMAX' line to change")
+    target = WORK / deck.name
+    target.write_text("\n".join(lines))
+    return target.relative_to(ROOT)
+
+
+def simulate(config, out):
+    result = subprocess.run(["signoff", "sim", str(config), *BENCHES, "--corner", "tt", "--out", str(out), "-j", "1"],
+                            cwd=ROOT, capture_output=True, text=True)
+    (out.parent / f"{out.name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        sys.exit(f"signoff sim {config} failed, see {out}.log")
+    return result.stdout
+
+
+def levels(printed):
+    found = {int(code): float(value) for code, value in re.findall(r"level_c(\d+)_v=([-\d.e+]+)", printed)}
+    if len(found) != 8:
+        sys.exit(f"{len(found)} servo levels printed, not 8")
+    return found
+
+
+def ramp_codes(out):
+    path = out / "spec/ramp/tt/ramp_codes.txt"
+    if not path.exists():
+        sys.exit(f"{path} is missing")
+    return path.read_text().split()
+
+
+def main():
+    WORK.mkdir(parents=True, exist_ok=True)
+    text = CONFIG.read_text()
+    for bench, deck in BENCHES.items():
+        text = text.replace(f'deck = "{deck}"', f'deck = "{fine_deck(deck)}"')
+    fine_config = WORK / "agamo_fine.toml"
+    fine_config.write_text(text)
+
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(simulate, CONFIG.relative_to(ROOT), WORK / "coarse"),
+                pool.submit(simulate, fine_config.relative_to(ROOT), WORK / "fine")]
+        coarse, fine = (run.result() for run in runs)
+
+    same_codes = ramp_codes(WORK / "coarse") == ramp_codes(WORK / "fine")
+    coarse_levels, fine_levels = levels(coarse), levels(fine)
+    differences = {code: (coarse_levels[code] - fine_levels[code]) / VLSB for code in coarse_levels}
+    for code, difference in sorted(differences.items()):
+        print(f"level_c{code}_difference_lsb = {difference:.4f}")
+    worst = max(abs(value) for value in differences.values())
+    print(f"ramp_codes_equal = {int(same_codes)}")
+    print(f"level_difference_lsb = {worst:.4f}")
+    if not same_codes or worst > LEVEL_TOLERANCE_LSB:
+        sys.exit("the coarser maximum step changes the ramp codes or a level by more than 0.02 LSB")
+
+
+if __name__ == "__main__":
+    main()
