@@ -5,11 +5,13 @@ SERVO_SOURCES := servo/agamo_servo_cosim.sv servo/servo.sv rtl/agamo_encoder_cos
 .PHONY: servo-cosim-ripple servo-levels
 
 # ripple searches hold the input low for 4 periods, not 8, because the first code is valid after 2
-# one integrator for each of the four ripple phases, 7 updates (0.047 LSB) against 10 without ripple
+# one integrator for each of the four ripple phases, started at the level found without ripple
+# with a quarter-LSB step, so six updates locate it to 0.019 LSB and reach 0.6 LSB (4.5 mV)
 $(SERVO_RIPPLE_VVP): $(SERVO_SOURCES)
 	mkdir -p $(SERVO_BUILD)
-	iverilog -g2012 $(ENCODER_GATE_FLAGS) -Pagamo_servo_cosim.PHASES=4 -Pagamo_servo_cosim.UPDATES=7 \
-	  -Pagamo_servo_cosim.HOLD=4 -s agamo_servo_cosim -o $@ $^ $(ENCODER_CELL_MODELS)
+	iverilog -g2012 $(ENCODER_GATE_FLAGS) -Pagamo_servo_cosim.PHASES=4 -Pagamo_servo_cosim.UPDATES=6 \
+	  -Pagamo_servo_cosim.HOLD=4 '-Pagamo_servo_cosim.START="servo_start.txt"' \
+	  -s agamo_servo_cosim -o $@ $^ $(ENCODER_CELL_MODELS)
 
 $(SERVO_RIPPLE_REFERENCE_VVP): $(SERVO_SOURCES)
 	mkdir -p $(SERVO_BUILD)

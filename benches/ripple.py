@@ -21,7 +21,8 @@ CLOCK_EDGE = 100e-12
 SUPPLY_EDGE = 1e-9
 AMPLITUDE = 0.05
 HOLD = 4
-UPDATES = {1: 10, 4: 7}
+UPDATES = {1: 10, 4: 6}
+START_STEP_LSB = 0.25
 LEADS_NS = (0.5, 1, 2, 4, 12)
 # ngspice runs at once, two unless the machine is shared more tightly
 AT_ONCE = int(os.environ.get("RIPPLE_RUNS_AT_ONCE", "2"))
@@ -146,10 +147,12 @@ def measured_leads(path, vdd, dvdd):
     return leads
 
 
-def simulate(search, run_folder, header, netlist, pin_delay=0.0):
+def simulate(search, run_folder, header, netlist, pin_delay=0.0, start=None):
     folder = run_folder / search.name
     folder.mkdir(exist_ok=True)
     (folder / "servo_targets.txt").write_text(TARGETS.read_text())
+    if start is not None:
+        (folder / "servo_start.txt").write_text(f"{start:.9f} {START_STEP_LSB:g}\n")
     link = folder / "servo.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(search.vvp)
@@ -188,10 +191,13 @@ def main():
     except RunFailed as error:
         raise SystemExit(f"ripple: reference: {error}") from None
     print(f"clock_pin_delay_ns = {pin_delay * 1e9:.4f}")
+    reference, _ = results["reference"]
+    code = reference.codes[0]
 
     failures = []
     with concurrent.futures.ThreadPoolExecutor(AT_ONCE) as pool:
-        jobs = {pool.submit(simulate, search, run_folder, header, netlist, pin_delay): search for search in SEARCHES[1:]}
+        jobs = {pool.submit(simulate, search, run_folder, header, netlist, pin_delay, reference.levels[(code, 0)]): search
+                for search in SEARCHES[1:]}
         for job in concurrent.futures.as_completed(jobs):
             try:
                 results[jobs[job].name] = job.result()
@@ -200,8 +206,6 @@ def main():
     if failures:
         raise SystemExit("ripple: " + "\n".join(failures))
 
-    reference, _ = results["reference"]
-    code = reference.codes[0]
     print(f"reference_level_v = {reference.levels[(code, 0)]:.9f}")
     worst = None
     for search in SEARCHES[1:]:

@@ -12,7 +12,8 @@ module agamo_servo_cosim #(
     parameter int PHASES = 1,
     parameter int HOLD = 8,
     parameter TARGETS = "servo_targets.txt",
-    parameter RESULTS = "servo_codes.txt"
+    parameter RESULTS = "servo_codes.txt",
+    parameter START = ""
 ) (
     input  wire clk,
     input  wire pd,
@@ -48,7 +49,8 @@ module agamo_servo_cosim #(
 
     servo #(
         .BITS(6), .DACBITS(20), .VLOW(VLOW), .VHIGH(VHIGH), .VZERO(VZERO), .VLSB(VLSB),
-        .EPSILON(EPSILON), .UPDATES(UPDATES), .PHASES(PHASES), .HOLD(HOLD), .TARGETS(TARGETS), .RESULTS(RESULTS)
+        .EPSILON(EPSILON), .UPDATES(UPDATES), .PHASES(PHASES), .HOLD(HOLD), .TARGETS(TARGETS), .RESULTS(RESULTS),
+        .START(START)
     ) servo (.clk(clk), .code(code), .dac(dac), .done(done));
 
     assign {dac19, dac18, dac17, dac16, dac15, dac14, dac13, dac12, dac11, dac10, dac9, dac8, dac7, dac6, dac5, dac4, dac3, dac2, dac1, dac0} = dac;

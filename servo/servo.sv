@@ -13,7 +13,8 @@ module servo #(
   parameter int HOLD = 8,
   parameter int LATENCY_LIMIT = 8,
   parameter TARGETS = "servo_targets.txt",
-  parameter RESULTS = "servo_codes.txt"
+  parameter RESULTS = "servo_codes.txt",
+  parameter START = ""
 ) (
   input  logic               clk,
   input  logic [BITS-1:0]    code,
@@ -37,6 +38,9 @@ module servo #(
   int latency;
   int unknown;
   logic [BITS-1:0] bottom;
+  logic started;
+  real start_volts;
+  real start_step;
 
   // one integrator per phase
   real level [PHASES];
@@ -63,8 +67,8 @@ module servo #(
 
   task automatic start_search();
     for (int p = 0; p < PHASES; p++) begin
-      level[p] = (VZERO + target[current] * VLSB - VLOW) * COUNTS_PER_VOLT;
-      step[p] = VLSB * COUNTS_PER_VOLT;
+      level[p] = ((started ? start_volts : VZERO + target[current] * VLSB) - VLOW) * COUNTS_PER_VOLT;
+      step[p] = (started ? start_step : 1.0) * VLSB * COUNTS_PER_VOLT;
       issued[p] = 0;
       updated[p] = 0;
       seen[p] = 1'b0;
@@ -97,6 +101,7 @@ module servo #(
     index_new = 0;
     index_old = 0;
     targets = 0;
+    started = 1'b0;
 
     results = $fopen(RESULTS, "w");
     if (results == 0) begin
@@ -125,6 +130,25 @@ module servo #(
           finish($sformatf("unreadable entry after %0d targets in %0s", targets, TARGETS));
         if (state != STOP && targets == 0)
           finish($sformatf("no targets in %0s", TARGETS));
+        $fclose(file);
+      end
+    end
+
+    // A start file gives the first level in volts and the first step in LSB, for a
+    // search that begins at a level already located without disturbance.
+    if (state != STOP && START != "") begin
+      int file;
+      file = $fopen(START, "r");
+      if (file == 0)
+        finish($sformatf("cannot read start from %0s", START));
+      else begin
+        // $isunknown is not defined for reals, and a failed conversion leaves the count short
+        if ($fscanf(file, "%f %f", start_volts, start_step) != 2 || start_volts <= VLOW || start_volts >= VHIGH || !(start_step > 0.0 && start_step <= 1.0))
+          finish($sformatf("unreadable start in %0s", START));
+        else if (targets != 1)
+          finish($sformatf("a start file needs one target, %0s holds %0d", TARGETS, targets));
+        else
+          started = 1'b1;
         $fclose(file);
       end
     end

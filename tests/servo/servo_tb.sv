@@ -10,6 +10,7 @@ module servo_tb #(
   parameter TARGETS = "servo_targets.txt",
   parameter RESULTS = "servo_codes.txt",
   parameter LEVELS = "chain_levels.txt",
+  parameter START = "",
   parameter int LIMIT = 100000
 );
 
@@ -24,7 +25,8 @@ module servo_tb #(
 
   servo #(
     .BITS(8), .DACBITS(20), .VLOW(0.0), .VHIGH(1.4), .VZERO(0.2), .VLSB(1.0 / 256),
-    .EPSILON(EPSILON), .UPDATES(UPDATES), .PHASES(PHASES), .TARGETS(TARGETS), .RESULTS(RESULTS)
+    .EPSILON(EPSILON), .UPDATES(UPDATES), .PHASES(PHASES), .TARGETS(TARGETS), .RESULTS(RESULTS),
+    .START(START)
   ) servo (.clk(clk), .code(code), .dac(dac), .done(done));
 
   chain8 #(

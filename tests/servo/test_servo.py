@@ -44,7 +44,7 @@ def tool(name):
     return path
 
 
-def run(name, targets, variant="paper", latency=1, phases=1, special=ABSENT):
+def run(name, targets, variant="paper", latency=1, phases=1, special=ABSENT, updates=UPDATES, start=""):
     if name in runs:
         return runs[name]
     folder = BUILD / name
@@ -52,7 +52,7 @@ def run(name, targets, variant="paper", latency=1, phases=1, special=ABSENT):
     for stale in ("servo_codes.txt", "chain_levels.txt"):
         (folder / stale).unlink(missing_ok=True)
     overrides = {"VARIANT": f'"{variant}"', "LATENCY": latency, "PHASES": phases,
-                 "TARGETS": f'"{targets}"', "SPECIAL": special}
+                 "TARGETS": f'"{targets}"', "SPECIAL": special, "UPDATES": updates, "START": f'"{start}"'}
     command = [tool("iverilog"), "-g2012", "-s", "servo_tb", "-o", str(folder / "servo_tb.vvp")]
     command += [f"-Pservo_tb.{key}={value}" for key, value in overrides.items()]
     command += [str(source) for source in SOURCES]
@@ -159,6 +159,51 @@ def test_two_phases_without_ripple():
     for code in codes.codes:
         for phase in range(2):
             assert abs(codes.levels[(code, phase)] - exact[code]) <= BOUND, (code, phase)
+
+
+def start_file(name, text):
+    folder = BUILD / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "servo_start.txt").write_text(text)
+    return folder / "servo_start.txt"
+
+
+def test_ripple_phases_from_start():
+    # a half-LSB first step and six updates reach 1.19 LSB, beyond the largest 0.77 LSB shift
+    reference, _ = located("paper_single", "servo_targets_single.txt")
+    level = reference.levels[(128, 0)]
+    start = start_file("ripple_start", f"{level:.9f} 0.5\n")
+    codes, exact = located("ripple_start", "servo_targets_single.txt", variant="ripple", phases=4,
+                           updates=6, start=start)
+    bound = 0.5 * EPSILON ** 5 * VLSB + COUNT
+    for phase, shift in enumerate(SHIFTS):
+        assert abs(codes.levels[(128, phase)] - exact[128] - shift) <= bound, phase
+    shift, _, phase = phase_shift(reference, codes)
+    assert phase == 0
+    assert abs(shift - SHIFTS[0]) <= bound + BOUND
+
+
+@pytest.mark.parametrize("case, text, message", [
+    ("start_absent", None, "cannot read start"),
+    ("start_garbled", "0.7 half\n", "unreadable start"),
+    ("start_outside", "1.5 0.5\n", "unreadable start"),
+])
+def test_bad_start_fails(case, text, message):
+    start = start_file(case, text) if text is not None else BUILD / case / "no_such_start.txt"
+    if text is None:
+        start.parent.mkdir(parents=True, exist_ok=True)
+    folder, stdout = run(case, CASES / "servo_targets_single.txt", start=start)
+    assert "servo: run failed" in stdout
+    with pytest.raises(CodeFileError, match=message):
+        read_code_file(folder / "servo_codes.txt")
+
+
+def test_start_needs_one_target():
+    start = start_file("start_many", "0.7 0.5\n")
+    folder, stdout = run("start_many", CASES / "servo_targets_ripple.txt", start=start)
+    assert "servo: run failed" in stdout
+    with pytest.raises(CodeFileError, match="needs one target"):
+        read_code_file(folder / "servo_codes.txt")
 
 
 @pytest.mark.parametrize("latency", [0, 2])
