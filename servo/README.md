@@ -29,8 +29,9 @@ Once the transition is bracketed the error is at most `EPSILON^(UPDATES-1)` LSB 
 | `LATENCY_LIMIT` | 8 | periods after the step before the latency is declared unmeasurable |
 | `TARGETS` | `servo_targets.txt` | target codes, read at time zero |
 | `RESULTS` | `servo_codes.txt` | code file, written during the run |
+| `START` | empty | start file, read at time zero when named |
 
-Both file names are relative to the working directory of the simulator. The targets file holds decimal codes from 1 to 2^BITS-1, separated by white space, each at most once. A file that is absent, empty, repeats a code, or holds a code out of range or anything else fails the run at time zero.
+The file names are relative to the working directory of the simulator. A start file holds a level in volts and a step in LSB (`1.047158935 0.25`). The integrators then start at that level with that step, in place of the ideal transition and 1 LSB, and the targets file must hold one code. The supply-ripple bench starts each rippled search at the level located without ripple with a quarter-LSB step, so six updates locate the level to 0.019 LSB and reach 0.6 LSB (4.5 mV) either side. A shift beyond that reach is read as about 0.6 LSB, still above the 0.5 LSB limit. A start file that is named but absent or unreadable, a level outside the DAC range or a step outside 0 to 1 LSB fails the run. The targets file holds decimal codes from 1 to 2^BITS-1, separated by white space, each at most once. A file that is absent, empty, repeats a code, or holds a code out of range or anything else fails the run at time zero.
 
 ## Timing
 
@@ -84,7 +85,7 @@ Levels are written for each target in the order of the targets file, phases 0 to
 
 ## Co-simulation
 
-Only one Icarus d_cosim instance can run in one ngspice process. A second one stops with "This VVP simulation has already run and can not be reused". The servo and the encoder netlist are therefore compiled into one top, `servo/agamo_servo_cosim.sv` (`make servo-cosim` builds it with the default parameters into `build/servo/`). It takes clk, pd and t1 to t63, and returns dac0 to dac19, done and code0 to code5 as scalar ports. Note that d_cosim connects a vector port with its most significant bit first, which the scalar ports avoid. Parameters are set when the vvp is compiled, for example `-Pagamo_servo_cosim.VLSB=0.0074`, because the servo reads no plusargs.
+Only one Icarus d_cosim instance can run in one ngspice process. A second one stops with "This VVP simulation has already run and can not be reused". The servo and the encoder netlist are therefore compiled into one top, `servo/agamo_servo_cosim.sv` (`make servo-cosim` builds it with the default parameters into `build/servo/`). It takes clk, pd and t1 to t63, and returns dac0 to dac19, done and code0 to code5 as scalar ports. Note that d_cosim connects a vector port with its most significant bit first, which the scalar ports avoid. Parameters are set when the vvp is compiled, for example `-Pagamo_servo_cosim.VLSB=0.0074`, because the servo reads no plusargs. The ripple bench builds its own two tops (`make servo-cosim-ripple`), both with `HOLD` = 4, the rippled one with `PHASES` = 4, `UPDATES` = 6 and the start file `servo_start.txt`.
 
 ## Tests
 
@@ -101,5 +102,8 @@ Only one Icarus d_cosim instance can run in one ngspice process. A second one st
 | `test_two_phases_without_ripple` | `PHASES` = 2 | both phase levels within the bound |
 | `test_wrong_latency_fails` | code register of 0 and 2 periods | run fails and the reader rejects the file |
 | `test_bad_targets_fail` | repeated and absent targets file | run fails and the reader rejects the file |
+| `test_ripple_phases_from_start` | ripple chain, one target started at its level without ripple, 0.5 LSB step, six updates | each phase level within 0.5 × 0.6^5 LSB of its shift |
+| `test_bad_start_fails` | absent, garbled and out-of-range start file | run fails and the reader rejects the file |
+| `test_start_needs_one_target` | start file with four targets | run fails and the reader rejects the file |
 
 `make measure-test` runs `tests/test_measure.py` on the hand-written files `tests/cases/codes_*.txt`. A missing iverilog or vvp fails the servo tests.
