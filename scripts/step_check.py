@@ -8,6 +8,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from agamo_measure.codefile import CodeFileError, read_code_file  # noqa: E402
+
 WORK = ROOT / "build/step_check"
 CONFIG = ROOT / "signoff/agamo.toml"
 BENCHES = {"ramp": "benches/ramp.sp", "servo_levels": "benches/servo_levels.sp"}
@@ -40,14 +44,14 @@ def simulate(config, out):
     (out.parent / f"{out.name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         sys.exit(f"signoff sim {config} failed, see {out}.log")
-    return result.stdout
 
 
-def levels(printed):
-    found = {int(code): float(value) for code, value in re.findall(r"level_c(\d+)_v=([-\d.e+]+)", printed)}
-    if len(found) != 8:
-        sys.exit(f"{len(found)} servo levels printed, not 8")
-    return found
+def levels(out):
+    try:
+        found = read_code_file(out / "spec/servo_levels/tt/servo_codes.txt")
+    except CodeFileError as error:
+        sys.exit(str(error))
+    return {code: found.levels[(code, 0)] for code in found.codes}
 
 
 def ramp_codes(out):
@@ -68,13 +72,21 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         runs = [pool.submit(simulate, CONFIG.relative_to(ROOT), WORK / "coarse"),
                 pool.submit(simulate, fine_config.relative_to(ROOT), WORK / "fine")]
-        coarse, fine = (run.result() for run in runs)
+        for run in runs:
+            run.result()
 
     same_codes = ramp_codes(WORK / "coarse") == ramp_codes(WORK / "fine")
-    coarse_levels, fine_levels = levels(coarse), levels(fine)
+    coarse_levels, fine_levels = levels(WORK / "coarse"), levels(WORK / "fine")
     differences = {code: (coarse_levels[code] - fine_levels[code]) / VLSB for code in coarse_levels}
     for code, difference in sorted(differences.items()):
         print(f"level_c{code}_difference_lsb = {difference:.4f}")
+    for run in ("coarse", "fine"):
+        for bench in BENCHES:
+            log = (WORK / run / f"spec/{bench}/tt/run.log").read_text(errors="replace")
+            seconds = re.findall(r"Total analysis time \(seconds\) = (\S+)", log)
+            if not seconds:
+                sys.exit(f"{run} {bench}: no analysis time in its run.log")
+            print(f"{bench}_{run}_cpu_minutes = {float(seconds[-1]) / 60:.2f}")
     worst = max(abs(value) for value in differences.values())
     print(f"ramp_codes_equal = {int(same_codes)}")
     print(f"level_difference_lsb = {worst:.4f}")
