@@ -1,7 +1,6 @@
 preamp gain and bandwidth, loaded with its strongarm
 
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .include ../../circuits/preamp.sp
 .include ../../circuits/strongarm.sp

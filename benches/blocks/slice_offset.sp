@@ -1,8 +1,6 @@
-one slice, input-referred offset from mismatch, eight fixed seeds of the tt_mm library
+one slice, input-referred offset of one mismatch sample
 
 .param vdd=1.8
-.temp 27
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 
 .include ../../circuits/preamp.sp
 .include ../../circuits/strongarm.sp
@@ -34,49 +32,32 @@ cload t 0 15f
 
 .control
 set num_threads=1
-let count = 0
-let total = 0
-let squares = 0
-let worst = 0
-foreach seed 1 2 3 4 5 6 7 8
-  setseed $seed
-  reset
-  tran 20p 1040n
-  let vhalf = v(vdda)[0]/2
-  let flip = -100
-  let k = 1
-  while k le 41
-    let late = 25e-9*k + 12e-9
-    let level = -100
-    meas tran level find v(t) at=$&late
-    if flip lt -10
-      if level gt vhalf
-        let edge = 25e-9*k
-        meas tran ramp find v(vinsource) at=$&edge
-        let flip = (ramp - 0.1e-3 - v(refsource)[0])*1e3
-      end
-    end
-    let k = k + 1
-  end
+tran 20p 1040n 0 20p
+let vhalf = v(vdda)[0]/2
+let flip = -100
+let k = 1
+while k le 41
+  let late = 25e-9*k + 12e-9
+  let level = -100
+  meas tran level find v(t) at=$&late
   if flip lt -10
-    echo "seed $seed: no flip within +-4 mV"
-    let flip = 1e3
+    if level gt vhalf
+      let edge = 25e-9*k
+      meas tran ramp find v(vinsource) at=$&edge
+      let flip = (ramp - 0.1e-3 - v(refsource)[0])*1e3
+    end
   end
-  echo "seed $seed offset_mv $&flip"
-  let count = count + 1
-  let total = total + flip
-  let squares = squares + flip*flip
-  if abs(flip) gt worst
-    let worst = abs(flip)
-  end
+  let k = k + 1
 end
-let mean = total/count
-let slice_offset_mean_mv = mean
-let slice_offset_sigma_mv = sqrt((squares - count*mean*mean)/(count - 1))
-let slice_offset_worst_mv = worst
-echo "slice_offset_mean_mv = $&slice_offset_mean_mv"
-echo "slice_offset_sigma_mv = $&slice_offset_sigma_mv"
-echo "slice_offset_worst_mv = $&slice_offset_worst_mv"
+
+* no flip within +-4 mV fails the row
+if flip lt -10
+  echo "no flip within +-4 mV"
+  let flip = 1e3
+end
+let slice_offset_mv = flip
+echo "slice_offset_mv = $&slice_offset_mv"
+rusage time
 .endc
 
 .end

@@ -1,8 +1,6 @@
 one slice, threshold and hysteresis from a slow ramp up and down around its tap
 
 .param vdd=1.8
-.temp 27
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .include ../../circuits/preamp.sp
 .include ../../circuits/strongarm.sp
@@ -34,7 +32,7 @@ cload t 0 15f
 
 .control
 set num_threads=1
-tran 20p 3030n
+tran 20p 3030n 0 20p
 let vhalf = v(vdda)[0]/2
 
 * decisions read 12 ns after each rising edge

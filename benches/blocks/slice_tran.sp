@@ -1,8 +1,6 @@
 one slice at 40 MS/s, small and full-scale steps around its tap
 
 .param vdd=1.8
-.temp 27
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .include ../../circuits/preamp.sp
 .include ../../circuits/strongarm.sp
@@ -70,7 +68,7 @@ foreach run 1 2 3 4
     alterparam lead = 12.5n
   end
   reset
-  tran 10p 260n
+  tran 10p 260n 0 10p
   let vhalf = v(vdda)[0]/2
   let misses = 0
   let k = 0

@@ -1,8 +1,6 @@
-strongarm offset from mismatch, ten fixed seeds of the tt_mm library
+strongarm offset of one mismatch sample
 
 .param vdd=1.8
-.temp 27
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 
 .include ../../circuits/strongarm.sp
 .include ../../circuits/srlatch.sp
@@ -28,50 +26,33 @@ cload q 0 15f
 
 .control
 set num_threads=1
-let count = 0
-let total = 0
-let squares = 0
-let worst = 0
-foreach seed 1 2 3 4 5 6 7 8 9 10
-  setseed $seed
-  reset
-  tran 20p 1650n
-  let vhalf = v(vdda)[0]/2
-  let flip = -100
-  let k = 1
-  while k le 65
-    let late = 25e-9*k + 5e-9
-    let low = 100
-    meas tran low find v(outn) at=$&late
-    if flip lt -10
-      if low lt vhalf
-        let edge = 25e-9*k
-        meas tran drive_p find v(drivep) at=$&edge
-        meas tran drive_n find v(driven) at=$&edge
-        let flip = (drive_p - drive_n - 0.15e-3)*1e3
-      end
-    end
-    let k = k + 1
-  end
+tran 20p 1650n 0 20p
+let vhalf = v(vdda)[0]/2
+let flip = -100
+let k = 1
+while k le 65
+  let late = 25e-9*k + 5e-9
+  let low = 100
+  meas tran low find v(outn) at=$&late
   if flip lt -10
-    echo "seed $seed: no flip within +-9.6 mV"
-    let flip = 1e3
+    if low lt vhalf
+      let edge = 25e-9*k
+      meas tran drive_p find v(drivep) at=$&edge
+      meas tran drive_n find v(driven) at=$&edge
+      let flip = (drive_p - drive_n - 0.15e-3)*1e3
+    end
   end
-  echo "seed $seed offset_mv $&flip"
-  let count = count + 1
-  let total = total + flip
-  let squares = squares + flip*flip
-  if abs(flip) gt worst
-    let worst = abs(flip)
-  end
+  let k = k + 1
 end
-let mean = total/count
-let strongarm_offset_mean_mv = mean
-let strongarm_offset_sigma_mv = sqrt((squares - count*mean*mean)/(count - 1))
-let strongarm_offset_worst_mv = worst
-echo "strongarm_offset_mean_mv = $&strongarm_offset_mean_mv"
-echo "strongarm_offset_sigma_mv = $&strongarm_offset_sigma_mv"
-echo "strongarm_offset_worst_mv = $&strongarm_offset_worst_mv"
+
+* no flip within +-9.6 mV fails the row
+if flip lt -10
+  echo "no flip within +-9.6 mV"
+  let flip = 1e3
+end
+let strongarm_offset_mv = flip
+echo "strongarm_offset_mv = $&strongarm_offset_mv"
+rusage time
 .endc
 
 .end

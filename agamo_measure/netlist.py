@@ -1,0 +1,189 @@
+import re
+from collections import deque
+from dataclasses import dataclass
+
+PAIR_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+SWITCH_MODEL = "sky130_fd_pr__pfet_01v8"
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    nodes: tuple
+    parameters: tuple
+
+
+@dataclass(frozen=True)
+class Slice:
+    tap: str
+    outp: str
+    outn: str
+
+
+@dataclass(frozen=True)
+class Core:
+    slices: tuple
+    ladder_top: str
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.lower().split("\n"):
+        line = raw.split(";")[0].split(" $ ")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(f"continuation with nothing to continue: {raw.strip()}")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """Every .subckt of a netlist as name: (ports, body lines)."""
+    found = {}
+    current = None
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            if current is not None:
+                raise NetlistError(f".subckt {words[1]} inside .subckt {current[0]}")
+            ports = tuple(word for word in words[2:] if "=" not in word and word != "params:")
+            current = (words[1], ports, [])
+        elif words[0] == ".ends":
+            if current is None:
+                raise NetlistError(".ends without .subckt")
+            found[current[0]] = (current[1], current[2])
+            current = None
+        elif current is not None:
+            current[2].append(line)
+    if current is not None:
+        raise NetlistError(f".subckt {current[0]} has no .ends")
+    return found
+
+
+def instance(line):
+    line = re.sub(r"\s*=\s*", "=", line)
+    words = line.split()
+    positional = [word for word in words[1:] if "=" not in word]
+    parameters = tuple(word for word in words[1:] if "=" in word)
+    if len(positional) < 2:
+        raise NetlistError(f"instance with no nodes: {line}")
+    return words[0], positional[-1], tuple(positional[:-1]), parameters
+
+
+def flatten(cells, top, port_nodes, prefix):
+    """The primitive devices under cell top, with nodes named as ngspice names them from the deck."""
+    if top not in cells:
+        raise NetlistError(f"no .subckt {top}")
+    ports, body = cells[top]
+    if len(ports) != len(port_nodes):
+        raise NetlistError(f"{top} has {len(ports)} ports, given {len(port_nodes)} nodes")
+    local = dict(zip(ports, port_nodes))
+
+    def node(name):
+        if name in ("0", "gnd"):
+            return "0"
+        return local.setdefault(name, f"{prefix}.{name}")
+
+    devices = []
+    for line in body:
+        if not line.startswith("x"):
+            continue
+        name, model, nodes, parameters = instance(line)
+        nodes = tuple(node(name_) for name_ in nodes)
+        if model in cells:
+            devices += flatten(cells, model, nodes, f"{prefix}.{name}")
+        else:
+            devices.append(Device(f"{prefix}.{name}", model, nodes, parameters))
+    return devices
+
+
+def ladder_order(devices, bottom):
+    """Resistor hops from the ladder's bottom node to every node that resistors reach."""
+    neighbours = {}
+    for device in devices:
+        if "__res_" in device.model:
+            first, second = device.nodes[:2]
+            if first != second:
+                neighbours.setdefault(first, set()).add(second)
+                neighbours.setdefault(second, set()).add(first)
+    hops = {bottom: 0}
+    queue = deque([bottom])
+    while queue:
+        here = queue.popleft()
+        for there in sorted(neighbours.get(here, ())):
+            if there not in hops:
+                hops[there] = hops[here] + 1
+                queue.append(there)
+    return hops
+
+
+def find_core(devices, vin="vin", refp="refp", refn="refn", pd="pd", count=63):
+    """Preamp outputs and taps of every slice, in ladder order, and the ladder's switch node.
+
+    A slice is found by its input pair: the lvt devices with their gate on vin pull outn, and the
+    lvt devices on the same tail with their gate elsewhere pull outp from the tap.
+    """
+    tails = {}
+    for device in devices:
+        if device.model == PAIR_MODEL:
+            drain, gate, source = device.nodes[:3]
+            tails.setdefault(source, []).append((drain, gate))
+    slices = []
+    for tail, pair in sorted(tails.items()):
+        outn = {drain for drain, gate in pair if gate == vin}
+        if not outn:
+            continue
+        outp = {drain for drain, gate in pair if gate != vin}
+        taps = {gate for drain, gate in pair if gate != vin}
+        if len(outn) != 1 or len(outp) != 1 or len(taps) != 1:
+            raise NetlistError(f"input pair on tail {tail}: drains {sorted(outn)} and {sorted(outp)}, "
+                               f"taps {sorted(taps)}")
+        (outn,), (outp,), (tap,) = outn, outp, taps
+        if outp == outn:
+            raise NetlistError(f"input pair on tail {tail} drives {outp} from both sides")
+        slices.append(Slice(tap, outp, outn))
+    if len(slices) != count:
+        raise NetlistError(f"{len(slices)} preamps with a gate on {vin}, not {count}")
+
+    # the switch may come out of an extraction as several fingers
+    tops = {device.nodes[2] if device.nodes[0] == refp else device.nodes[0] for device in devices
+            if device.model == SWITCH_MODEL and device.nodes[1] == pd and refp in (device.nodes[0], device.nodes[2])}
+    if len(tops) != 1:
+        raise NetlistError(f"ladder switch with gate {pd} at {refp} reaches {sorted(tops)}")
+    (top,) = tops
+
+    # taps shorted together sit at one hop count, so their slices keep netlist order
+    hops = ladder_order(devices, refn)
+    for item in slices:
+        if item.tap not in hops:
+            raise NetlistError(f"tap {item.tap} is not on the ladder from {refn}")
+    if top not in hops:
+        raise NetlistError(f"switch node {top} is not on the ladder from {refn}")
+    position = {item: index for index, item in enumerate(slices)}
+    ordered = sorted(slices, key=lambda item: (hops[item.tap], natural(item.outp), position[item]))
+    return Core(tuple(ordered), top)
+
+
+def preamp_load(cells, cell="preamp", supply="vdda", output="outp"):
+    """The load resistor of the preamp leaf, from its supply to its output."""
+    if cell not in cells:
+        raise NetlistError(f"no .subckt {cell}")
+    ports = cells[cell][0]
+    loads = [device for device in flatten(cells, cell, ports, cell) if "__res_" in device.model
+             and set(device.nodes[:2]) == {supply, output}]
+    if len(loads) != 1:
+        raise NetlistError(f"{len(loads)} load resistors from {supply} to {output} in {cell}")
+    return loads[0]
+
+
+def natural(name):
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]

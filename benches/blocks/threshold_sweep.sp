@@ -1,0 +1,38 @@
+array threshold sweep: the core with every comparator in reset, vin ramped up and down across the ladder
+
+vsupply vdda 0 {vdd}
+
+* tail line, a bench current into the bias block's diode
+vbias biassupply 0 {vdd}
+ibias biassupply nbias 100u
+xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* references through 50 ohm
+vrefp refp_source 0 1.3
+vrefn refn_source 0 0.8
+rrefp refp_source refp 50
+rrefn refn_source refn 50
+
+* input through 50 ohm, up and down at the same slope so that the preamp's lag cancels in the mean
+* of both crossings (a dc sweep of the mismatched array needs gmin stepping at every point)
+.param low=@low@ high=@high@ ramp=@ramp@ hold=@hold@
+vvin vin_source 0 pwl(0 {low} {hold} {low} {hold+ramp} {high} {2*hold+ramp} {high} {2*hold+2*ramp} {low})
+rvin vin_source vin 50
+
+* ck low holds every strongarm in reset, so each preamp sees only its latch's input gates
+vck ck 0 0
+vpd pd 0 0
+
+xcore @ports@ core
+
+.option klu
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vin) v(refp) v(@top@) v(refn) @outputs@
+tran @step@ @stop@ 0 @max_step@
+wrdata sweep.txt v(vin) v(refp) v(@top@) v(refn) @outputs@
+rusage time
+.endc
+.end
