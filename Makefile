@@ -9,6 +9,7 @@ all: netlists encoder servo-cosim servo-cosim-ripple
 include rtl/Makefile.inc
 include servo/Makefile.inc
 include benches/Makefile.inc
+include layout/Makefile.inc
 
 netlists:
 	$(PYTHON) scripts/netlists.py

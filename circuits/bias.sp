@@ -22,7 +22,7 @@ xmp3b nbias pg vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 
 xmp3c nbias pg vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xmp3d nbias pg vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xmp3e nbias pg vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-* w 40 l 1, the preamp tail (w 12 l 1) mirrors 30 uA from it
+* w 40 l 1, the preamp tail (w 18 l 1) mirrors 45 uA from it
 xmn3 nbias nbias vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=6 as=6 pd=46 ps=46
 
 * start-up

@@ -15,12 +15,14 @@ xa4 outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=4
 xb4 outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * loads
-* 1.41 um x 124 um for 28.9 kohm, so gain stays above 7 at ff_hot (a 21.8 kohm load gave 5.5)
-xloadp vdda outp vssa sky130_fd_pr__res_high_po w=1.41 l=124
-xloadn vdda outn vssa sky130_fd_pr__res_high_po w=1.41 l=124
+* 1.41 um x 82.6 um for 19.3 kohm: with the drawn wiring on each output (about 40 fF) a 28.9 kohm load
+* settled too slowly at ss_cold; with 1.5 times the tail current the gain stays near 7 at ff_hot
+xloadp vdda outp vssa sky130_fd_pr__res_high_po w=1.41 l=82.6
+xloadn vdda outn vssa sky130_fd_pr__res_high_po w=1.41 l=82.6
 
 * tail
-* 12 um / 1 um, 0.3 of the 40 um / 1 um bias diode, so 30 uA from its 100 uA
-xtail tail nbias vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 18 um / 1 um, 0.45 of the 40 um / 1 um bias diode, so 45 uA from its 100 uA, which keeps the output
+* common mode of the 19.3 kohm loads where the 30 uA tail put it with 28.9 kohm
+xtail tail nbias vssa vssa sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 .ends preamp

@@ -88,3 +88,41 @@ Second review
      - serious
      - The integrator moves by exactly one step up or down, whatever the code.
      - The narrow-code case (code 40 of the 8-bit chain) in ``tests/servo``.
+
+Review of the drawn core and the model
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - With the core drawn, a ladder short patched into the schematic alone changes nothing and only fails LVS. Offsets measured against each slice's own tap read near zero across a shorted unit, so the model would give that code a full LSB.
+     - serious
+     - Offsets are measured against the ideal taps of the ladder's resistance scale and switch resistance, never against a slice's own tap. The short is to be drawn in ``layout/core.tcl`` and typed into the schematic in one patch.
+     - The threshold rows (``benches/model.py`` at three corners, five samples) measure against the ideal taps, and ``tests/test_thresholds.py`` shows a shorted unit giving a missing code against the ideal taps and none against the slices' own taps. The referral inside the model and the ladder-short fault on model_missing_codes are open until the model is built.
+   * - D2
+     - The first landing's CI took 162 CPU minutes, and the drawn core, the model and its fault would take a two-core machine past CI's 120 minutes.
+     - serious
+     - Every transient states its maximum step. The ripple searches are shortened. CI is budgeted at 150 CPU minutes.
+     - ``make step-check`` (ramp codes and servo levels at 1 ns against 250 ps), the CPU time of every bench and of the whole CI in the README.
+   * - D3
+     - A tap equation that scales the measured span again by s counts the resistance twice, and at ss_cold the servo misses codes 21 to 63.
+     - serious
+     - The model's taps come from s, r_sw and the two 50 ohm sources alone. The threshold bench computes its ideal taps by the same rule.
+     - Stated here, open until the model is built. Its unit test of the taps at s = 1.12 against the ladder's operating point comes with the model.
+   * - D4
+     - A delay equal in every slice only shifts a coherent sine, so a model with one delay cannot see the preamp, and the spread along a 1 um metal2 vin spine is lost by a capacitance-only extraction.
+     - moderate
+     - vin and ck are wide upper-metal spines fed at the middle of the row, 5 ohm or less to the farthest slice. Each comparator of the model gets its own delay, measured at the slope of a near-Nyquist sine.
+     - The spine calculation in ``layout/spines.md`` (vin 3.6 ohm, ck 3.0 ohm, typical), the transistor sine benches (``benches/sine.sp``, ``benches/sine_3mhz.sp``) and ``benches/blocks/slice_delay.sp``. The per-slice delays in the model and the code-by-code comparison with the transistors' sine are open until the model is built.
+   * - D5
+     - Dummies with gates tied to sources keep their devices after LVS reduction, so the end units and the pair's dummy fingers fail LVS.
+     - moderate
+     - Every dummy device has drain, gate and source (a dummy resistor, both ends) on one rail.
+     - The core's LVS in ``signoff run signoff/core.toml``.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Figures name the run that showed them, and every circuit figure comes from the schematic (hand-written SPICE with estimated wire loads), since nothing is drawn and the model is not built.
+Each entry gives what failed, its cause and the fix. Figures name the run that showed them. Every circuit figure here comes from the schematic (hand-written SPICE with estimated wire loads) unless it says extracted, and the real-number model is not built yet.
 
 Ladder switch too resistive
 ---------------------------
@@ -27,6 +27,8 @@ Overload recovery at ss_cold in half a period
 ---------------------------------------------
 
 After vin at 1.32 V against the 0.812 V tap, a -1 mV input that arrives 12.5 ns before the decision is decided high at ss_cold (``late_step_errors = 1`` in ``benches/blocks/slice_tran.sp``). The preamp time constant is about 2.3 ns there and the overload is not recovered in half a period. With 20 ns it passes. No converter bench steps the input by full scale half a period before a sample (the servo moves the input by at most one LSB at a time), so this is kept as a listed case of the block bench and has no fix yet.
+
+With the 5 pF tap capacitor (below) the same case also fails at tt (``late_step_errors = 1``, ``signoff sim benches/blocks/blocks.toml slice_tran --corner tt``). The bench feeds the tap through a 500 ohm source, so the tap and its capacitor recover with a 2.7 ns time constant, which is slower than tap 1 of the real ladder beside refn. It stays a listed miss of the block bench.
 
 Input step during the decision
 ------------------------------
@@ -76,9 +78,100 @@ The first wake bench raised pd at the clock edge that loads the tenth code, so t
 Ripple searches in one transient
 --------------------------------
 
-The ripple bench was planned as one transient with code 32 repeated in the targets file. The servo fails a repeated target at time zero, and one ngspice process can run d_cosim only once, so the six searches (one without ripple and five supply-edge leads) are six ngspice runs of the command bench ``benches/ripple.py``. Each run pays its own start-up and latency check, so the bench takes 29 to 34 CPU minutes a corner against the 8 planned (``signoff sim signoff/agamo.toml ripple``, schematic). This overrun is not mended yet.
+The ripple bench was planned as one transient with code 32 repeated in the targets file. The servo fails a repeated target at time zero, and one ngspice process can run d_cosim only once, so the six searches (one without ripple and five supply-edge leads) are six ngspice runs of the command bench ``benches/ripple.py``. Each run pays its own start-up and latency check, so the bench took 29 to 34 CPU minutes a corner against the 8 planned (``signoff sim signoff/agamo.toml ripple``, schematic).
+
+A 1 ns maximum step alone saved little, because most time points lie within a nanosecond of the clock edges. The searches were then shortened. Each run holds the input low for 4 periods before its latency step, not 8. Each rippled search starts at the level located without ripple, with a quarter-LSB step and six updates (0.019 LSB, reach 0.6 LSB), where it had started at the ideal transition with 1 LSB and ten updates. A rippled run now takes 32 periods against 52. At tt the bench took 21.7 CPU minutes on a machine loaded with seven other runs, against 30 for the old searches on the same loaded machine. The shift read 0.71 mV. The CPU time of the whole bench in CI is in the README.
 
 Ripple edges placed against the clock source
 --------------------------------------------
 
 Supply edges placed against ``clk_source`` lay 0.28 to 0.54 ns further from the real sampling edge, because of the kit clock buffer, so the 0.5 ns case was really about 0.8 ns. The run without ripple now measures the buffer delay, the edges are placed against the clk pin, and every run checks its measured lead to within 30 ps.
+
+Maximum step of the transients
+------------------------------
+
+The first landing's transients named no maximum step, so ``tran 250p T`` capped every internal step at 250 ps. Every transient now states its maximum step, 1 ns in the converter benches. ``make step-check`` runs the ramp and the eight servo levels at tt with 1 ns and with 250 ps. The 128 ramp codes were equal and the levels agreed within 0.0134 LSB (schematic, before the tap capacitor). The saving was smaller than expected, 830 against 985 s of analysis time for the ramp and 1075 against 1372 s for the servo levels on a loaded machine, because the steps are set by the clock edges more than by the cap.
+
+Moving input dragged the ladder taps
+------------------------------------
+
+A 64-sample coherent full-scale sine at 18.125 MHz gave 22.8 dB SNDR at tt (``benches/sine.sp``), against 37.9 dB for an ideal 6-bit quantiser on the same 64 samples (``tests/test_sndr.py``). A single slice lags its input by only 1.8 to 2.3 ns, and that lag changes by 0.49 ns between 3 and 45 mV/ns (``benches/blocks/slice_delay.sp``), so the preamp's speed was not the cause. The kit model gives each pair finger 33 to 88 fF from gate to tail, even in weak inversion, so every pair couples the moving vin into its tap. The mid-ladder taps, about 500 ohm, moved 225 mV peak to peak at 18 MHz. The codes therefore lagged and their amplitude was compressed, which looked like sampling 4.3 ns early.
+
+Each slice now holds a 5 pF sky130_fd_pr__cap_mim_m3_1 (W 16 L 155) from its tap to vssa. The attempts, at 18.125 MHz and tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - slice
+     - mid-tap motion, peak to peak
+     - SNDR
+     - kept
+   * - no tap capacitor
+     - 225 mV
+     - 22.8 dB
+     - no
+   * - 2 pF tap capacitor
+     - 47 mV
+     - 30.8 dB
+     - no
+   * - 5 pF tap capacitor
+     - 18.5 mV
+     - 35.1 dB (36.5 dB at 3.125 MHz)
+     - yes
+   * - 8 pF tap capacitor
+     - 11.6 mV
+     - 37.5 dB
+     - no, wake at ss_cold over 500 ns by estimate
+   * - 5 pF and a 45 uA preamp tail with loads of L 88 (gain 9.0, 116 MHz, about 1.7 mW more)
+     - 19.4 mV
+     - 35.06 dB
+     - no, no gain
+
+The capacitor size is bounded by the wake row. The ladder's 315 pF now recovers from power-down more slowly, and ``benches/wake.sp`` gave 454.9 ns at ss_cold against the 500 ns limit, where it had given 129.9 ns.
+
+DC sweep of the mismatched array
+--------------------------------
+
+The first threshold sweep was a DC sweep of vin across the core with ck low. With mismatch every point of the 63-slice array needed dynamic gmin stepping, about 2.5 s a point and over 20 minutes a run, with KLU or Sparse and every tolerance tried. With 32 slices it converged. The sweep is now a slow transient ramp up and down at 0.1 mV/ns, and the mean of the two crossings cancels the preamp's lag. Around slice 32 it agreed with a DC sweep within 8 uV.
+
+Command bench without the start-up file
+---------------------------------------
+
+A command bench's own ngspice run in its run folder read no start-up file, so it ran without ``num_threads=1`` and without the hsa compatibility mode that the sign-off runs have. ``benches/model.py`` writes its own ``.spiceinit`` in the run folder.
+
+Latch common modes cut at element 33
+------------------------------------
+
+The 63 latch common-mode values were first set with one ``compose`` line in the control section. Values past element 33 were dropped with only warnings, so latches 34 to 63 read past the vector's end. The common modes are now sources in the netlist.
+
+Latch bisection too slow
+------------------------
+
+The first latch bisection ran four 25 ns conversions a step with preset decisions and took 250 CPU s. Each step now restarts from the operating point, with every StrongARM in reset and every SR latch balanced, so one 8 ns conversion a step carries no memory. It took 52 CPU s with the same latch sigma (2.57 against 2.59 mV at tt).
+
+StrongARM offset slightly over its budget
+-----------------------------------------
+
+``signoff sim benches/blocks/blocks.toml strongarm_offset --corner tt --samples 8`` gave a sigma of 3.04 mV against the 3 mV budget line of its own row. The whole slice meets its 1.1 mV input-referred budget (``slice_offset``, 1.077 mV at tt over 8 samples), and the threshold rows hold over five samples at three corners. The StrongARM was not resized, and the miss stays a listed row of the block configuration.
+
+Preamp too slow on the extracted core at ss_cold
+------------------------------------------------
+
+The first drawn core passed DRC and LVS, but its staircase bench (``signoff run signoff/core.toml``,
+extracted, capacitance only) gave 24 thermometer errors at ss_cold: slices 19 to 47, at the conversion
+where vin first lies half an LSB above their tap, decided low. tt and ff_hot gave none, and the schematic
+gave none at ss_cold (``signoff sim signoff/core.toml staircase --corner ss_cold --schematic``).
+
+Saving slice 30's nodes in a copy of both ss_cold decks showed the cause. The extraction puts about 39 fF
+of wiring on each preamp output (13.5 fF to vssa, 8.3 fF to the pair's tail, 6.2 fF to the tap and 3.9 fF
+to vin, from the long routes of the common-centroid pair and the load resistors to the StrongARM), which
+the schematic did not have. With the 28.9 kohm loads this lengthened the preamp's time constant from about
+2.3 ns to about 3.5 ns at ss_cold. The input steps one LSB 8 ns before the clock edge, and at the edge the
+preamp's differential output had reached +6.9 mV on the extraction against +16.5 mV on the schematic, with
+vin 2.15 mV above the tap (the taps had drifted up 1.2 mV during the rising staircase on both netlists).
+The slower clock edge of the extracted ck spine (858 fF of wiring) did not decide it.
+
+Fix: res_high_po loads of W 1.41 L 82.6 (19.3 kohm) and a tail of W 18 L 1 (45 uA), which keep the gain
+and the output common mode and take the time constant back to the schematic's. The same change typed into
+a copy of the extracted netlist gave +15.6 mV at the edge and correct decisions of slices 20, 30 and 40
+before the layout was redrawn. Each preamp now draws 1.5 times its former current.

@@ -39,13 +39,15 @@ def ladder():
 
 
 def wires():
-    # nets at the core's edge: spines along the 63-slice row and the outputs to the encoder
+    # nets outside the drawn core: from the macro's pin or driver to the core's pins, and the outputs
+    # to the encoder; the spines along the row are in the core's own extraction
     lines = [STAMP, f".subckt wires vssa vin ck nbias {outputs()}", ""]
     lines += [
-        "* array spines, 630 um of met2 at about 0.15 fF/um",
-        "cvin vin vssa 100f",
-        "cck ck vssa 120f",
-        "cnbias nbias vssa 100f",
+        "* vin pin, clock driver and bias block to the core's pins in the middle of its row,",
+        "* about 100 um of metal3 or metal4 at about 0.2 fF/um",
+        "cvin vin vssa 20f",
+        "cck ck vssa 20f",
+        "cnbias nbias vssa 20f",
         "",
         "* slice outputs to the encoder, about 100 um each",
         *(f"ct{k} t{k} vssa 15f" for k in range(1, SLICES + 1)),

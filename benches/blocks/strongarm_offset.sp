@@ -15,8 +15,8 @@ vck ck 0 pulse(0 {vdd} 24.95n 100p 100p 12.4n 25n)
 .param level={vdd-0.42}
 vdrivep drivep 0 pwl(0 {level-4.875m} 1625n {level+4.875m})
 vdriven driven 0 pwl(0 {level+4.875m} 1625n {level-4.875m})
-xloadp drivep inp 0 sky130_fd_pr__res_high_po w=1.41 l=124
-xloadn driven inn 0 sky130_fd_pr__res_high_po w=1.41 l=124
+xloadp drivep inp 0 sky130_fd_pr__res_high_po w=1.41 l=82.6
+xloadn driven inn 0 sky130_fd_pr__res_high_po w=1.41 l=82.6
 cdrainp inp 0 50f
 cdrainn inn 0 50f
 
