@@ -130,13 +130,26 @@ def find_core(devices, vin="vin", refp="refp", refn="refn", pd="pd", count=63):
     """Preamp outputs and taps of every slice, in ladder order, and the ladder's switch node.
 
     A slice is found by its input pair: the lvt devices with their gate on vin pull outn, and the
-    lvt devices on the same tail with their gate elsewhere pull outp from the tap.
+    lvt devices on the same tail with their gate elsewhere pull outp from the tap. An extraction may
+    name either end of a finger its drain, so each finger's tail is the end that more pair fingers
+    share: every finger of a slice reaches its tail, and only the fingers of one side reach an output.
+    A dummy finger, with drain and source on one rail, is left out.
     """
+    # a dummy finger, drain and source on one rail, carries no current and is left out
+    pair_devices = [device for device in devices if device.model == PAIR_MODEL and device.nodes[0] != device.nodes[2]]
+    reach = {}
+    for device in pair_devices:
+        drain, _, source = device.nodes[:3]
+        for end in {drain, source}:
+            reach[end] = reach.get(end, 0) + 1
     tails = {}
-    for device in devices:
-        if device.model == PAIR_MODEL:
-            drain, gate, source = device.nodes[:3]
-            tails.setdefault(source, []).append((drain, gate))
+    for device in pair_devices:
+        drain, gate, source = device.nodes[:3]
+        if reach[drain] == reach[source]:
+            raise NetlistError(f"pair device {device.name}: {drain} and {source} are shared by as many fingers, "
+                               f"so its tail is not known")
+        tail, output = (source, drain) if reach[source] > reach[drain] else (drain, source)
+        tails.setdefault(tail, []).append((output, gate))
     slices = []
     for tail, pair in sorted(tails.items()):
         outn = {drain for drain, gate in pair if gate == vin}

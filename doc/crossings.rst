@@ -19,8 +19,10 @@ for each corner C::
 
     signoff sim benches/crossings.toml ladder_dc preamp_gain slice_threshold startup powerdown wake --corner C -j 1
 
-All runs are on the schematic (the drawn core was not yet in these runs' netlists), with no mismatch.
-Each corner took about 5.6 CPU minutes for the six benches.
+All runs are on the schematic (the core's hand-written netlist, circuits/core.sp, with the preamp of the
+drawn core: 19.3 kohm loads and a 45 uA tail), with no mismatch, into ``build/sim/crossings2``. The wake
+and power-down benches took 238 to 371 s and 38 to 52 s of analysis time a corner on a machine loaded with
+other runs.
 
 .. list-table:: Crossing runs (schematic, no mismatch)
    :header-rows: 1
@@ -45,31 +47,31 @@ Each corner took about 5.6 CPU minutes for the six benches.
      - 0.127, 1.32
      - 0.137, 0.0005
      - 0.098, 0.017
-   * - preamp_gain: gain low, mid, high taps
+   * - preamp_gain: gain at the low, mid and high taps
      - 
-     - 7.12, 7.31, 7.44
-     - 7.91, 8.13, 8.28
-     - 9.29, 9.53, 9.70
-   * - preamp_gain: bandwidth (MHz), tail margin (V)
+     - 6.92, 7.11, 7.24
+     - 7.65, 7.89, 8.05
+     - 9.02, 9.27, 9.45
+   * - preamp_gain: bandwidth (MHz), tail current (uA), tail margin (V)
      - 
-     - 99, 0.199
-     - 95, 0.141
-     - 72, 0.201
+     - 151, 43.5, 0.182
+     - 143, 42.1, 0.127
+     - 111, 43.5, 0.184
    * - slice_threshold: offset, hysteresis (mV)
      - 
-     - 0.000, 0.050
-     - -0.025, 0.000
-     - -0.075, 0.000
+     - 0.025, 0
+     - 0.025, 0
+     - -0.025, 0
    * - startup: settle (ns)
      - at most 500
-     - 95.1
-     - 105.8
-     - 86.1
+     - 93.3
+     - 106.8
+     - 84.3
    * - powerdown: supply current (uA)
      - at most 10
      - 5.27
-     - 3.86
-     - 4.80
+     - 3.88
+     - 4.81
    * - wake: settle (ns)
      - at most 500
      - 329.9
@@ -80,9 +82,12 @@ Every block works at the three crossings, and every figure that a row of the spe
 The thinnest margin is the wake-up at ff_hot_rc_high, 454.9 ns against 500 ns, the same figure as at the
 sign-off corner ss_cold: the wake time is set by the 5 pF tap capacitors charging through the ladder, and
 high resistance slows it at either transistor corner. The preamp's gain is lowest fast and hot at low
-supply (7.1 at the bottom tap), which is why the offset budget is judged at ff_hot as well. The slice's
-threshold moves by less than 0.1 mV across the crossings. Power-down current is highest fast and hot at
-the low supply (5.27 uA), below the 10 uA limit that the specification holds at ff_hot.
+supply (6.92 at the bottom tap), under the 7 of the offset budget's line; the converter's threshold rows
+are judged at ff_hot, where the gain is about the same (6.92 at the bottom tap in
+``signoff sim benches/blocks/blocks.toml preamp_gain --corner ff_hot``). The slice's threshold moves by
+0.025 mV, the bench's resolution, across the crossings. Power-down current is highest fast and hot at the
+low supply (5.27 uA), below the 10 uA limit that the specification holds at ff_hot.
 
-No block stopped working or missed a row, so no crossing was added to a row of the project's own
-configuration.
+No block stopped working or missed a row of the specification, so no crossing was added to a row of the
+project's own configuration. The first crossing runs, with the former preamp (28.9 kohm loads, 30 uA
+tail), gave the same ladder and wake figures, power-down currents within 0.02 uA and a gain of 7.12 to 7.44 at ff_hot_low.

@@ -30,6 +30,10 @@ After vin at 1.32 V against the 0.812 V tap, a -1 mV input that arrives 12.5 ns 
 
 With the 5 pF tap capacitor (below) the same case also fails at tt (``late_step_errors = 1``, ``signoff sim benches/blocks/blocks.toml slice_tran --corner tt``). The bench feeds the tap through a 500 ohm source, so the tap and its capacitor recover with a 2.7 ns time constant, which is slower than tap 1 of the real ladder beside refn. It stays a listed miss of the block bench.
 
+With the faster preamp of the drawn core (loads of 19.3 kohm and a 45 uA tail, below) the case passes at
+every corner: ``signoff sim benches/blocks/blocks.toml slice_tran --corner tt,ss_cold,ff_hot`` gave
+``late_step_errors = 0`` at tt, ss_cold and ff_hot (schematic), so it is no longer a listed miss.
+
 Input step during the decision
 ------------------------------
 
@@ -175,3 +179,15 @@ Fix: res_high_po loads of W 1.41 L 82.6 (19.3 kohm) and a tail of W 18 L 1 (45 u
 and the output common mode and take the time constant back to the schematic's. The same change typed into
 a copy of the extracted netlist gave +15.6 mV at the edge and correct decisions of slices 20, 30 and 40
 before the layout was redrawn. Each preamp now draws 1.5 times its former current.
+
+Slice offset over its own budget at ff_hot
+------------------------------------------
+
+With the preamp of the drawn core (19.3 kohm loads, 45 uA tail) the input-referred slice offset of
+``signoff sim benches/blocks/blocks.toml slice_offset --corner tt,ss_cold,ff_hot --samples 8`` read a sigma
+of 1.07 mV at tt, 1.08 mV at ss_cold and 1.17 mV at ff_hot (schematic), against the 1.1 mV line of the
+block configuration's own row. The preamp's gain at ff_hot fell from 7.14 to 6.92 at the lowest tap,
+because the pair at 1.5 times its former current sits nearer moderate inversion, where its gm/ID is
+lower, while the load fell by the same 1.5 times. The converter's rows on the
+thresholds hold (see the README), so the slice was not resized again, and the ff_hot figure stays a listed
+miss of the block configuration in ``signoff/pending``.

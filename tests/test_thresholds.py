@@ -243,6 +243,10 @@ def test_core_flat_with_shorted_unit():
     assert core.ladder_top == "xcore.xladder_top"
 
 
+def test_core_flat_finger_named_from_its_tail():
+    assert core_of(CASES / "core_flat_swapped_finger.sp", 3) == core_of(CASES / "core_flat.sp", 3)
+
+
 def test_core_broken_pair_fails():
     with pytest.raises(NetlistError):
         core_of(CASES / "core_flat_broken_pair.sp", 3)
