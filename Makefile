@@ -28,6 +28,8 @@ signoff: all
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; \
+	echo "CPU time of each bench, from its logs:"; \
+	$(PYTHON) scripts/cpu_report.py $(patsubst signoff/%.toml,build/signoff/%,$(SIGNOFF_RUNS)) || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

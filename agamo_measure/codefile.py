@@ -35,6 +35,17 @@ class CodeFile:
 
 
 def read_code_file(path):
+    """The levels of a servo run that searched each of its codes once."""
+    return _read(path, repeated=False)
+
+
+def read_searches(path):
+    """The searches of a servo run that searched one code several times from a start file, in their
+    order, each as a code file of its own (the bench changes its conditions between searches)."""
+    return _read(path, repeated=True)
+
+
+def _read(path, repeated):
     path = str(path)
     try:
         text = Path(path).read_text()
@@ -73,6 +84,7 @@ def read_code_file(path):
     levels = {}
     missing = {}
     codes = []
+    searches = []
     for number, line in enumerate(entries, 2):
         if line == "end":
             fail(number, f"closing line after {number - 2} of {expected} code lines")
@@ -85,6 +97,17 @@ def read_code_file(path):
             fail(number, f"code {code} outside 1 to {2 ** bits - 1}")
         if phase >= phases:
             fail(number, f"phase {phase} but the header names {phases} phases")
+        if repeated:
+            # each search writes one line a phase, in phase order
+            if phase != (number - 2) % phases:
+                fail(number, f"phase {phase} where search {(number - 2) // phases} needs phase {(number - 2) % phases}")
+            if phase == 0:
+                if searches and code != searches[0][0]:
+                    fail(number, f"code {code} in a run of searches of code {searches[0][0]}")
+                searches.append((code, {}, {}))
+            searches[-1][1][(code, phase)] = float(level)
+            searches[-1][2][(code, phase)] = flag == "1"
+            continue
         if (code, phase) in levels:
             fail(number, f"duplicate line for code {code} phase {phase}")
         levels[(code, phase)] = float(level)
@@ -103,6 +126,9 @@ def read_code_file(path):
              f"expected closing line 'end' after {expected} code lines, found {tail[0]!r}")
     if len(tail) > 1:
         fail(len(lines) - len(tail) + 2, f"text after the closing line: {tail[1]!r}")
+    if repeated:
+        return [CodeFile(path, bits, phases, epsilon, updates, latency, (code,), found, flags)
+                for code, found, flags in searches]
     if len(codes) != count:
         fail(1, f"header names {count} codes, the file holds {len(codes)}")
 

@@ -6,10 +6,11 @@ SERVO_SOURCES := servo/agamo_servo_cosim.sv servo/servo.sv rtl/agamo_encoder_cos
 
 # ripple searches hold the input low for 4 periods, not 8, because the first code is valid after 2
 # one integrator for each of the four ripple phases, started at the level found without ripple
-# with a quarter-LSB step, so six updates locate it to 0.019 LSB and reach 0.6 LSB (4.5 mV)
+# with a quarter-LSB step, so five updates move it last by 0.032 LSB (0.24 mV) and reach 0.58 LSB
+# (4.3 mV), beyond the 0.5 LSB limit of the ripple row; the five leads are five searches of one run
 $(SERVO_RIPPLE_VVP): $(SERVO_SOURCES)
 	mkdir -p $(SERVO_BUILD)
-	iverilog -g2012 $(ENCODER_GATE_FLAGS) -Pagamo_servo_cosim.PHASES=4 -Pagamo_servo_cosim.UPDATES=6 \
+	iverilog -g2012 $(ENCODER_GATE_FLAGS) -Pagamo_servo_cosim.PHASES=4 -Pagamo_servo_cosim.UPDATES=5 \
 	  -Pagamo_servo_cosim.HOLD=4 '-Pagamo_servo_cosim.START="servo_start.txt"' \
 	  -s agamo_servo_cosim -o $@ $^ $(ENCODER_CELL_MODELS)
 

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import concurrent.futures
 import os
 import re
 import subprocess
@@ -12,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from agamo_measure.codefile import CodeFileError, read_code_file
+from agamo_measure.codefile import CodeFileError, read_code_file, read_searches
 from agamo_measure.ripple import phase_shift
 
 PERIOD = 25e-9
@@ -21,12 +20,14 @@ CLOCK_EDGE = 100e-12
 SUPPLY_EDGE = 1e-9
 AMPLITUDE = 0.05
 HOLD = 4
-UPDATES = {1: 10, 4: 6}
+UPDATES = {1: 10, 4: 5}
 START_STEP_LSB = 0.25
 LEADS_NS = (0.5, 1, 2, 4, 12)
-# ngspice runs at once, two unless the machine is shared more tightly
-AT_ONCE = int(os.environ.get("RIPPLE_RUNS_AT_ONCE", "2"))
 LEAD_TOLERANCE = 30e-12
+# falling edges from the start of one rippled search to the start of the next: four integrators
+# issue five levels each on consecutive edges, and the last level's update comes two edges later
+SEARCH_EDGES = 4 * UPDATES[4] + 1
+SEARCH_START_TOLERANCE = 1e-9
 MAX_STEP = 1e-9
 
 DECK = ROOT / "benches/ripple.sp"
@@ -43,36 +44,67 @@ class RunFailed(Exception):
 
 
 @dataclass(frozen=True)
-class Search:
+class Run:
+    """One ngspice run: the reference search without ripple, or the rippled searches, one a lead."""
     name: str
-    lead_ns: float
+    leads_ns: tuple
     vvp: Path
     phases: int
 
     @property
     def rippled(self):
-        return self.lead_ns is not None
+        return bool(self.leads_ns)
+
+    def first_edge(self, search):
+        """Falling edge (counted from 1 after clock_start) at which a search applies its first level:
+        HOLD edges at the bottom, two for the latency step, then one a search after the step."""
+        return HOLD + 3 + search * SEARCH_EDGES
 
     def stop(self):
-        # falling edges: HOLD at the bottom, two for the latency step, one to start, then the updates
-        updates = 2 * UPDATES[1] if self.phases == 1 else self.phases * UPDATES[4] + 1
-        last = HOLD + 3 + updates
+        if self.rippled:
+            last = self.first_edge(len(self.leads_ns))
+        else:
+            last = HOLD + 3 + 2 * UPDATES[1]
         return CLOCK_START + PERIOD / 2 + (last + 1) * PERIOD
 
-    def ripple_start(self, pin_delay):
-        # the supply edge is centred the lead before rising clk edge 0 at the pin and falls two
-        # periods later, so phase 0 follows a rise and phase 2 a fall
+    def lead_at(self, edge):
+        """Lead before rising clk edge m (from 0 at clock_start): the level applied at falling edge m
+        is sampled there, so edges first_edge(k) to first_edge(k + 1) - 1 belong to search k."""
+        search = sum(1 for k in range(1, len(self.leads_ns)) if edge >= self.first_edge(k))
+        return self.leads_ns[search] * 1e-9
+
+    def supply(self, vdd, pin_delay):
+        """vdda as a PWL: a 10 MHz square of 1 ns edges, rising the search's lead before every
+        fourth rising clk edge at the pin and falling two periods later."""
+        low, high = vdd - AMPLITUDE / 2, vdd + AMPLITUDE / 2
         if not self.rippled:
-            return 0.0
-        return CLOCK_START + CLOCK_EDGE / 2 + pin_delay - self.lead_ns * 1e-9 - SUPPLY_EDGE / 2
+            return f"vvdda vdda 0 {vdd:g}"
+        points = [(0.0, low)]
+        level = low
+        edge = 0
+        while True:
+            centre = CLOCK_START + CLOCK_EDGE / 2 + pin_delay + edge * PERIOD - self.lead_at(edge)
+            if centre - SUPPLY_EDGE / 2 > self.stop():
+                break
+            after = high if edge % 4 == 0 else low
+            points += [(centre - SUPPLY_EDGE / 2, level), (centre + SUPPLY_EDGE / 2, after)]
+            level = after
+            edge += 2
+        body = " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+        return f"vvdda vdda 0 pwl({body})"
+
+    def planned_leads(self, pin_delay, edges):
+        """Planned lead of each measured supply edge, found by the rising clk edge that follows it."""
+        first = CLOCK_START + CLOCK_EDGE / 2 + pin_delay
+        return np.array([self.lead_at(int(round((edge - first) / PERIOD))) for edge in edges])
 
 
 def lead_name(lead_ns):
     return f"{lead_ns:g}ns".replace(".", "p")
 
 
-SEARCHES = [Search("reference", None, REFERENCE_VVP, 1)] + [
-    Search(lead_name(lead), lead, RIPPLE_VVP, 4) for lead in LEADS_NS]
+REFERENCE = Run("reference", (), REFERENCE_VVP, 1)
+RIPPLED = Run("rippled", LEADS_NS, RIPPLE_VVP, 4)
 
 
 def subcircuits(text):
@@ -93,17 +125,19 @@ def deck_body(path, given, top=True):
             yield line
 
 
-def write_deck(search, folder, header, netlist, pin_delay):
+def write_deck(run, folder, header, netlist, vdd, pin_delay):
     given = subcircuits(netlist.read_text())
-    lines = [f"* ripple search {search.name} at {os.environ.get('SIGNOFF_CORNER', '')}, written by benches/ripple.py",
+    lines = [f"* ripple run {run.name} at {os.environ.get('SIGNOFF_CORNER', '')}, written by benches/ripple.py",
              f'.include "{header}"', f'.include "{netlist}"', *deck_body(DECK, given)]
     lines += [
-        f".param clock_start={CLOCK_START:g} ripple_amplitude={AMPLITUDE if search.rippled else 0:g} "
-        f"ripple_start={search.ripple_start(pin_delay):.6g}",
+        f".param clock_start={CLOCK_START:g}",
+        run.supply(vdd, pin_delay),
         '.model agamo_servo_vvp d_cosim simulation="ivlng" delay=0.5n sim_args=["./servo.vvp"]',
         ".control",
         "save v(vdda) v(clk)",
-        f"tran 250p {search.stop():.6g} 0 {MAX_STEP:g}",
+        # the XSPICE bridges would lower trtol to 1; ngspice's default of 7 is kept, as in the ramp deck
+        "set xtrtol=7",
+        f"tran 250p {run.stop():.6g} 0 {MAX_STEP:g}",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata waves.txt v(vdda) v(clk)",
@@ -114,10 +148,13 @@ def write_deck(search, folder, header, netlist, pin_delay):
     (folder / "run.sp").write_text("\n".join(lines))
 
 
-def crossings(time, wave, level):
-    rising = np.flatnonzero((wave[:-1] < level) & (wave[1:] >= level))
-    share = (level - wave[rising]) / (wave[rising + 1] - wave[rising])
-    return time[rising] + share * (time[rising + 1] - time[rising])
+def crossings(time, wave, level, falling=False):
+    if falling:
+        found = np.flatnonzero((wave[:-1] > level) & (wave[1:] <= level))
+    else:
+        found = np.flatnonzero((wave[:-1] < level) & (wave[1:] >= level))
+    share = (level - wave[found]) / (wave[found + 1] - wave[found])
+    return time[found] + share * (time[found + 1] - time[found])
 
 
 def read_waves(path):
@@ -138,25 +175,39 @@ def clock_delay(path, dvdd):
 
 
 def measured_leads(path, vdd, dvdd):
-    """Times from the middle of each rising supply edge to the next rising edge at the clk pin."""
+    """Each supply edge, rising and falling, and its time to the next rising edge at the clk pin."""
     time, supply, clock = read_waves(path)
-    supply_edges, clock_edges = crossings(time, supply, vdd), crossings(time, clock, dvdd / 2)
-    leads = np.array([clock_edges[clock_edges > edge][0] - edge for edge in supply_edges if np.any(clock_edges > edge)])
-    if len(leads) < 4:
-        raise RunFailed(f"{path}: {len(leads)} supply edges before clock edges, the ripple did not run")
-    return leads
+    clock_edges = crossings(time, clock, dvdd / 2)
+    edges = np.sort(np.concatenate([crossings(time, supply, vdd), crossings(time, supply, vdd, falling=True)]))
+    edges = np.array([edge for edge in edges if np.any(clock_edges > edge)])
+    if len(edges) < 8:
+        raise RunFailed(f"{path}: {len(edges)} supply edges before clock edges, the ripple did not run")
+    leads = np.array([clock_edges[clock_edges > edge][0] - edge for edge in edges])
+    return edges, leads
 
 
-def simulate(search, run_folder, header, netlist, pin_delay=0.0, start=None):
-    folder = run_folder / search.name
+SEARCH_LINE = re.compile(r"^servo: search (\d+) of code (\d+) from (\S+) ns", re.M)
+
+
+def search_starts(text):
+    """Times at which the servo began each search, from its lines in the ngspice log."""
+    return [float(found[3]) * 1e-9 for found in SEARCH_LINE.finditer(text)]
+
+
+def simulate(run, run_folder, header, netlist, vdd, pin_delay=0.0, start=None):
+    folder = run_folder / run.name
     folder.mkdir(exist_ok=True)
-    (folder / "servo_targets.txt").write_text(TARGETS.read_text())
+    code = TARGETS.read_text().split()
+    if len(code) != 1:
+        raise RunFailed(f"{TARGETS}: one code expected, found {len(code)}")
+    searches = len(run.leads_ns) if run.rippled else 1
+    (folder / "servo_targets.txt").write_text(f"{code[0]}\n" * searches)
     if start is not None:
         (folder / "servo_start.txt").write_text(f"{start:.9f} {START_STEP_LSB:g}\n")
     link = folder / "servo.vvp"
     link.unlink(missing_ok=True)
-    link.symlink_to(search.vvp)
-    write_deck(search, folder, header, netlist, pin_delay)
+    link.symlink_to(run.vvp)
+    write_deck(run, folder, header, netlist, vdd, pin_delay)
     with open(folder / "run.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
@@ -168,12 +219,24 @@ def simulate(search, run_folder, header, netlist, pin_delay=0.0, start=None):
     if process.returncode != 0:
         raise RunFailed(f"{folder}/run.log: ngspice exit code {process.returncode}")
     try:
-        codes = read_code_file(folder / "servo_codes.txt")
+        found = read_searches(folder / "servo_codes.txt") if run.rippled else [read_code_file(folder / "servo_codes.txt")]
     except CodeFileError as error:
         raise RunFailed(str(error)) from None
-    if codes.phases != search.phases:
-        raise RunFailed(f"{folder}/servo_codes.txt: {codes.phases} phases, not {search.phases}")
-    return codes, cpu
+    if len(found) != searches or any(codes.phases != run.phases for codes in found):
+        raise RunFailed(f"{folder}/servo_codes.txt: {len(found)} searches of {found[0].phases} phases, "
+                        f"not {searches} of {run.phases}")
+    starts = search_starts(text)
+    if len(starts) != searches:
+        raise RunFailed(f"{folder}/run.log: {len(starts)} search lines of the servo, not {searches}")
+    # search k > 0 begins at the falling edge where it applies its first level, and search 0 one edge
+    # earlier, at the end of the latency step; the supply's leads were placed on those edges
+    for search, began in enumerate(starts):
+        edge = run.first_edge(search) - (1 if search == 0 else 0)
+        planned = CLOCK_START + CLOCK_EDGE / 2 + pin_delay + (edge - 1) * PERIOD + PERIOD / 2
+        if run.rippled and abs(began - planned) > SEARCH_START_TOLERANCE:
+            raise RunFailed(f"{folder}/run.log: search {search} began at {began * 1e9:.3f} ns, "
+                            f"planned at the falling edge near {planned * 1e9:.3f} ns")
+    return found, cpu
 
 
 def main():
@@ -184,53 +247,51 @@ def main():
         if not needed.exists():
             raise SystemExit(f"{needed} is missing (make servo-cosim servo-cosim-ripple)")
 
-    # the reference run gives the clock buffer's delay, on which the ripple edges are placed
+    # the reference run gives the level without ripple and the clock buffer's delay, on which the
+    # supply edges of the rippled run are placed
     try:
-        results = {"reference": simulate(SEARCHES[0], run_folder, header, netlist)}
+        (reference,), reference_cpu = simulate(REFERENCE, run_folder, header, netlist, vdd)
         pin_delay = clock_delay(run_folder / "reference/waves.txt", dvdd)
     except RunFailed as error:
         raise SystemExit(f"ripple: reference: {error}") from None
     print(f"clock_pin_delay_ns = {pin_delay * 1e9:.4f}")
-    reference, _ = results["reference"]
     code = reference.codes[0]
+    level = reference.levels[(code, 0)]
 
-    failures = []
-    with concurrent.futures.ThreadPoolExecutor(AT_ONCE) as pool:
-        jobs = {pool.submit(simulate, search, run_folder, header, netlist, pin_delay, reference.levels[(code, 0)]): search
-                for search in SEARCHES[1:]}
-        for job in concurrent.futures.as_completed(jobs):
-            try:
-                results[jobs[job].name] = job.result()
-            except RunFailed as error:
-                failures.append(f"{jobs[job].name}: {error}")
-    if failures:
-        raise SystemExit("ripple: " + "\n".join(failures))
+    # one run holds the five searches, each started at the reference level under its own lead
+    try:
+        searches, rippled_cpu = simulate(RIPPLED, run_folder, header, netlist, vdd, pin_delay, level)
+        edges, leads = measured_leads(run_folder / "rippled/waves.txt", vdd, dvdd)
+    except RunFailed as error:
+        raise SystemExit(f"ripple: rippled: {error}") from None
+    planned = RIPPLED.planned_leads(pin_delay, edges + leads)
+    if np.max(np.abs(leads - planned)) > LEAD_TOLERANCE:
+        worst = int(np.argmax(np.abs(leads - planned)))
+        raise SystemExit(f"ripple: the supply edge at {edges[worst] * 1e9:.3f} ns lies {leads[worst] * 1e9:.3f} ns "
+                         f"before the clk pin edge, planned {planned[worst] * 1e9:.3f} ns")
 
-    print(f"reference_level_v = {reference.levels[(code, 0)]:.9f}")
+    print(f"reference_level_v = {level:.9f}")
     worst = None
-    for search in SEARCHES[1:]:
-        rippled, _ = results[search.name]
+    for lead_ns, rippled in zip(LEADS_NS, searches):
+        name = lead_name(lead_ns)
         try:
             shift, _, phase = phase_shift(reference, rippled)
         except ValueError as error:
-            raise SystemExit(f"ripple: {error}") from None
-        leads = measured_leads(run_folder / search.name / "waves.txt", vdd, dvdd)
-        for phase_index in range(search.phases):
-            print(f"level_{search.name}_p{phase_index}_v = {rippled.levels[(code, phase_index)]:.9f}")
-        print(f"shift_{search.name}_mv = {abs(shift) * 1e3:.4f}")
-        print(f"shift_{search.name}_phase = {phase}")
-        print(f"pin_lead_{search.name}_ns = {np.median(leads) * 1e9:.4f}")
-        if np.max(np.abs(leads - search.lead_ns * 1e-9)) > LEAD_TOLERANCE:
-            raise SystemExit(f"ripple: supply edges of {search.name} lie {np.min(leads) * 1e9:.3f} "
-                             f"to {np.max(leads) * 1e9:.3f} ns before the clk pin edges")
+            raise SystemExit(f"ripple: {name}: {error}") from None
+        own = np.abs(planned - lead_ns * 1e-9) < 1e-12
+        for phase_index in range(RIPPLED.phases):
+            print(f"level_{name}_p{phase_index}_v = {rippled.levels[(code, phase_index)]:.9f}")
+        print(f"shift_{name}_mv = {abs(shift) * 1e3:.4f}")
+        print(f"shift_{name}_phase = {phase}")
+        print(f"pin_lead_{name}_ns = {np.median(leads[own]) * 1e9:.4f}")
         if worst is None or abs(shift) > abs(worst[0]):
-            worst = (shift, search.lead_ns)
+            worst = (shift, lead_ns)
     print(f"shift_mv = {abs(worst[0]) * 1e3:.4f}")
     print(f"shift_worst_mv = {worst[0] * 1e3:.4f}")
     print(f"shift_lead_ns = {worst[1]:g}")
-    print(f"cpu_minutes = {sum(cpu for _, cpu in results.values()) / 60:.2f}")
-    for search in SEARCHES:
-        print(f"cpu_{search.name}_minutes = {results[search.name][1] / 60:.2f}")
+    print(f"cpu_minutes = {(reference_cpu + rippled_cpu) / 60:.2f}")
+    print(f"cpu_reference_minutes = {reference_cpu / 60:.2f}")
+    print(f"cpu_rippled_minutes = {rippled_cpu / 60:.2f}")
 
 
 if __name__ == "__main__":

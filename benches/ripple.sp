@@ -6,10 +6,8 @@ agamo ripple: mid-scale servo search under a square ripple on vdda, body of the 
 
 vpd pd_source 0 0
 
-* square of period four clocks and 1 ns edges about the corner's vdd
-* ripple.py sets ripple_start so that the middle of each rising supply edge lies the chosen
-* lead before the middle of a rising edge at the clk pin, with the buffer delay taken from
-* its run without ripple
-vvdda vdda 0 pulse({vdd - ripple_amplitude / 2} {vdd + ripple_amplitude / 2} {ripple_start} 1n 1n 49n 100n)
+* vdda is written by ripple.py: the corner's vdd for the reference search, and for the rippled
+* searches a 10 MHz square of 1 ns edges whose rising edges lie each search's lead before every
+* fourth rising edge at the clk pin, with the buffer delay taken from the reference run
 
 .option klu

@@ -43,5 +43,6 @@ set wr_singlescale
 save vpre#branch
 tran 0.2n 1300n 0 0.2n
 wrdata startup.txt i(vpre)
+rusage time
 .endc
 .end

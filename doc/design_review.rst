@@ -19,7 +19,7 @@ First review
      - A W 6 L 4 preamp pair at 15 uA a side sits in moderate inversion, with a gain of 3.2 to 3.9 into 20 kohm, so the StrongARM offset dominates and model_dnl fails.
      - serious
      - Four W 24 L 1 nfet_01v8_lvt fingers a side in weak inversion, res_high_po loads of 28.9 kohm (W 1.41 L 124), and a StrongARM offset near 3 mV.
-     - ``benches/blocks/preamp_gain.sp`` at tt, ss_cold and ff_hot (gain 7.14 to 10.64 on the schematic, recorded in the README). model_dnl and model_missing_codes are open until the model is built.
+     - ``benches/blocks/preamp_gain.sp`` at tt, ss_cold and ff_hot (gain 6.92 to 10.37 on the schematic, ``signoff sim benches/blocks/blocks.toml preamp_gain``, recorded in the README). model_dnl and model_missing_codes are open until the model is built.
    * - R2
      - The 63 tails put 4 to 8 pF on nbias, which a beta multiplier charges only with its branch difference, so the restart takes 0.35 to 0.7 us.
      - serious
@@ -109,8 +109,8 @@ Review of the drawn core and the model
    * - D2
      - The first landing's CI took 162 CPU minutes, and the drawn core, the model and its fault would take a two-core machine past CI's 120 minutes.
      - serious
-     - Every transient states its maximum step. The ripple searches are shortened. CI is budgeted at 150 CPU minutes.
-     - ``make step-check`` (ramp codes and servo levels at 1 ns against 250 ps), the CPU time of every bench and of the whole CI in the README.
+     - Every transient states its maximum step, and the converter decks keep ngspice's default trtol under the XSPICE bridges. The ripple searches are shortened. The benches simulate the extracted core with its shorted dummies dropped and its parallel fingers merged. CI is budgeted at 150 CPU minutes.
+     - ``make step-check`` (ramp codes and servo levels with a 1 ns cap and ngspice's default trtol, against a 250 ps cap and the trtol of 1 that the XSPICE bridges set), the extracted core reduced to the schematic's device count by ``scripts/reduce_core.py`` (``tests/test_reduce.py``), and the CPU time of every bench and of the whole CI in the README.
    * - D3
      - A tap equation that scales the measured span again by s counts the resistance twice, and at ss_cold the servo misses codes 21 to 63.
      - serious
@@ -125,4 +125,4 @@ Review of the drawn core and the model
      - Dummies with gates tied to sources keep their devices after LVS reduction, so the end units and the pair's dummy fingers fail LVS.
      - moderate
      - Every dummy device has drain, gate and source (a dummy resistor, both ends) on one rail.
-     - The core's LVS in ``signoff run signoff/core.toml``.
+     - The core's LVS in ``signoff run signoff/core.toml`` (match, with the dummies of both end units and the pair's dummy fingers dropped as shorted), and ``scripts/reduce_core.py``, which drops the same shorted dummies from the netlist that the converter benches simulate.

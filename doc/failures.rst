@@ -86,6 +86,18 @@ The ripple bench was planned as one transient with code 32 repeated in the targe
 
 A 1 ns maximum step alone saved little, because most time points lie within a nanosecond of the clock edges. The searches were then shortened. Each run holds the input low for 4 periods before its latency step, not 8. Each rippled search starts at the level located without ripple, with a quarter-LSB step and six updates (0.019 LSB, reach 0.6 LSB), where it had started at the ideal transition with 1 LSB and ten updates. A rippled run now takes 32 periods against 52. At tt the bench took 21.7 CPU minutes on a machine loaded with seven other runs, against 30 for the old searches on the same loaded machine. The shift read 0.71 mV. The CPU time of the whole bench in CI is in the README.
 
+On the extracted core, with trtol 7, the six runs took 13.6 to 13.8 CPU minutes a corner (``signoff run
+signoff/agamo.toml`` with eight runs at once), against 10. About a third of each rippled run was its own
+operating point, the 150 ns before the clock and the seven periods of its hold and latency step. The five
+rippled searches are now one ngspice run. The servo accepts one code repeated in its targets when a start
+file is given, starts every search at the start level, and prints the time at which each search begins.
+``benches/ripple.py`` writes the supply as a PWL whose edges lie each search's lead before the clk pin
+edges of that search's samples (a search of four phases takes 4 x updates + 1 periods), and refuses the
+run when a search begins away from its planned falling edge or a supply edge lies more than 30 ps from
+its planned lead. Each search now takes five updates from a quarter-LSB step (last move 0.032 LSB,
+reach 0.58 LSB, beyond the row's 0.5 LSB). ``tests/servo`` holds three searches of one code from a start
+file, and ``tests/test_measure.py`` the reader of repeated searches.
+
 Ripple edges placed against the clock source
 --------------------------------------------
 
@@ -99,7 +111,7 @@ The first landing's transients named no maximum step, so ``tran 250p T`` capped 
 Moving input dragged the ladder taps
 ------------------------------------
 
-A 64-sample coherent full-scale sine at 18.125 MHz gave 22.8 dB SNDR at tt (``benches/sine.sp``), against 37.9 dB for an ideal 6-bit quantiser on the same 64 samples (``tests/test_sndr.py``). A single slice lags its input by only 1.8 to 2.3 ns, and that lag changes by 0.49 ns between 3 and 45 mV/ns (``benches/blocks/slice_delay.sp``), so the preamp's speed was not the cause. The kit model gives each pair finger 33 to 88 fF from gate to tail, even in weak inversion, so every pair couples the moving vin into its tap. The mid-ladder taps, about 500 ohm, moved 225 mV peak to peak at 18 MHz. The codes therefore lagged and their amplitude was compressed, which looked like sampling 4.3 ns early.
+A 64-sample coherent full-scale sine at 18.125 MHz gave 22.8 dB SNDR at tt (``benches/sine.sp``), against about 37.9 dB for a full-scale sine through an ideal 6-bit quantiser (6.02 N + 1.76 dB, ``tests/test_sndr.py`` on a long record). A single slice lags its input by only 1.8 to 2.3 ns, and that lag changes by 0.49 ns between 3 and 45 mV/ns (``benches/blocks/slice_delay.sp``), so the preamp's speed was not the cause. The kit model gives each pair finger 33 to 88 fF from gate to tail, even in weak inversion, so every pair couples the moving vin into its tap. The mid-ladder taps, about 500 ohm, moved 225 mV peak to peak at 18 MHz. The codes therefore lagged and their amplitude was compressed, which looked like sampling 4.3 ns early.
 
 Each slice now holds a 5 pF sky130_fd_pr__cap_mim_m3_1 (W 16 L 155) from its tap to vssa. The attempts, at 18.125 MHz and tt:
 
@@ -191,3 +203,48 @@ because the pair at 1.5 times its former current sits nearer moderate inversion,
 lower, while the load fell by the same 1.5 times. The converter's rows on the
 thresholds hold (see the README), so the slice was not resized again, and the ff_hot figure stays a listed
 miss of the block configuration in ``signoff/pending``.
+
+Extracted pair fingers named from the wrong end
+-----------------------------------------------
+
+The threshold bench (``benches/model.py``) finds each slice in the netlist by its input pair. On the
+first extraction it stopped with "input pair on tail ...: drains [...]": Magic names either end of a
+finger its drain, and some of the pair's fingers came out with the tail as their drain, and the pair's
+dummy fingers had drain and source on one rail. The bench now takes as each finger's tail the end that
+more pair fingers share, leaves out fingers with drain and source on one net, and stops on a tie
+(``tests/test_thresholds.py`` with ``tests/cases/core_flat_swapped_finger.sp``).
+
+Simulation time on the extracted core
+-------------------------------------
+
+Magic's extraction of the core holds 2,193 transistor fingers, 318 of them shorted dummies, and
+7,450 capacitors. With it the ramp took 1,245 s of analysis at tt (``signoff sim`` of a copy of the
+configuration without the ``extracted`` key), against a budget of 6 CPU minutes a corner, and the whole CI
+would have come to about 230 CPU minutes. ngspice spent about three quarters of the time loading the
+matrix, that is evaluating the transistors.
+
+Two changes, each measured on the first 500 ns of the ramp deck at tt (copies of the deck in a debug
+folder, one ngspice thread each):
+
+* ``scripts/reduce_core.py`` drops the shorted dummies and merges the parallel fingers of each device
+  into one instance with ``m`` and ``mult`` (the kit scales mismatch by the square root of ``mult``), and
+  keeps every capacitor and net. The core then holds 1,387 transistors, as many as the schematic. The
+  whole ramp took 881 s of analysis at tt, against 1,245 s, with the same codes. ``signoff run
+  signoff/core.toml`` matches it with the schematic and its capacitance with Magic's (``extracted``
+  key, ``make reduced``).
+* The encoder's XSPICE bridges make ngspice lower its truncation-error tolerance trtol from 7 to 1 for
+  the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), which set the time step of the
+  analog part too. ``set xtrtol=7`` before each transient keeps ngspice's default: 1,553 time points and
+  59.7 s against 3,241 and 107 s. ``.option trtol`` has no effect there, and reltol 2e-3 (47 s with
+  trtol 7) was not taken, because it loosens every node's Newton tolerance.
+
+Two more settings were tried and left out, because they moved figures by the step check's tolerance or
+more: trtol 14 (47.6 s on the 500 ns deck) moved the ripple bench's reference level at tt by 0.15 mV
+(0.020 LSB) from the trtol 7 run (``signoff sim signoff/agamo.toml ripple --corner tt`` at both), and
+``.option bypass=1`` (53.7 against 60.1 s) changed two of the 128 ramp codes at tt by one code against
+the 250 ps, trtol 1 run (``scripts/step_check.py`` with bypass in both converter decks).
+
+``make step-check`` runs the ramp and the servo's eight levels at tt as the benches run them (1 ns cap,
+trtol 7) and with a 250 ps cap and trtol 1, on the reduced extracted core. The 128 ramp codes were equal
+and the eight levels equal to the printed 0.0001 LSB. The ramp took 8.07 against 18.71 CPU minutes, the
+servo levels 10.62 against 25.84, on a machine loaded with eight runs.

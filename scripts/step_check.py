@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Runs the ramp and the servo levels at tt with their own maximum step and with 250 ps, and compares."""
+"""Runs the ramp and the servo levels at tt as the benches run them (1 ns maximum step, ngspice's default
+trtol of 7 kept by 'set xtrtol=7') and with a 250 ps cap and the trtol of 1 that the XSPICE bridges
+would otherwise set, and compares."""
 
 import concurrent.futures
 import re
@@ -30,16 +32,22 @@ def fine_deck(relative):
         tran = re.match(r"(?i)^tran\s+(\S+)\s+(\S+)\s+0\s+(\S+)\s*$", line)
         if tran:
             line = f"tran {tran[1]} {tran[2]} 0 {FINE_STEP}"
+        if re.match(r"(?i)^set\s+xtrtol\b", line):
+            continue
         lines.append(line)
     if not any(re.match(rf"(?i)^tran\s.*\s{FINE_STEP}$", line) for line in lines):
         sys.exit(f"{relative}: no 'tran TSTEP TSTOP 0 TMAX' line to change")
+    if not re.search(r"(?im)^set\s+xtrtol=7\s*$", deck.read_text()):
+        sys.exit(f"{relative}: no 'set xtrtol=7' line to take out")
+    if any(re.search(r"(?i)xtrtol", line) for line in lines):
+        sys.exit(f"{relative}: xtrtol left in the fine deck")
     target = WORK / deck.name
     target.write_text("\n".join(lines))
     return target.relative_to(ROOT)
 
 
 def simulate(config, out):
-    result = subprocess.run(["signoff", "sim", str(config), *BENCHES, "--corner", "tt", "--out", str(out), "-j", "1"],
+    result = subprocess.run(["signoff", "sim", str(config), *BENCHES, "--corner", "tt", "--out", str(out), "-j", "2"],
                             cwd=ROOT, capture_output=True, text=True)
     (out.parent / f"{out.name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -91,7 +99,7 @@ def main():
     print(f"ramp_codes_equal = {int(same_codes)}")
     print(f"level_difference_lsb = {worst:.4f}")
     if not same_codes or worst > LEVEL_TOLERANCE_LSB:
-        sys.exit("the coarser maximum step changes the ramp codes or a level by more than 0.02 LSB")
+        sys.exit("the benches' step control changes the ramp codes or a level by more than 0.02 LSB")
 
 
 if __name__ == "__main__":

@@ -66,6 +66,9 @@ module servo #(
   endfunction
 
   task automatic start_search();
+    // a bench that changes its conditions between searches reads this line: the first search
+    // applies its first level one falling edge later, every other search at this edge
+    $display("servo: search %0d of code %0d from %0.3f ns", current, target[current], $realtime);
     for (int p = 0; p < PHASES; p++) begin
       level[p] = ((started ? start_volts : VZERO + target[current] * VLSB) - VLOW) * COUNTS_PER_VOLT;
       step[p] = (started ? start_step : 1.0) * VLSB * COUNTS_PER_VOLT;
@@ -117,9 +120,12 @@ module servo #(
         while (count == 1 && state != STOP) begin
           if ($isunknown(value) || value < 1 || value >= CODES)
             finish($sformatf("target %0d out of range in %0s", value, TARGETS));
+          // a code is searched once, unless a start file makes every search begin at one level
           for (int t = 0; t < targets; t++)
-            if (target[t] == value && state != STOP)
+            if (START == "" && target[t] == value && state != STOP)
               finish($sformatf("target %0d repeated in %0s", value, TARGETS));
+          if (state != STOP && targets == CODES)
+            finish($sformatf("more than %0d targets in %0s", CODES, TARGETS));
           if (state != STOP) begin
             target[targets] = value;
             targets++;
@@ -145,10 +151,14 @@ module servo #(
         // $isunknown is not defined for reals, and a failed conversion leaves the count short
         if ($fscanf(file, "%f %f", start_volts, start_step) != 2 || start_volts <= VLOW || start_volts >= VHIGH || !(start_step > 0.0 && start_step <= 1.0))
           finish($sformatf("unreadable start in %0s", START));
-        else if (targets != 1)
-          finish($sformatf("a start file needs one target, %0s holds %0d", TARGETS, targets));
-        else
-          started = 1'b1;
+        else begin
+          // repeated searches of one code, each from the start level (one per supply condition)
+          for (int t = 1; t < targets; t++)
+            if (target[t] != target[0] && state != STOP)
+              finish($sformatf("a start file needs one code, %0s holds %0d and %0d", TARGETS, target[0], target[t]));
+          if (state != STOP)
+            started = 1'b1;
+        end
         $fclose(file);
       end
     end

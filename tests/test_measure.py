@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from agamo_measure.codefile import CodeFileError, read_code_file  # noqa: E402
+from agamo_measure.codefile import CodeFileError, read_code_file, read_searches  # noqa: E402
 from agamo_measure.linearity import file_linearity, linearity, worst  # noqa: E402
 from agamo_measure.ramp import ramp_summary  # noqa: E402
 from agamo_measure.ripple import phase_shift  # noqa: E402
@@ -191,6 +191,33 @@ def test_phase_shift():
     assert values["shift_mv"] == pytest.approx(3.5)
     assert values["shift_worst_mv"] == pytest.approx(-3.5)
     assert (values["shift_code"], values["shift_phase"]) == (32, 1)
+
+
+def test_repeated_searches_in_order():
+    searches = read_searches(CASES / "codes_ripple_searches.txt")
+    assert len(searches) == 3
+    assert all(search.codes == (32,) and search.phases == 4 for search in searches)
+    assert searches[1].levels[(32, 0)] == pytest.approx(1.048044390)
+    assert searches[2].missing[(32, 3)] and not searches[2].missing[(32, 2)]
+    reference = read_code_file(CASES / "codes_ripple_reference_single.txt")
+    shift, code, phase = phase_shift(reference, searches[0])
+    assert (code, phase) == (32, 2)
+    assert shift == pytest.approx(0.42364e-3, abs=1e-8)
+
+
+def test_repeated_searches_refused_by_the_plain_reader():
+    with pytest.raises(CodeFileError, match="duplicate line for code 32 phase 0"):
+        read_code_file(CASES / "codes_ripple_searches.txt")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("codes_searches_mixed.txt", "code 33 in a run of searches of code 32"),
+    ("codes_searches_phase_order.txt", "phase 1 where search 1 needs phase 0"),
+    ("codes_searches_cut.txt", "truncated after 4 of 6 code lines"),
+])
+def test_bad_searches(name, message):
+    with pytest.raises(CodeFileError, match=message):
+        read_searches(CASES / name)
 
 
 def test_phase_shift_needs_plain_reference():

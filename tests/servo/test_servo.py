@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from agamo_measure.codefile import CodeFileError, read_code_file  # noqa: E402
+from agamo_measure.codefile import CodeFileError, read_code_file, read_searches  # noqa: E402
 from agamo_measure.linearity import linearity  # noqa: E402
 from agamo_measure.ripple import phase_shift  # noqa: E402
 
@@ -198,12 +198,31 @@ def test_bad_start_fails(case, text, message):
         read_code_file(folder / "servo_codes.txt")
 
 
-def test_start_needs_one_target():
+def test_start_needs_one_code():
     start = start_file("start_many", "0.7 0.5\n")
     folder, stdout = run("start_many", CASES / "servo_targets_ripple.txt", start=start)
     assert "servo: run failed" in stdout
-    with pytest.raises(CodeFileError, match="needs one target"):
+    with pytest.raises(CodeFileError, match="a start file needs one code"):
         read_code_file(folder / "servo_codes.txt")
+
+
+def test_repeated_searches_from_start():
+    # three searches of one code, each from the start level, 25 periods apart after the first
+    reference, _ = located("paper_single", "servo_targets_single.txt")
+    level = reference.levels[(128, 0)]
+    start = start_file("ripple_searches", f"{level:.9f} 0.5\n")
+    folder, stdout = run("ripple_searches", CASES / "servo_targets_single_repeated.txt", variant="ripple",
+                         phases=4, updates=6, start=start)
+    searches = read_searches(folder / "servo_codes.txt")
+    assert len(searches) == 3
+    exact = exact_levels(folder)
+    bound = 0.5 * EPSILON ** 5 * VLSB + COUNT
+    for search in searches:
+        for phase, shift in enumerate(SHIFTS):
+            assert abs(search.levels[(128, phase)] - exact[128] - shift) <= bound, phase
+    starts = [float(line.split()[-2]) for line in stdout.splitlines() if line.startswith("servo: search ")]
+    assert len(starts) == 3
+    assert starts[2] - starts[1] == pytest.approx(25 * 25.0)
 
 
 @pytest.mark.parametrize("latency", [0, 2])

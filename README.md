@@ -2,14 +2,16 @@
 
 Agamo is a 6-bit, 40 MS/s flash ADC hard macro on SKY130 for the receive channel of a wearable ultrasound bladder monitor. It sits beside the beamforming logic and is powered down between pulse-echo frames. Its main figure is no missing code at 40 MS/s over corners with offsets untrimmed, because the macro has no trim. All devices are the kit's 1.8 V devices, for an analog supply of 1.62 to 1.98 V and -20 to 85 C.
 
-The input is compared with the 63 taps of a 64-unit res_generic_po ladder at once. Each slice holds a resistor-loaded preamplifier with a common-centroid nfet_01v8_lvt pair in weak inversion, a StrongARM latch and a NAND SR latch. A beta multiplier with a start-up circuit biases the preamplifier tails through a tail line of its own. A bubble-suppressing fat-tree encoder, written in SystemVerilog and synthesised to sky130_fd_sc_hd, turns the thermometer code into the output code. One pin, pd, turns off the ladder, the preamplifiers, the bias and the comparator clock.
+The input is compared with the 63 taps of a 64-unit res_generic_po ladder at once. Each tap holds a 5 pF MIM capacitor that keeps the moving input from dragging it through the preamplifiers' gate capacitance. Each slice holds a resistor-loaded preamplifier with a common-centroid nfet_01v8_lvt pair in weak inversion, a StrongARM latch and a NAND SR latch. The ladder and the 63 slices form the drawn core. A beta multiplier with a start-up circuit biases the preamplifier tails through a tail line of its own. A bubble-suppressing fat-tree encoder, written in SystemVerilog and synthesised to sky130_fd_sc_hd, turns the thermometer code into the output code. One pin, pd, turns off the ladder, the preamplifiers, the bias and the comparator clock.
 
 ```
-refp -50R- pfet switch -+                      clk --> clock driver --> ck (63 StrongARM latches)
-          ladder, 64 units                     pd  --> ladder switch, bias, start-up, clock gate, encoder reset
-          tap k --> slice k (k = 1..63): preamp -> StrongARM -> SR latch -> t[k]
-refn -50R-+            ^ vin                   ^ nbias (tail line, 100 uA diode leg)
-                       |                       beta multiplier with pd-gated start-up
+                  +------------------------------- core (drawn, layout/core.tcl) ------------------------------+
+refp -50R- pfet --+- ladder, 64 res_generic_po units; tap k has a 5 pF MIM capacitor to vssa                  |
+  switch (pd)     |  tap k --> slice k (k = 1..63): preamp -> StrongARM -> SR latch --------------------------+--> t[63:1]
+refn -50R---------+       ^ vin spine (metal4)      ^ ck spine (metal5)       ^ nbias (tail line)             |
+                  +-------|-------------------------|-------------------------|-------------------------------+
+                          vin              clk --> clock driver            bias: beta multiplier with a pd-gated
+                                           pd  --> clock gate              start-up and a 100 uA tail-line leg
 t[63:1] --> encoder (falling-edge register, bubble suppression, fat tree, rising-edge register) --> code[5:0]
 ```
 
@@ -25,64 +27,117 @@ t[63:1] --> encoder (falling-edge register, bubble suppression, fat tree, rising
 | pd | in | power-down, active high, also clears the encoder registers |
 | code[5:0] | out | code of the sample taken at rising clk edge n, loaded at edge n+1 |
 
-The transistor top cell is `agamo` (circuits/agamo.sp) with ports vdda vssa vin refp refn clk pd t1 to t63. The encoder is `agamo_encoder` (rtl/agamo_encoder.sv). The benches place its gate netlist beside the top cell through ngspice's d_cosim and XSPICE bridges.
+The transistor top cell is `agamo` (circuits/agamo.sp) with ports vdda vssa vin refp refn clk pd t1 to t63. It holds `core` (circuits/core.sp: the ladder and the 63 slices, ports vdda vssa vin refp refn pd nbias ck t1 to t63), `bias`, `clkdrv` and `wires`, the estimated wiring of the nets outside the core. The encoder is `agamo_encoder` (rtl/agamo_encoder.sv). The benches place its gate netlist beside the top cell through ngspice's d_cosim and XSPICE bridges.
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with junction areas and the estimated wire loads of circuits/wires.sp), run by `signoff sim signoff/agamo.toml BENCH --corner CORNER`. Nothing is drawn or extracted yet, and the real-number model is not built, so the model rows are open.
+The converter's figures below come from `signoff run signoff/agamo.toml`, which simulates the drawn core extracted by Magic (capacitance only, ``signoff/agamo.toml`` key `extracted`), reduced by `scripts/reduce_core.py` to one instance for each set of parallel fingers with the shorted dummies dropped, and the schematic of everything outside the core (bias, clock driver, wire estimates, kit buffers, the encoder's gate netlist in Icarus). Corners: tt is typical at 1.8 V and 27 C, ss_cold is slow at 1.62 V and -20 C with high resistance and capacitance, ff_hot is fast at 1.98 V and 85 C with low resistance and capacitance. The real-number model and the encoder's OpenROAD flow are not built yet, so their rows stand open in signoff/pending.
 
-| row | limit | tt | ss_cold | ff_hot | bench |
+| row | limit | tt | ss_cold | ff_hot | bench (netlist) |
 |---|---|---|---|---|---|
-| ramp missing codes | 0 | 0 | 0 | 0 | ramp |
-| ramp first and last code | 0, 63 | 0, 63 | 0, 63 | 0, 63 | ramp |
-| ramp decreases, largest step | 0, 2 | 0, 1 | 0, 1 | 0, 1 | ramp |
-| wake settle | 500 ns | 104.9 ns | 129.9 ns | 104.9 ns | wake |
-| power-down current | 10 uA | | | 3.90 uA | powerdown |
-| active power | 10 mW | 4.70 mW | | | power |
-| bias start-up | 500 ns | 89.4 ns | 118.7 ns | 73.9 ns | startup |
-| supply-ripple shift of the mid-scale transition | 3.7 mV | 0.67 mV | 0.67 mV | 0.71 mV | ripple |
+| ramp missing codes | 0 | 0 | 0 | 0 | ramp (extracted core) |
+| ramp first and last code | 0, 63 | 0, 63 | 0, 63 | 0, 63 | ramp (extracted core) |
+| ramp decreases, largest step | 0, 2 | 0, 1 | 0, 1 | 0, 1 | ramp (extracted core) |
+| threshold missing codes, 5 samples | 0 | 0 | 0 | 0 | model (extracted core) |
+| threshold largest \|DNL\|, 5 samples | 0.9 LSB | 0.513 | 0.501 | 0.525 | model (extracted core) |
+| threshold largest end-point \|INL\|, 5 samples | 1.0 LSB | 0.653 | 0.623 | 0.712 | model (extracted core) |
+| supply-ripple shift of the mid-scale transition | 3.7 mV | @@RIPPLE_TT@@ mV | @@RIPPLE_SS@@ mV | @@RIPPLE_FF@@ mV | ripple (extracted core) |
+| wake settle | 500 ns | 379.9 ns | 454.9 ns | 329.9 ns | wake (extracted core) |
+| power-down current | 10 uA | | | 5.83 uA | powerdown (extracted core) |
+| active power | 10 mW | 6.87 mW | | | power (extracted core) |
+| bias start-up | 500 ns | 89.6 ns | 119.7 ns | 73.3 ns | startup (schematic: bias and tail line alone) |
+| SNDR, 18.125 MHz sine, 64 samples (project's stretch row) | 35 dB | 35.14 dB | 36.63 dB | 35.01 dB | sine (extracted core) |
+| SNDR, 3.125 MHz sine, 64 samples (project's row) | 35 dB | 36.70 dB | | | sine_3mhz (extracted core) |
 | encoder bench failures | 0 | 0 | | | logic (Icarus, no corner) |
 | encoder unknown outputs after reset | 0 | 0 | | | logic (Icarus, no corner) |
+| staircase thermometer errors | 0 | 0 | 0 | 0 | staircase, `signoff run signoff/core.toml` (extracted core alone) |
 
-The specification holds ramp missing codes, active power and the encoder rows at tt alone and power-down current at ff_hot alone, so the empty cells were not run. CPU time of one run, from the ngspice logs: ramp 13.3 to 14.3 minutes, wake 4.0 to 5.2 minutes, power 4.0 minutes, power-down 1.3 minutes, start-up under half a minute, ripple 29 to 34 minutes in six ngspice runs (over its planned 8 minutes, see doc/failures.rst).
+The specification holds ramp missing codes and active power at tt alone and power-down current at ff_hot alone; the ramp runs at every corner for its other rows, so its missing codes are shown there too, and the empty cells were not run. The three threshold rows and the two sine rows are the project's own. A full-scale sine through an ideal 6-bit quantiser gives about 37.9 dB (6.02 N + 1.76 dB, `tests/test_sndr.py` on a long record). The near-Nyquist row holds with 0.01 dB to spare at ff_hot. The core's DRC, LVS and extraction pass in `signoff run signoff/core.toml` (SIGNOFF PASS), and the tap-via fault fails its LVS as it must.
 
-The ripple figure is the largest distance of the four phase levels from the level located without ripple, over supply edges 0.5, 1, 2, 4 and 12 ns ahead of a sampling edge at the clk pin.
+### Comparator thresholds, mismatch
 
-| corner | 0.5 ns | 1 ns | 2 ns | 4 ns | 12 ns |
+`benches/model.py` finds the 63 thresholds of one mismatch sample on the extracted core: a slow transient ramp of vin up and down across the ladder with every comparator in reset gives each preamp's crossing, and a bisection of short transients of the 63 StrongARM and SR latch cells gives each latch's offset, referred to the input by that preamp's gain. Offsets are measured against the ideal taps of the ladder's resistance scale. Five fixed-seed samples at each corner, `signoff run signoff/agamo.toml` (rows thresholds_missing_codes, thresholds_dnl, thresholds_inl):
+
+| corner | input-referred offset sigma, per sample | pooled sigma | worst offset of any slice | latch offset sigma (at the latch) | lowest preamp gain |
 |---|---|---|---|---|---|
-| tt | 0.666 mV | 0.666 mV | 0.613 mV | 0.516 mV | 0.463 mV |
-| ss_cold | 0.666 mV | 0.666 mV | 0.566 mV | 0.666 mV | 0.566 mV |
-| ff_hot | 0.694 mV | 0.613 mV | 0.711 mV | 0.694 mV | 0.296 mV |
+| tt | 0.817 to 0.969 mV | 0.90 mV | 3.57 mV | 2.60 to 3.03 mV | 8.52 |
+| ss_cold | 0.808 to 0.956 mV | 0.89 mV | 3.52 mV | 2.46 to 2.89 mV | 9.88 |
+| ff_hot | 0.840 to 1.003 mV | 0.93 mV | 3.58 mV | 2.73 to 3.27 mV | 6.99 |
+
+The pooled sigma is the root mean square of the five samples' sigmas. One run took 43 to 70 CPU seconds.
+
+### Supply ripple
+
+The ripple figure is the largest distance of the four phase levels from the level located without ripple, over supply edges 0.5, 1, 2, 4 and 12 ns ahead of a sampling edge at the clk pin (`signoff sim signoff/agamo.toml ripple --corner tt,ss_cold,ff_hot`, extracted core; each search's levels move last by 0.032 LSB, 0.24 mV).
+
+@@RIPPLE_TABLE@@
 
 ### Transition levels on transistors
 
-Eight levels located by the servo on the schematic at tt (`make servo-levels`, 16.6 CPU minutes). The end-point LSB between codes 4 and 60 is 7.411 mV and the largest end-point INL of the eight is -0.105 LSB at code 36.
+Eight levels located by the servo at tt on the extracted core (`signoff sim signoff/agamo.toml servo_levels --corner tt`, the bench of `make servo-levels`). @@LEVELS_TEXT@@
 
-| code | 4 | 12 | 20 | 28 | 36 | 44 | 52 | 60 |
-|---|---|---|---|---|---|---|---|---|
-| level (V) | 0.84042 | 0.89949 | 0.95850 | 1.01759 | 1.07681 | 1.13621 | 1.19581 | 1.25546 |
-
-Corners: tt is typical at 1.8 V and 27 C, ss_cold is slow at 1.62 V and -20 C with high resistance and capacitance, ff_hot is fast at 1.98 V and 85 C with low resistance and capacitance.
+@@LEVELS_TABLE@@
 
 ### Preamplifier gain and bandwidth
 
-From `signoff sim signoff/agamo.toml preamp_gain` (benches/blocks/preamp_gain.sp, schematic), with the StrongARM as load and the tail mirrored from a bench 100 uA into the W 40 L 1 diode.
+From `signoff sim benches/blocks/blocks.toml preamp_gain --corner tt,ss_cold,ff_hot` (benches/blocks/preamp_gain.sp, schematic), with the StrongARM as load and the tail mirrored from a bench 100 uA into the W 40 L 1 diode.
 
 | corner | gain at tap 0.812 / 1.05 / 1.288 V | -3 dB bandwidth | tail current |
 |---|---|---|---|
-| tt | 8.76 / 9.00 / 9.17 | 82 MHz | 28.5 uA |
-| ss_cold | 10.24 / 10.50 / 10.64 | 68 MHz | 28.0 uA |
-| ff_hot | 7.14 / 7.34 / 7.49 | 103 MHz | 29.1 uA |
+| tt | 8.49 / 8.73 / 8.90 | 125 MHz | 42.9 uA |
+| ss_cold | 9.92 / 10.20 / 10.37 | 104 MHz | 42.1 uA |
+| ff_hot | 6.92 / 7.12 / 7.28 | 158 MHz | 43.5 uA |
+
+### Slice
+
+From `signoff sim benches/blocks/blocks.toml slice_tran slice_threshold slice_delay --corner tt,ss_cold,ff_hot` (schematic). The delay is from the clock edge to the SR latch output at small and large overdrive (slice_tran), and from the input's crossing of the tap to the output's change for a sine of 27 mV/ns (slice_delay).
+
+| corner | decision errors, late-step errors | clock to output, small / large overdrive | threshold offset, hysteresis | delay at 27 mV/ns rising / falling | slice power |
+|---|---|---|---|---|---|
+| tt | 0, 0 | 1.13 / 1.02 ns | 0.025 mV, 0 | 1.27 / 1.33 ns | 89 uW |
+| ss_cold | 0, 0 | 1.63 / 1.47 ns | -0.025 mV, 0 | 1.29 / 1.38 ns | 77 uW |
+| ff_hot | 0, 0 | 0.92 / 0.80 ns | 0.025 mV, 0 | 1.17 / 1.23 ns | 101 uW |
+
+The block configuration's mismatch rows, eight fixed-seed samples (`signoff sim benches/blocks/blocks.toml slice_offset strongarm_offset --corner tt,ss_cold,ff_hot --samples 8`, schematic): input-referred slice offset sigma 1.07, 1.08 and 1.17 mV against the row's own 1.1 mV line, and StrongARM with SR latch offset sigma 3.04, 3.09 and 2.89 mV against its own 3 mV line, at tt, ss_cold and ff_hot. Both misses are listed in signoff/pending (see doc/failures.rst); the converter's threshold rows above hold.
 
 ### Ladder
 
-From benches/blocks/ladder_dc.sp (schematic, operating point), run by hand with the kit's corner and resistor parameter files.
+From `signoff sim benches/blocks/blocks.toml ladder_dc --corner tt,ss_cold,ff_hot` (schematic, operating point).
 
-| corner | switch resistance | unit | LSB | span | off current from refp |
-|---|---|---|---|---|---|
-| tt | 12.0 ohm | 31.6 ohm | 7.40 mV | 0.812 to 1.285 V | 0.5 nA |
-| ss, 1.62 V, -20 C, res high | 15.3 ohm | 35.1 ohm | 7.43 mV | 0.811 to 1.286 V | 0.5 nA |
-| ff, 1.98 V, 85 C, res low | 9.9 ohm | 29.0 ohm | 7.38 mV | 0.813 to 1.285 V | 40 nA |
+| corner | switch resistance | unit | LSB | span | ladder power | current with pd high |
+|---|---|---|---|---|---|---|
+| tt | 12.0 ohm | 31.6 ohm | 7.403 mV | 0.8117 to 1.2855 V | 0.117 mW | 0.0005 nA |
+| ss_cold | 15.3 ohm | 35.2 ohm | 7.432 mV | 0.8106 to 1.2862 V | 0.106 mW | 0.0005 nA |
+| ff_hot | 9.9 ohm | 29.0 ohm | 7.376 mV | 0.8127 to 1.2848 V | 0.127 mW | 0.017 nA |
+
+doc/crossings.rst gives the blocks at three more corners that the specification's ranges allow (fast and hot at 1.62 V, and the passives against the transistors).
+
+## The drawn core
+
+layout/core.tcl draws the ladder and the 63 slices in Magic from the kit's device generators as one row of 63 units, each a slice and the ladder unit of its tap, with a dummy unit at each end whose devices have drain, gate and source on one rail. The preamp pair is a 2 x 4 common-centroid array, the StrongARM is mirrored about its axis, and vin (metal4, 8 um) and ck (metal5, 6 um) are spines fed at the middle of the row; layout/spines.md gives their resistance to the farthest slice, 3.6 and 3.0 ohm typical. `make layout` builds it, `make reduced` extracts it with `signoff extract` and reduces the netlist, and `make layout-picture` draws the pictures below.
+
+![core layout](doc/core_layout.png)
+
+![end of the row](doc/core_layout_end.png)
+
+The core is 1285.0 x 292.8 um, 3.7551e+05 um2 (figure core.area_um2). Its extraction holds 29,652 fF of wiring capacitance (figure core.wiring_fF of `signoff run signoff/core.toml`). Summed from the capacitors of Magic's extraction (build/extracted/core.spice), against the estimates that circuits/wires.sp held before the core was drawn:
+
+| net | extracted | former estimate |
+|---|---|---|
+| vin | 2338 fF | 100 fF |
+| ck | 858 fF | 120 fF |
+| nbias | 489 fF | 100 fF |
+| each ladder tap (besides its 5 pF capacitor) | 272 to 277 fF | none |
+| each preamp output | 37 to 38 fF | none |
+| each t[k] inside the core | 12.1 fF | 15 fF (now for the wire to the encoder alone) |
+
+Magic's extraction holds 2,193 transistor fingers, 318 of them shorted dummies. `scripts/reduce_core.py` merges the parallel fingers into one instance each (`m` and `mult`, so the kit's mismatch scales as for the fingers) and drops the shorted dummies, which leaves 1,387 transistors, as many as the schematic, and every capacitor and net; signoff matches it with the schematic and holds its capacitance to Magic's. The ramp took 881 against 1,245 s of analysis at tt with it, with the same codes (doc/failures.rst).
+
+## CPU time
+
+Every transient states its maximum step (1 ns in the converter benches), and the converter decks keep ngspice's default trtol of 7, which the XSPICE bridges would lower to 1, with `set xtrtol=7`. `make step-check` compares the ramp codes and the servo's eight levels at tt with a 250 ps cap and trtol 1: the 128 codes were equal and the levels equal to 0.0001 LSB (doc/failures.rst). `make test` prints each bench's CPU time from its logs (`scripts/cpu_report.py`: ngspice's analysis time of a deck bench, the printed CPU of a command bench); `.ci/run` prints the CPU time of the whole CI.
+
+@@CPU_TABLE@@
 
 ## Use
 
@@ -92,20 +147,25 @@ On a fresh machine, from the root of the checkout:
 
 | command | what it does |
 |---|---|
-| `make ramp` | builds the encoder netlist and runs the converter's 128-conversion ramp at tt |
-| `make test` | builds everything, runs the unit tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make ramp` | builds the encoder netlist and the core's layout and extraction, and runs the converter's 128-conversion ramp at tt |
+| `make test` | builds everything, runs the unit tests, then `signoff run` on each configuration in signoff/, prints each bench's CPU time and signoff/pending |
+| `make layout`, `make reduced`, `make layout-picture` | draws the core in Magic; extracts it and writes the reduced netlist that the benches simulate; draws doc/core_layout*.png |
+| `make servo-levels` | locates eight transition levels on the transistors at tt with the servo |
+| `make step-check` | compares the ramp codes and servo levels at tt with the benches' step control and with a 250 ps cap and trtol 1 (outside CI) |
 
-`.ci/run` installs pytest and calls `make test`. A whole run of `.ci/run` in a fresh clone took 1357 s (23 minutes) of wall time on 8 cores, and ends with SIGNOFF OPEN because the rows in signoff/pending are not built yet. `make servo-levels` locates eight transition levels on the transistors at tt with the servo.
+`signoff sim benches/blocks/blocks.toml BENCH --corner C` runs a block bench, and `signoff sim benches/crossings.toml BENCH --corner C` one at the crossing corners; neither configuration is in CI. `.ci/run` installs pytest and NumPy, checks that the machine's tools are there, calls `make test`, and prints CI's wall and CPU time. It ends with SIGNOFF OPEN because the rows in signoff/pending are not built yet.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| circuits/ | one block a file, hand-written SPICE; ladder.sp, wires.sp and agamo.sp are typed out by scripts/netlists.py |
+| circuits/ | one block a file, hand-written SPICE; core.sp, ladder.sp, wires.sp and agamo.sp are typed out by scripts/netlists.py |
+| layout/ | layout/core.tcl (Magic script of the core), spines.md (spine resistance), picture.py |
 | rtl/ | encoder RTL and its co-simulation wrapper |
 | servo/ | servo loop (SystemVerilog), the instrument that measures transition levels |
-| agamo_measure/ | Python measurement package (code files, DNL and INL, ramp figures, ripple shift) |
-| benches/ | ngspice benches with their post scripts; benches/blocks/ holds block benches |
+| agamo_measure/ | Python measurement package (code files, DNL and INL, ramp figures, ripple shift, sine fit, netlist reading for the threshold bench) |
+| benches/ | ngspice benches with their post scripts; benches/blocks/ holds block benches and their configuration, benches/crossings.toml the crossing corners |
+| scripts/ | netlist generator, reduction of the extracted core, step check, CPU report, encoder synthesis script |
 | tests/ | unit tests, test inputs (tests/cases/) and planted faults (tests/faults/) |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design failures |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design review table, design failures, crossing runs and the layout pictures |
