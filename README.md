@@ -41,7 +41,7 @@ The converter's figures below come from `signoff run signoff/agamo.toml`, which 
 | threshold missing codes, 5 samples | 0 | 0 | 0 | 0 | model (extracted core) |
 | threshold largest \|DNL\|, 5 samples | 0.9 LSB | 0.513 | 0.501 | 0.525 | model (extracted core) |
 | threshold largest end-point \|INL\|, 5 samples | 1.0 LSB | 0.653 | 0.623 | 0.712 | model (extracted core) |
-| supply-ripple shift of the mid-scale transition | 3.7 mV | @@RIPPLE_TT@@ mV | @@RIPPLE_SS@@ mV | @@RIPPLE_FF@@ mV | ripple (extracted core) |
+| supply-ripple shift of the mid-scale transition | 3.7 mV | 0.717 mV | 0.717 mV | 0.770 mV | ripple (extracted core) |
 | wake settle | 500 ns | 379.9 ns | 454.9 ns | 329.9 ns | wake (extracted core) |
 | power-down current | 10 uA | | | 5.83 uA | powerdown (extracted core) |
 | active power | 10 mW | 6.87 mW | | | power (extracted core) |
@@ -70,7 +70,11 @@ The pooled sigma is the root mean square of the five samples' sigmas. One run to
 
 The ripple figure is the largest distance of the four phase levels from the level located without ripple, over supply edges 0.5, 1, 2, 4 and 12 ns ahead of a sampling edge at the clk pin (`signoff sim signoff/agamo.toml ripple --corner tt,ss_cold,ff_hot`, extracted core; each search's levels move last by 0.032 LSB, 0.24 mV).
 
-@@RIPPLE_TABLE@@
+| corner | 0.5 ns | 1 ns | 2 ns | 4 ns | 12 ns | CPU, reference and rippled runs |
+|---|---|---|---|---|---|---|
+| tt | 0.568 mV | 0.717 mV | 0.717 mV | 0.235 mV | 0.086 mV | 1.91 + 7.50 min |
+| ss_cold | 0.568 mV | 0.717 mV | 0.235 mV | 0.235 mV | 0.086 mV | 1.95 + 7.56 min |
+| ff_hot | 0.717 mV | 0.770 mV | 0.717 mV | 0.235 mV | 0.235 mV | 1.91 + 7.51 min |
 
 ### Transition levels on transistors
 

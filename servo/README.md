@@ -31,7 +31,7 @@ Once the transition is bracketed the error is at most `EPSILON^(UPDATES-1)` LSB 
 | `RESULTS` | `servo_codes.txt` | code file, written during the run |
 | `START` | empty | start file, read at time zero when named |
 
-The file names are relative to the working directory of the simulator. A start file holds a level in volts and a step in LSB (`1.047158935 0.25`). The integrators then start at that level with that step, in place of the ideal transition and 1 LSB, and the targets file must hold one code. The supply-ripple bench starts each rippled search at the level located without ripple with a quarter-LSB step, so six updates locate the level to 0.019 LSB and reach 0.6 LSB (4.5 mV) either side. A shift beyond that reach is read as about 0.6 LSB, still above the 0.5 LSB limit. A start file that is named but absent or unreadable, a level outside the DAC range or a step outside 0 to 1 LSB fails the run. The targets file holds decimal codes from 1 to 2^BITS-1, separated by white space, each at most once. A file that is absent, empty, repeats a code, or holds a code out of range or anything else fails the run at time zero.
+The file names are relative to the working directory of the simulator. A start file holds a level in volts and a step in LSB (`1.047158935 0.25`). The integrators then start at that level with that step, in place of the ideal transition and 1 LSB, and the targets file must hold one code, which it may repeat: every search of it starts at the start level. The supply-ripple bench runs its five rippled searches (one a supply-edge lead) so in one transient. Each starts at the level located without ripple with a quarter-LSB step, so five updates move the level last by 0.032 LSB and reach 0.58 LSB (4.3 mV) either side. A shift beyond that reach is read as about 0.58 LSB, still above the 0.5 LSB limit. At the start of each search the servo prints `servo: search N of code C from T ns`; search 0 applies its first level one falling edge later, every other search at that edge, so a search of P phases and U updates lasts P × U + 1 periods, and a bench that changes its conditions between searches checks its plan against these lines. A start file that is named but absent or unreadable, a level outside the DAC range or a step outside 0 to 1 LSB fails the run. The targets file holds decimal codes from 1 to 2^BITS-1, separated by white space, each at most once unless a start file is named, and at most 2^BITS of them. A file that is absent, empty, repeats a code without a start file, holds two codes with one, or holds a code out of range or anything else fails the run at time zero.
 
 ## Timing
 
@@ -64,7 +64,7 @@ The code file is plain text with one item a line, each line ended by a newline.
 | closing | `end` | `end` |
 | failure, in place of the rest | `failed` and a reason | `failed latency 2 periods, expected 1` |
 
-Levels are written for each target in the order of the targets file, phases 0 to P-1. A failed run has no closing line. The reader in `agamo_measure/codefile.py` rejects a file that is empty, cut inside a line, shorter than the header count (a cut at a line boundary), garbled in any line, without its closing line, followed by text after it, or with a duplicate code and phase, a latency other than 1, or a `failed` line. Each error names the file, the line and the problem.
+Levels are written for each target in the order of the targets file, phases 0 to P-1. A failed run has no closing line. The reader in `agamo_measure/codefile.py` rejects a file that is empty, cut inside a line, shorter than the header count (a cut at a line boundary), garbled in any line, without its closing line, followed by text after it, or with a duplicate code and phase, a latency other than 1, or a `failed` line. Each error names the file, the line and the problem. A run of repeated searches of one code is read by `read_searches`, which gives one code file for each search in order and rejects a second code or a phase out of order.
 
 ## Measurement package
 
@@ -104,6 +104,7 @@ Only one Icarus d_cosim instance can run in one ngspice process. A second one st
 | `test_bad_targets_fail` | repeated and absent targets file | run fails and the reader rejects the file |
 | `test_ripple_phases_from_start` | ripple chain, one target started at its level without ripple, 0.5 LSB step, six updates | each phase level within 0.5 × 0.6^5 LSB of its shift |
 | `test_bad_start_fails` | absent, garbled and out-of-range start file | run fails and the reader rejects the file |
-| `test_start_needs_one_target` | start file with four targets | run fails and the reader rejects the file |
+| `test_start_needs_one_code` | start file with four different targets | run fails and the reader rejects the file |
+| `test_repeated_searches_from_start` | ripple chain, code 128 three times from a start file, 0.5 LSB step, six updates | three searches, each phase level within 0.5 × 0.6^5 LSB of its shift, the last two searches 25 periods apart |
 
 `make measure-test` runs `tests/test_measure.py` on the hand-written files `tests/cases/codes_*.txt`. A missing iverilog or vvp fails the servo tests.
