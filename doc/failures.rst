@@ -96,7 +96,10 @@ edges of that search's samples (a search of four phases takes 4 x updates + 1 pe
 run when a search begins away from its planned falling edge or a supply edge lies more than 30 ps from
 its planned lead. Each search now takes five updates from a quarter-LSB step (last move 0.032 LSB,
 reach 0.58 LSB, beyond the row's 0.5 LSB). ``tests/servo`` holds three searches of one code from a start
-file, and ``tests/test_measure.py`` the reader of repeated searches.
+file, and ``tests/test_measure.py`` the reader of repeated searches. The bench then took 9.41, 9.52 and
+9.42 CPU minutes at tt, ss_cold and ff_hot (``signoff sim signoff/agamo.toml ripple --corner
+tt,ss_cold,ff_hot``, extracted core, four runs at once), and read 0.717, 0.717 and 0.771 mV, against 0.713,
+0.424 and 0.713 mV from the six separate runs with six updates.
 
 Ripple edges placed against the clock source
 --------------------------------------------

@@ -31,7 +31,7 @@ The transistor top cell is `agamo` (circuits/agamo.sp) with ports vdda vssa vin 
 
 ## Results
 
-The converter's figures below come from `signoff run signoff/agamo.toml`, which simulates the drawn core extracted by Magic (capacitance only, ``signoff/agamo.toml`` key `extracted`), reduced by `scripts/reduce_core.py` to one instance for each set of parallel fingers with the shorted dummies dropped, and the schematic of everything outside the core (bias, clock driver, wire estimates, kit buffers, the encoder's gate netlist in Icarus). Corners: tt is typical at 1.8 V and 27 C, ss_cold is slow at 1.62 V and -20 C with high resistance and capacitance, ff_hot is fast at 1.98 V and 85 C with low resistance and capacitance. The real-number model and the encoder's OpenROAD flow are not built yet, so their rows stand open in signoff/pending.
+The converter's figures below come from `signoff run signoff/agamo.toml` as `.ci/run` ran it on a fresh clone (the separate runs named below gave the same figures). It simulates the drawn core extracted by Magic (capacitance only, key `extracted` of signoff/agamo.toml), reduced by `scripts/reduce_core.py` to one instance for each set of parallel fingers with the shorted dummies dropped, and the schematic of everything outside the core (bias, clock driver, wire estimates, kit buffers, the encoder's gate netlist in Icarus). Corners: tt is typical at 1.8 V and 27 C, ss_cold is slow at 1.62 V and -20 C with high resistance and capacitance, ff_hot is fast at 1.98 V and 85 C with low resistance and capacitance. The real-number model and the encoder's OpenROAD flow are not built yet, so their rows stand open in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | bench (netlist) |
 |---|---|---|---|---|---|
@@ -39,15 +39,15 @@ The converter's figures below come from `signoff run signoff/agamo.toml`, which 
 | ramp first and last code | 0, 63 | 0, 63 | 0, 63 | 0, 63 | ramp (extracted core) |
 | ramp decreases, largest step | 0, 2 | 0, 1 | 0, 1 | 0, 1 | ramp (extracted core) |
 | threshold missing codes, 5 samples | 0 | 0 | 0 | 0 | model (extracted core) |
-| threshold largest \|DNL\|, 5 samples | 0.9 LSB | 0.513 | 0.501 | 0.525 | model (extracted core) |
-| threshold largest end-point \|INL\|, 5 samples | 1.0 LSB | 0.653 | 0.623 | 0.712 | model (extracted core) |
-| supply-ripple shift of the mid-scale transition | 3.7 mV | 0.717 mV | 0.717 mV | 0.770 mV | ripple (extracted core) |
+| threshold largest \|DNL\|, 5 samples | 0.9 LSB | 0.5127 | 0.5007 | 0.5247 | model (extracted core) |
+| threshold largest end-point \|INL\|, 5 samples | 1.0 LSB | 0.6529 | 0.6231 | 0.7120 | model (extracted core) |
+| supply-ripple shift of the mid-scale transition | 3.7 mV | 0.7170 mV | 0.7170 mV | 0.7705 mV | ripple (extracted core) |
 | wake settle | 500 ns | 379.9 ns | 454.9 ns | 329.9 ns | wake (extracted core) |
-| power-down current | 10 uA | | | 5.83 uA | powerdown (extracted core) |
-| active power | 10 mW | 6.87 mW | | | power (extracted core) |
-| bias start-up | 500 ns | 89.6 ns | 119.7 ns | 73.3 ns | startup (schematic: bias and tail line alone) |
-| SNDR, 18.125 MHz sine, 64 samples (project's stretch row) | 35 dB | 35.14 dB | 36.63 dB | 35.01 dB | sine (extracted core) |
-| SNDR, 3.125 MHz sine, 64 samples (project's row) | 35 dB | 36.70 dB | | | sine_3mhz (extracted core) |
+| power-down current | 10 uA | | | 5.834 uA | powerdown (extracted core) |
+| active power | 10 mW | 6.8653 mW | | | power (extracted core) |
+| bias start-up | 500 ns | 89.61 ns | 119.73 ns | 73.28 ns | startup (schematic: bias, ladder and the 63 preamps on the tail line) |
+| SNDR, 18.125 MHz sine, 64 samples (project's stretch row) | 35 dB | 35.143 dB | 36.633 dB | 35.008 dB | sine (extracted core) |
+| SNDR, 3.125 MHz sine, 64 samples (project's row) | 35 dB | 36.7 dB | | | sine_3mhz (extracted core) |
 | encoder bench failures | 0 | 0 | | | logic (Icarus, no corner) |
 | encoder unknown outputs after reset | 0 | 0 | | | logic (Icarus, no corner) |
 | staircase thermometer errors | 0 | 0 | 0 | 0 | staircase, `signoff run signoff/core.toml` (extracted core alone) |
@@ -78,9 +78,11 @@ The ripple figure is the largest distance of the four phase levels from the leve
 
 ### Transition levels on transistors
 
-Eight levels located by the servo at tt on the extracted core (`signoff sim signoff/agamo.toml servo_levels --corner tt`, the bench of `make servo-levels`). @@LEVELS_TEXT@@
+Eight levels located by the servo at tt on the extracted core (`signoff sim signoff/agamo.toml servo_levels --corner tt`, the bench of `make servo-levels`). The end-point LSB between codes 4 and 60 is 7.400 mV and the largest end-point INL of the eight is +0.016 LSB at code 36. The run took 11.05 CPU minutes; it is outside CI.
 
-@@LEVELS_TABLE@@
+| code | 4 | 12 | 20 | 28 | 36 | 44 | 52 | 60 |
+|---|---|---|---|---|---|---|---|---|
+| level (V) | 0.84148 | 0.90068 | 0.95992 | 1.01914 | 1.07839 | 1.13747 | 1.19670 | 1.25587 |
 
 ### Preamplifier gain and bandwidth
 
@@ -141,7 +143,24 @@ Magic's extraction holds 2,193 transistor fingers, 318 of them shorted dummies. 
 
 Every transient states its maximum step (1 ns in the converter benches), and the converter decks keep ngspice's default trtol of 7, which the XSPICE bridges would lower to 1, with `set xtrtol=7`. `make step-check` compares the ramp codes and the servo's eight levels at tt with a 250 ps cap and trtol 1: the 128 codes were equal and the levels equal to 0.0001 LSB (doc/failures.rst). `make test` prints each bench's CPU time from its logs (`scripts/cpu_report.py`: ngspice's analysis time of a deck bench, the printed CPU of a command bench); `.ci/run` prints the CPU time of the whole CI.
 
-@@CPU_TABLE@@
+CPU time of each bench in `.ci/run` on a fresh clone (8 cores, every bench's runs at once as signoff schedules them), from `scripts/cpu_report.py`:
+
+| bench | runs | CPU minutes | planned (architecture) |
+|---|---|---|---|
+| ramp | 3 corners | 23.5 (7.8 a corner) | 6 a corner |
+| ripple | 3 corners, 2 ngspice runs each | 27.9 (9.3 a corner) | 10 a corner |
+| model (thresholds) | 3 corners x 5 samples | 14.3 (0.95 a run) | 2 a run |
+| sine (18.125 MHz) | 3 corners | 13.5 | |
+| sine_3mhz | tt | 4.5 | |
+| wake | 3 corners | 8.1 (2.7 a corner) | 3 a corner |
+| power | tt | 2.7 | |
+| powerdown | ff_hot | 0.7 | |
+| startup | 3 corners | 1.2 | |
+| logic | Icarus | not logged (seconds) | |
+| staircase (signoff/core.toml) | 3 corners | 9.6 (3.2 a corner) | 4 a corner |
+| all benches | | 106.0 | |
+
+The whole of `.ci/run` took 123.3 CPU minutes (7294 s user and 103 s system, from `/usr/bin/time` and the script's own `times` line) and 1617 s of wall time on 8 cores, against the budget of 150 CPU minutes. The 17 minutes beyond the benches are the builds, the core's extraction in `make reduced` and in the sign-off run, the core's DRC, LVS and extraction checks, the two faults (the start-up injector's three runs and the tap via's layout rebuild and LVS) and the unit tests. The ramp is over its planned 6 CPU minutes a corner: with the 5 pF tap capacitors and the extracted wiring, most of its time points fall on the 63 latches' decisions at every clock edge, and the settings that would have saved more (trtol 14, device bypass) moved codes or levels (doc/failures.rst). The CI total is within budget with it.
 
 ## Use
 
