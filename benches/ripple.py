@@ -76,9 +76,9 @@ class Run:
     def supply(self, vdd, pin_delay):
         """vdda as a PWL: a 10 MHz square of 1 ns edges, rising the search's lead before every
         fourth rising clk edge at the pin and falling two periods later."""
-        low, high = vdd - AMPLITUDE / 2, vdd + AMPLITUDE / 2
         if not self.rippled:
             return f"vvdda vdda 0 {vdd:g}"
+        low, high = vdd - AMPLITUDE / 2, vdd + AMPLITUDE / 2
         points = [(0.0, low)]
         level = low
         edge = 0
@@ -93,10 +93,10 @@ class Run:
         body = " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
         return f"vvdda vdda 0 pwl({body})"
 
-    def planned_leads(self, pin_delay, edges):
-        """Planned lead of each measured supply edge, found by the rising clk edge that follows it."""
+    def planned_leads(self, pin_delay, clock_edges):
+        """Planned lead of each measured supply edge, given the rising clk pin edge that follows it."""
         first = CLOCK_START + CLOCK_EDGE / 2 + pin_delay
-        return np.array([self.lead_at(int(round((edge - first) / PERIOD))) for edge in edges])
+        return np.array([self.lead_at(int(round((edge - first) / PERIOD))) for edge in clock_edges])
 
 
 def lead_name(lead_ns):
@@ -223,8 +223,8 @@ def simulate(run, run_folder, header, netlist, vdd, pin_delay=0.0, start=None):
     except CodeFileError as error:
         raise RunFailed(str(error)) from None
     if len(found) != searches or any(codes.phases != run.phases for codes in found):
-        raise RunFailed(f"{folder}/servo_codes.txt: {len(found)} searches of {found[0].phases} phases, "
-                        f"not {searches} of {run.phases}")
+        raise RunFailed(f"{folder}/servo_codes.txt: {len(found)} searches of {[codes.phases for codes in found]} "
+                        f"phases, not {searches} of {run.phases}")
     starts = search_starts(text)
     if len(starts) != searches:
         raise RunFailed(f"{folder}/run.log: {len(starts)} search lines of the servo, not {searches}")

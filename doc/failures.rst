@@ -234,7 +234,10 @@ folder, one ngspice thread each):
   keeps every capacitor and net. The core then holds 1,387 transistors, as many as the schematic. The
   whole ramp took 881 s of analysis at tt, against 1,245 s, with the same codes. ``signoff run
   signoff/core.toml`` matches it with the schematic and its capacitance with Magic's (``extracted``
-  key, ``make reduced``).
+  key, ``make reduced``). The first ``make reduced`` after the key was set stopped with "X3: already
+  multiplied": with the key set, ``signoff extract`` writes the project's own netlist, so the script was
+  handed its own output. The key now reads the variable ``extracted_core``, and ``make reduced`` extracts
+  with ``-D extracted_core=`` to get Magic's netlist.
 * The encoder's XSPICE bridges make ngspice lower its truncation-error tolerance trtol from 7 to 1 for
   the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), which set the time step of the
   analog part too. ``set xtrtol=7`` before each transient keeps ngspice's default: 1,553 time points and
