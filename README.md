@@ -143,24 +143,24 @@ Magic's extraction holds 2,193 transistor fingers, 318 of them shorted dummies. 
 
 Every transient states its maximum step (1 ns in the converter benches), and the converter decks keep ngspice's default trtol of 7, which the XSPICE bridges would lower to 1, with `set xtrtol=7`. `make step-check` compares the ramp codes and the servo's eight levels at tt with a 250 ps cap and trtol 1: the 128 codes were equal and the levels equal to 0.0001 LSB (doc/failures.rst). `make test` prints each bench's CPU time from its logs (`scripts/cpu_report.py`: ngspice's analysis time of a deck bench, the printed CPU of a command bench); `.ci/run` prints the CPU time of the whole CI.
 
-CPU time of each bench in `.ci/run` on a fresh clone (8 cores, every bench's runs at once as signoff schedules them), from `scripts/cpu_report.py`:
+CPU time of each bench in `.ci/run` on a fresh clone of commit 94cd292 (8 cores, every bench's runs at once as signoff schedules them), from `scripts/cpu_report.py`:
 
 | bench | runs | CPU minutes | planned (architecture) |
 |---|---|---|---|
-| ramp | 3 corners | 23.5 (7.8 a corner) | 6 a corner |
-| ripple | 3 corners, 2 ngspice runs each | 27.9 (9.3 a corner) | 10 a corner |
-| model (thresholds) | 3 corners x 5 samples | 14.3 (0.95 a run) | 2 a run |
-| sine (18.125 MHz) | 3 corners | 13.5 | |
+| ramp | 3 corners | 24.3 (8.1 a corner) | 6 a corner |
+| ripple | 3 corners, 2 ngspice runs each | 28.6 (9.5 a corner) | 10 a corner |
+| model (thresholds) | 3 corners x 5 samples | 14.6 (1.0 a run) | 2 a run |
+| sine (18.125 MHz) | 3 corners | 13.8 | |
 | sine_3mhz | tt | 4.5 | |
-| wake | 3 corners | 8.1 (2.7 a corner) | 3 a corner |
-| power | tt | 2.7 | |
+| wake | 3 corners | 8.5 (2.8 a corner) | 3 a corner |
+| power | tt | 2.9 | |
 | powerdown | ff_hot | 0.7 | |
-| startup | 3 corners | 1.2 | |
+| startup | 3 corners | 1.5 | |
 | logic | Icarus | not logged (seconds) | |
-| staircase (signoff/core.toml) | 3 corners | 9.6 (3.2 a corner) | 4 a corner |
-| all benches | | 106.0 | |
+| staircase (signoff/core.toml) | 3 corners | 9.4 (3.1 a corner) | 4 a corner |
+| all benches | | 108.8 | |
 
-The whole of `.ci/run` took 123.3 CPU minutes (7294 s user and 103 s system, from `/usr/bin/time` and the script's own `times` line) and 1617 s of wall time on 8 cores, against the budget of 150 CPU minutes. The 17 minutes beyond the benches are the builds, the core's extraction in `make reduced` and in the sign-off run, the core's DRC, LVS and extraction checks, the two faults (the start-up injector's three runs and the tap via's layout rebuild and LVS) and the unit tests. The ramp is over its planned 6 CPU minutes a corner: with the 5 pF tap capacitors and the extracted wiring, most of its time points fall on the 63 latches' decisions at every clock edge, and the settings that would have saved more (trtol 14, device bypass) moved codes or levels (doc/failures.rst). The CI total is within budget with it.
+The whole of `.ci/run` (commit 94cd292) took 125.7 CPU minutes (7439 s user and 102 s system, from `/usr/bin/time` and the script's own `times` line) and 1580 s of wall time on 8 cores, against the budget of 150 CPU minutes; the run before it (commit fcd98e5) took 123.3. The 17 minutes beyond the benches are the builds, the core's extraction in `make reduced` and in the sign-off run, the core's DRC, LVS and extraction checks, the two faults (the start-up injector's three runs and the tap via's layout rebuild and LVS) and the unit tests. The ramp is over its planned 6 CPU minutes a corner: with the 5 pF tap capacitors and the extracted wiring, most of its time points fall on the 63 latches' decisions at every clock edge, and the settings that would have saved more (trtol 14, device bypass) moved codes or levels (doc/failures.rst). The CI total is within budget with it.
 
 ## Use
 
