@@ -4,7 +4,7 @@ SIGNOFF_RUNS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
 .PHONY: all netlists check-netlists test unit-test signoff ramp clean
 
-all: netlists encoder servo-cosim servo-cosim-ripple
+all: netlists encoder servo-cosim servo-cosim-ripple servo-cosim-agree
 
 include rtl/Makefile.inc
 include servo/Makefile.inc

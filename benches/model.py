@@ -11,30 +11,65 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from agamo_measure.codefile import CodeFileError  # noqa: E402
+from agamo_measure.ladder_drag import fit_drag  # noqa: E402
+from agamo_measure.linearity import file_linearity  # noqa: E402
 from agamo_measure.netlist import NetlistError, find_core, flatten, preamp_load, subcircuits  # noqa: E402
+from agamo_measure.sndr import read_codes  # noqa: E402
+from agamo_measure.spectrum import spectrum  # noqa: E402
 from agamo_measure.thresholds import (REFP, SLICES, Crossing, ladder_from_operating_point,  # noqa: E402
-                                      refer, threshold_figures, zero_crossing)
+                                      offsets, refer, threshold_figures, zero_crossing)
 
 BLOCKS = ROOT / "benches/blocks"
 CIRCUITS = ROOT / "circuits"
+MODEL = ROOT / "model"
 SWEEP_DECK = BLOCKS / "threshold_sweep.sp"
 LATCH_DECK = BLOCKS / "latch_offsets.sp"
-LATCH_CELLS = ("preamp.sp", "strongarm.sp", "srlatch.sp", "clkdrv.sp", "wires.sp")
+TIMING_DECK = BLOCKS / "slice_timing.sp"
+LATCH_CELLS = ("preamp.sp", "strongarm.sp", "srlatch.sp", "slice.sp", "clkdrv.sp", "wires.sp")
+MODEL_SOURCES = (MODEL / "agamo_model.sv", ROOT / "rtl/agamo_encoder.sv")
+SERVO_SOURCES = (MODEL / "model_servo.sv", ROOT / "servo/servo.sv")
+SINE_SOURCES = (MODEL / "model_sine.sv",)
 
 SWEEP_LOW = 0.79
 SWEEP_HIGH = 1.31
 SWEEP_HOLD = 100e-9
-# 0.1 mV/ns, so a 40 ns step moves vin 4 mV
-SWEEP_RAMP = 5.2e-6
+# 0.2 mV/ns, so a 40 ns step moves vin 8 mV; the crossings were within 0.035 mV of those at 0.1 mV/ns (tt)
+SWEEP_RAMP = 2.6e-6
 SWEEP_MAX_STEP = 40e-9
+# then a full-scale ramp at the slope of the near-nyquist sine, and the taps of these slices recorded
+# as the ladder pulls them back
+DRAG_RAMP = 19.2e-9
+DRAG_AFTER = 250e-9
+DRAG_SLICES = (8, 16, 32, 48, 56)
 REFERENCE_OHM = 50.0
 
-# bisection at the latch input, 20 mV either way in 8 steps of one conversion
-LATCH_RANGE = 20e-3
-LATCH_STEPS = 8
+# bisection at the latch input, 16 mV either way in 5 steps of one conversion (1 mV, about 0.12 mV
+# at the preamp input)
+LATCH_RANGE = 16e-3
+LATCH_STEPS = 5
 LATCH_MAX_STEP = 1e-9
 # preamp drain and wiring at each latch input
 LATCH_INPUT_CAP = "50f"
+
+# one slice: a ramp of +-6 mV about its tap, 60 conversions each way, for the hysteresis, then the
+# crossing time of a full-scale sine near nyquist bisected to 5 ps, rising and falling
+PERIOD = 25e-9
+TIMING_FIRST_EDGE = 20e-9
+TIMING_SPAN = 6e-3
+TIMING_HALF = 60 * PERIOD
+TIMING_RAMP_MAX_STEP = 1e-9
+TIMING_WINDOW = 4e-9
+TIMING_STEPS = 10
+TIMING_MAX_STEP = 50e-12
+TIMING_OUTPUT_LOAD = "15f"
+
+# the model's sine: coherent, near nyquist, at the full-scale amplitude of the transistor sine benches
+SINE_SAMPLES = 4096
+SINE_CYCLES = 1857
+SINE_AMPLITUDE = 0.238
+SINE_MIDDLE = 1.05
+CLOCK = 1 / PERIOD
 
 SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
@@ -149,21 +184,29 @@ def read_printed(path, names, rows):
 def sweep_thresholds(folder, core, ports, cells, header, netlist):
     outputs = [f"v({node})" for item in core.slices for node in (item.outp, item.outn)]
     ladder_nodes = ["v(refp)", f"v({core.ladder_top})", "v(refn)"]
-    stop = 2 * SWEEP_HOLD + 2 * SWEEP_RAMP
-    values = {"ports": " ".join(ports), "top": core.ladder_top, "outputs": " ".join(outputs),
+    taps = [f"v({core.slices[k - 1].tap})" for k in DRAG_SLICES]
+    slow_end = 2 * SWEEP_HOLD + 2 * SWEEP_RAMP
+    fast_start = slow_end + SWEEP_HOLD
+    stop = fast_start + DRAG_RAMP + DRAG_AFTER
+    pieces = np.concatenate([[0.0], np.linspace(0, DRAG_RAMP, 21) + SWEEP_HOLD,
+                             SWEEP_HOLD + DRAG_RAMP + np.arange(1, 26) * DRAG_AFTER / 25])
+    levels = np.interp(pieces, [SWEEP_HOLD, SWEEP_HOLD + DRAG_RAMP], [SWEEP_LOW, SWEEP_HIGH])
+    fast_points = " ".join(f"{slow_end + time:.6g} {level:.6g}" for time, level in zip(pieces, levels))
+    values = {"ports": " ".join(ports), "top": core.ladder_top, "outputs": " ".join(outputs), "taps": " ".join(taps),
               "low": SWEEP_LOW, "high": SWEEP_HIGH, "ramp": f"{SWEEP_RAMP:g}", "hold": f"{SWEEP_HOLD:g}",
-              "step": f"{SWEEP_MAX_STEP / 2:g}", "stop": f"{stop:g}", "max_step": f"{SWEEP_MAX_STEP:g}"}
+              "fast_points": fast_points, "step": f"{SWEEP_MAX_STEP / 2:g}", "stop": f"{stop:g}",
+              "max_step": f"{SWEEP_MAX_STEP:g}"}
     deck = write_deck(folder, "threshold_sweep", SWEEP_DECK, values, cells, header, netlist)
     cpu = simulate(deck)
 
-    columns = read_columns(folder / "sweep.txt", ["time", "v(vin)", *ladder_nodes, *outputs])
+    columns = read_columns(folder / "sweep.txt", ["time", "v(vin)", *ladder_nodes, *outputs, *taps])
     times, vin = columns[0], columns[1]
     refp, top, refn = (column[0] for column in columns[2:5])
     ladder = ladder_from_operating_point(refp, top, refn, (REFP - refp) / REFERENCE_OHM)
 
     # the falling ramp is read backwards, so that both see vin rising
     up = np.flatnonzero((times >= SWEEP_HOLD) & (times <= SWEEP_HOLD + SWEEP_RAMP))
-    down = np.flatnonzero((times >= 2 * SWEEP_HOLD + SWEEP_RAMP) & (times <= stop))[::-1]
+    down = np.flatnonzero((times >= 2 * SWEEP_HOLD + SWEEP_RAMP) & (times <= slow_end))[::-1]
     crossings, lags = [], []
     for k, item in enumerate(core.slices, start=1):
         outp, outn = columns[2 * k + 3], columns[2 * k + 4]
@@ -174,7 +217,18 @@ def sweep_thresholds(folder, core, ports, cells, header, netlist):
         crossings.append(Crossing(*(float(np.mean([getattr(one, name) for one in both]))
                                     for name in ("vin", "gain", "common_mode"))))
         lags.append((both[0].vin - both[1].vin) / 2)
-    return ladder, crossings, float(np.mean(lags)), cpu
+
+    # tap drag from the fast ramp, each tap against its value before it
+    fast = np.flatnonzero(times >= fast_start)
+    if len(fast) < 40 or times[-1] < stop * (1 - 1e-9):
+        raise RunFailed(f"sweep: {len(fast)} time points after the fast ramp began, the run ends at {times[-1]:g} s")
+    recorded = np.column_stack([column[fast] - column[fast[0]] for column in columns[-len(taps):]])
+    try:
+        drag = fit_drag(times[fast], vin[fast], recorded, DRAG_SLICES, ladder.taps(SLICES), ladder.scale,
+                        ladder.switch_ohm)
+    except ValueError as error:
+        raise RunFailed(f"sweep: tap drag: {error}") from None
+    return ladder, crossings, float(np.mean(lags)), drag, cpu
 
 
 def latch_instances(common, load):
@@ -222,6 +276,114 @@ def latch_offsets(folder, crossings, load, wires, cells, header, netlist):
     return offset, int(np.sum(unresolved)), cpu
 
 
+def ramp_switching(times, vin, clock, output, rising, supply, turn):
+    """Input at the edge where a slice's decision first changes along one half of the ramp (up
+    before the turn, down after it), midway between the edges before and after."""
+    half_supply = supply / 2
+    edges = times[np.flatnonzero((clock[:-1] < half_supply) & (clock[1:] >= half_supply)) + 1]
+    edges = edges[(edges < turn) if rising else (edges > turn) & (edges + PERIOD / 2 < times[-1])]
+    if len(edges) < 4:
+        raise RunFailed(f"ramp {'up' if rising else 'down'} holds {len(edges)} conversions")
+    levels = np.interp(edges, times, vin)
+    states = np.interp(edges + PERIOD / 2, times, output) > half_supply
+    # a negative hysteresis toggles the decision between the two switching points; the first
+    # change is the one from the state held before
+    changes = np.flatnonzero(states[1:] != states[:-1])
+    if len(changes) == 0 or states[0] == rising or states[-1] != rising:
+        raise RunFailed(f"ramp {'up' if rising else 'down'}: decisions {''.join('1' if x else '0' for x in states)} "
+                        "do not start and end on the two sides of the tap")
+    return float((levels[changes[0]] + levels[changes[0] + 1]) / 2)
+
+
+def slice_timing(folder, cells, header, netlist, supply):
+    values = {
+        "first_edge": f"{TIMING_FIRST_EDGE:g}", "frequency": f"{SINE_CYCLES / SINE_SAMPLES * CLOCK:.9g}",
+        "output_load": TIMING_OUTPUT_LOAD, "span": f"{TIMING_SPAN:g}", "half": f"{TIMING_HALF:g}",
+        "ramp_stop": f"{TIMING_FIRST_EDGE - PERIOD / 2 + 2 * TIMING_HALF + PERIOD:g}",
+        "ramp_max_step": f"{TIMING_RAMP_MAX_STEP:g}", "amplitude": f"{SINE_AMPLITUDE:g}",
+        "window": f"{TIMING_WINDOW:g}", "steps": TIMING_STEPS, "delay_max_step": f"{TIMING_MAX_STEP:g}",
+        "half_supply": f"{supply / 2:g}",
+    }
+    deck = write_deck(folder, "slice_timing", TIMING_DECK, values, cells, header, netlist)
+    cpu = simulate(deck)
+
+    times, vin, clock, output = read_columns(folder / "ramp.txt", ["time", "v(vin)", "v(ck)", "v(t)"])
+    turn = TIMING_FIRST_EDGE - PERIOD / 2 + TIMING_HALF
+    up = ramp_switching(times, vin, clock, output, True, supply, turn)
+    down = ramp_switching(times, vin, clock, output, False, supply, turn)
+    rising, falling = read_printed_scalars(folder / "delay.txt", ["rising", "falling"])
+    for name, value in (("rising", rising), ("falling", falling)):
+        if not 0 < value < TIMING_WINDOW - 2 * TIMING_WINDOW / 2 ** TIMING_STEPS:
+            raise RunFailed(f"slice delay {name} {value * 1e9:.3f} ns lies at the end of its bisection window")
+    return {"hysteresis": up - down, "threshold": (up + down) / 2, "delay_rising": rising,
+            "delay_falling": falling}, cpu
+
+
+def read_printed_scalars(path, names):
+    """Scalars written by 'print a b > file' as lines 'a = value'."""
+    if not path.exists():
+        raise RunFailed(f"{path} is missing")
+    found = {}
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0] in names:
+            try:
+                found[words[0]] = float(words[2])
+            except ValueError:
+                raise RunFailed(f"{path}: unreadable line {line.strip()}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RunFailed(f"{path}: no value of {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def write_parameters(path, ladder, drag, offsets, hysteresis, delay):
+    lines = [f"scale {ladder.scale:.9g}", f"switch_ohm {ladder.switch_ohm:.9g}", f"drag_above {drag.above:.9g}",
+             f"drag_below {drag.below:.9g}", f"tap_farad {drag.farad:.9g}", f"share_width {drag.width:.9g}"]
+    lines += [f"{k} {offset:.9g} {hysteresis:.9g} {delay * 1e9:.9g}" for k, offset in enumerate(offsets, start=1)]
+    path.write_text("\n".join(lines + ["end", ""]))
+
+
+def icarus(folder, name, sources, top, parameters=()):
+    """Compiles and runs one model bench in the run folder; returns its CPU seconds."""
+    vvp = folder / f"{name}.vvp"
+    options = [f"-P{top}.{key}={value}" for key, value in parameters]
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", top, *options, *map(str, sources)],
+                              cwd=folder, capture_output=True, text=True)
+    if compiled.returncode != 0 or compiled.stderr.strip():
+        raise RunFailed(f"iverilog {name}: {(compiled.stderr or compiled.stdout).strip()}")
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["vvp", "-n", vvp.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    text = log_path.read_text(errors="replace")
+    if os.waitstatus_to_exitcode(status) != 0 or re.search(r"FATAL|ERROR|error|failed", text):
+        raise RunFailed(f"{log_path}: model run failed: {text.strip().splitlines()[-1] if text.strip() else 'no output'}")
+    return usage.ru_utime + usage.ru_stime
+
+
+def model_linearity(folder, targets=range(1, SLICES + 1)):
+    (folder / "servo_targets.txt").write_text("".join(f"{code}\n" for code in targets))
+    cpu = icarus(folder, "model_servo", [*MODEL_SOURCES, *SERVO_SOURCES], "model_servo")
+    try:
+        result = file_linearity(folder / "servo_codes.txt")
+    except (CodeFileError, ValueError) as error:
+        raise RunFailed(f"model servo: {error}") from None
+    return result, cpu
+
+
+def model_sine(folder):
+    cpu = icarus(folder, "model_sine", [*MODEL_SOURCES, *SINE_SOURCES], "model_sine")
+    try:
+        codes = read_codes(folder / "model_sine_codes.txt")
+        result = spectrum(codes, SINE_CYCLES)
+    except (OSError, ValueError) as error:
+        raise RunFailed(f"model sine: {error}") from None
+    if len(codes) != SINE_SAMPLES:
+        raise RunFailed(f"model sine: {len(codes)} codes, not {SINE_SAMPLES}")
+    return result, cpu
+
+
 def read_cells(netlist):
     """Cells of the sign-off netlist, with the project's own files for the levels above its leaves."""
     netlist_cells = subcircuits(netlist.read_text())
@@ -235,14 +397,9 @@ def read_cells(netlist):
     return cells, "core" in given, core_lines, latch_lines
 
 
-def main():
-    started = time.process_time()
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    for needed in (SWEEP_DECK, LATCH_DECK, header, netlist):
-        if not needed.exists():
-            raise SystemExit(f"model: {needed} is missing")
-
+def model_parameters(folder, header, netlist, supply, cpu):
+    """Runs the block benches of one corner and sample, writes the model's parameter file and
+    returns the figures of the transistor thresholds and the slice."""
     # the core is the sign-off netlist's own once drawn, and the project's schematic until then
     try:
         cells, drawn, core_lines, latch_lines = read_cells(netlist)
@@ -250,23 +407,18 @@ def main():
         core = find_core(flatten(cells, "core", ports, "xcore"))
         load = preamp_load(cells)
     except NetlistError as error:
-        raise SystemExit(f"model: core netlist: {error}") from None
-    print(f"core_drawn = {int(drawn)}")
+        raise RunFailed(f"core netlist: {error}") from None
 
     # the same start-up settings as the sign-off decks, and one thread
     (folder / ".spiceinit").write_text(SPICE_INIT)
-    cpu = {}
-    try:
-        ladder, crossings, lag, cpu["sweep"] = sweep_thresholds(folder, core, ports, core_lines, header, netlist)
-        latch, unresolved, cpu["latch"] = latch_offsets(folder, crossings, load, cells["wires"][0], latch_lines,
-                                                       header, netlist)
-        gains = np.array([crossing.gain for crossing in crossings])
-        thresholds = refer([crossing.vin for crossing in crossings], gains, latch)
-        ideal = ladder.taps(SLICES)
-        figures = threshold_figures(thresholds, ideal, latch, gains)
-    except (RunFailed, ValueError) as error:
-        raise SystemExit(f"model: {error}") from None
-
+    ladder, crossings, lag, drag, cpu["sweep"] = sweep_thresholds(folder, core, ports, core_lines, header, netlist)
+    latch, unresolved, cpu["latch"] = latch_offsets(folder, crossings, load, cells["wires"][0], latch_lines,
+                                                   header, netlist)
+    gains = np.array([crossing.gain for crossing in crossings])
+    thresholds = refer([crossing.vin for crossing in crossings], gains, latch)
+    ideal = ladder.taps(SLICES)
+    figures = {"core_drawn": int(drawn)}
+    figures.update(threshold_figures(thresholds, ideal, latch, gains))
     figures.update({
         "ladder_scale": ladder.scale,
         "ladder_switch_ohm": ladder.switch_ohm,
@@ -275,17 +427,62 @@ def main():
         "common_mode_v": float(np.mean([crossing.common_mode for crossing in crossings])),
         "gain_max": float(np.max(gains)),
         "sweep_lag_mv": lag * 1e3,
+        "drag_above": drag.above,
+        "drag_below": drag.below,
+        "tap_pf": drag.farad * 1e12,
+        "drag_width_mv": drag.width * 1e3,
+        "drag_misfit_mv": drag.misfit * 1e3,
     })
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     with open(folder / "thresholds.txt", "w") as table:
         table.write("slice ideal_v crossing_v gain common_mode_v latch_mv threshold_v\n")
         for k in range(SLICES):
             table.write(f"{k + 1} {ideal[k]:.9f} {crossings[k].vin:.9f} {gains[k]:.5f} {crossings[k].common_mode:.6f} "
                         f"{latch[k] * 1e3:.5f} {thresholds[k]:.9f}\n")
+
+    # each comparator's offset against the model's own tap, so ladder errors reach the model, and
+    # the one slice's hysteresis and mean delay for every comparator
+    timing, cpu["slice"] = slice_timing(folder, latch_lines, header, netlist, supply)
+    delay = (timing["delay_rising"] + timing["delay_falling"]) / 2
+    write_parameters(folder / "model_parameters.txt", ladder, drag, offsets(thresholds, ideal), timing["hysteresis"],
+                     delay)
+    figures.update({
+        "slice_hysteresis_mv": timing["hysteresis"] * 1e3,
+        "slice_delay_rising_ns": timing["delay_rising"] * 1e9,
+        "slice_delay_falling_ns": timing["delay_falling"] * 1e9,
+    })
+    return figures
+
+
+def print_figures(figures, cpu, started):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     for name, seconds in cpu.items():
         print(f"cpu_{name}_seconds = {seconds:.2f}")
     print(f"cpu_seconds = {sum(cpu.values()) + time.process_time() - started:.2f}")
+
+
+def environment(needed):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    for path in (SWEEP_DECK, LATCH_DECK, TIMING_DECK, *needed, header, netlist):
+        if not path.exists():
+            raise SystemExit(f"{path} is missing")
+    return folder, header, netlist, float(os.environ["SIGNOFF_VDD"])
+
+
+def main():
+    started = time.process_time()
+    folder, header, netlist, supply = environment([*MODEL_SOURCES, *SERVO_SOURCES, *SINE_SOURCES])
+    cpu = {}
+    try:
+        figures = model_parameters(folder, header, netlist, supply, cpu)
+        static, cpu["model_servo"] = model_linearity(folder)
+        sine, cpu["model_sine"] = model_sine(folder)
+    except (RunFailed, ValueError) as error:
+        raise SystemExit(f"model: {error}") from None
+    figures.update({name: value for name, value in static.figures().items() if name != "levels"})
+    figures.update(sine.figures())
+    print_figures(figures, cpu, started)
 
 
 if __name__ == "__main__":

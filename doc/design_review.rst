@@ -104,8 +104,8 @@ Review of the drawn core and the model
    * - D1
      - With the core drawn, a ladder short patched into the schematic alone changes nothing and only fails LVS. Offsets measured against each slice's own tap read near zero across a shorted unit, so the model would give that code a full LSB.
      - serious
-     - Offsets are measured against the ideal taps of the ladder's resistance scale and switch resistance, never against a slice's own tap. The short is to be drawn in ``layout/core.tcl`` and typed into the schematic in one patch.
-     - The threshold rows (``benches/model.py`` at three corners, five samples) measure against the ideal taps, and ``tests/test_thresholds.py`` shows a shorted unit giving a missing code against the ideal taps and none against the slices' own taps. The referral inside the model and the ladder-short fault on model_missing_codes are open until the model is built.
+     - Each comparator's offset in the model is its threshold (preamp crossing plus latch offset over gain) less the model's own tap from the resistance scale and the switch resistance, never a slice's own tap. The ladder-short fault (``tests/faults/ladder_unit_short.patch``) draws a metal2 strap across unit 32 in ``layout/core.tcl`` and types the same short into ``scripts/netlists.py`` and ``circuits/core.sp``; ``make reduced`` rebuilds and extracts it, and LVS still matches.
+     - The fault ``ladder_unit_short`` on model_missing_codes in ``signoff run signoff/agamo.toml`` (taps 31 and 32 one net in the extracted core; code 31 missing in the model at every tt sample of the fault's check). ``tests/test_thresholds.py`` (a shorted unit gives a missing code against the model's taps and none against the slices' own) and ``tests/test_model.py`` (the model with comparator 32 on the tap of 31 loses code 31).
    * - D2
      - The first landing's CI took 162 CPU minutes, and the drawn core, the model and its fault would take a two-core machine past CI's 120 minutes.
      - serious
@@ -114,13 +114,13 @@ Review of the drawn core and the model
    * - D3
      - A tap equation that scales the measured span again by s counts the resistance twice, and at ss_cold the servo misses codes 21 to 63.
      - serious
-     - The model's taps come from s, r_sw and the two 50 ohm sources alone. The threshold bench computes its ideal taps by the same rule.
-     - Stated here, open until the model is built. Its unit test of the taps at s = 1.12 against the ladder's operating point comes with the model.
+     - The model's taps come from s, r_sw and the two 50 ohm sources alone (``model/agamo_model.sv``), and the threshold bench computes its reference taps by the same rule. Measured tap voltages are not given to the model.
+     - ``tests/test_model.py``: the SystemVerilog model's taps at s = 1.12 and r_sw = 15.3 ohm equal a nodal solution of the chain within 10 nV, and the span scaled twice would put tap 63 more than 50 mV higher. The model rows at ss_cold (s = 1.12 there) find every code.
    * - D4
      - A delay equal in every slice only shifts a coherent sine, so a model with one delay cannot see the preamp, and the spread along a 1 um metal2 vin spine is lost by a capacitance-only extraction.
      - moderate
-     - vin and ck are wide upper-metal spines fed at the middle of the row, 5 ohm or less to the farthest slice. Each comparator of the model gets its own delay, measured at the slope of a near-Nyquist sine.
-     - The spine calculation in ``layout/spines.md`` (vin 3.6 ohm, ck 3.0 ohm, typical), the transistor sine benches (``benches/sine.sp``, ``benches/sine_3mhz.sp``) and ``benches/blocks/slice_delay.sp``. The per-slice delays in the model and the code-by-code comparison with the transistors' sine are open until the model is built.
+     - vin and ck are wide upper-metal spines fed at the middle of the row, 5 ohm or less to the farthest slice. The model holds a delay for each comparator, set from one slice's delay at the 27 mV/ns slope of the near-Nyquist sine (the mean of rising and falling). The transistor sines showed an error that offsets, hysteresis and delays cannot give: the moving input drags the taps through the pairs' gate capacitance, and the ladder's 5 pF tap capacitors and 2 kohm line return them over about 70 ns. The model therefore holds the taps' drag as the ladder's first eight modes, fitted at every corner and sample from the taps' response to a fast ramp in the threshold sweep.
+     - The spine calculation in ``layout/spines.md`` (vin 3.6 ohm, ck 3.0 ohm, typical). ``make model-compare`` compares the model with the transistor sines code by code at three corners (``doc/model_compare.rst``, outside CI). The per-slice delays are equal, so their spread (about 30 ps along the spines by calculation) is not in the model.
    * - D5
      - Dummies with gates tied to sources keep their devices after LVS reduction, so the end units and the pair's dummy fingers fail LVS.
      - moderate

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Figures name the run that showed them. Every circuit figure here comes from the schematic (hand-written SPICE with estimated wire loads) unless it says extracted, and the real-number model is not built yet.
+Each entry gives what failed, its cause and the fix. Figures name the run that showed them. Every circuit figure here comes from the schematic (hand-written SPICE with estimated wire loads) unless it says extracted or model.
 
 Ladder switch too resistive
 ---------------------------
@@ -254,3 +254,19 @@ the 250 ps, trtol 1 run (``scripts/step_check.py`` with bypass in both converter
 trtol 7) and with a 250 ps cap and trtol 1, on the reduced extracted core. The 128 ramp codes were equal
 and the eight levels equal to the printed 0.0001 LSB. The ramp took 8.07 against 18.71 CPU minutes, the
 servo levels 10.62 against 25.84, on a machine loaded with eight runs.
+
+Latch offset bisection too costly for the model's budget
+--------------------------------------------------------
+
+With the slice bench and the real-number model added, one run of the model bench took 66 CPU seconds at tt, of which the bisection of the 63 latch offsets (eight steps over 20 mV either way) took 37 s. Each step is an operating point of the 63 latches (about 1.9 s, with gmin stepping) and an 8 ns transient (about 2.9 s, 289 Newton iterations of 7,260 equations for 54 time points). The bisection now takes six steps over 16 mV either way (0.5 mV at the latch, about 0.06 mV at the preamp input), which ran in 25.8 s. One transient that stops after each conversion, alters the inputs and resumes took 33.7 s against 35.5 s for eight separate runs and moved offsets by up to 0.47 mV, because each SR latch then carries its last decision into the next one, so it was not taken. Measured on copies of the tt sample 1 deck, one ngspice thread.
+
+Slice ramp read by the direction of the input
+---------------------------------------------
+
+The model bench's first hysteresis reading split the slice's slow ramp into its rising and falling halves by the sign of the input's change between clock edges. At ff_hot the kickback of each decision moves vin through its 50 ohm by a few microvolts, which near the top of the ramp is more than the ramp's own step, so edges of the rising half were counted as falling and the reading failed (``signoff sim signoff/agamo.toml model --corner ff_hot --samples 0``). The halves are now split at the ramp's turning time, and ``tests/test_model.py`` holds a ramp with such noise.
+
+Encoder port buffers
+--------------------
+
+The stock flow's ``buffer_ports`` placed the delay cell clkdlybuf4s15_1 on all 70 ports of the encoder. OpenROAD picks the buffer cell itself. The flow configuration names sky130_fd_sc_hd__buf_2 (``BUFFER_PORTS_ARGS``).
+

@@ -65,6 +65,28 @@ def test_wide_code_best_straight_line():
     assert values["inl_bsl_lsb"] == pytest.approx(0.36 / 1.02) and values["inl_bsl_code"] == 3
 
 
+@pytest.mark.parametrize("tilt, worst_code", [(0.02, 63), (-0.02, 1)])
+def test_best_straight_line_unequal_ends(tilt, worst_code):
+    """A bow and a tilt made orthogonal to the straight line, so the fit returns the line itself
+    and the best-straight-line INL is the pattern; its ends differ, in either order."""
+    codes = np.arange(1, 64)
+    centred = codes - 32.0
+    bow = centred ** 2 - np.mean(centred ** 2)
+    twist = centred ** 3 - np.sum(centred ** 4) / np.sum(centred ** 2) * centred
+    pattern = 0.3 * bow / np.max(np.abs(bow)) + tilt * twist / np.max(np.abs(twist)) * 10
+    lsb = 7.4e-3
+    levels = 0.812 + lsb * (codes - 1) + lsb * pattern
+    for order in (codes - 1, (codes - 1)[::-1]):
+        result = linearity(codes[order], levels[order])
+        assert result.lsb_bsl == pytest.approx(lsb, rel=1e-9)
+        assert result.inl_bsl == pytest.approx(pattern, abs=1e-9)
+        values = result.figures()
+        assert values["inl_bsl_code"] == worst_code
+        assert values["inl_bsl_lsb"] == pytest.approx(np.max(np.abs(pattern)), rel=1e-9)
+        # the end-point line passes through both ends, so its inl there is zero
+        assert result.inl[0] == pytest.approx(0, abs=1e-12) and result.inl[-1] == pytest.approx(0, abs=1e-9)
+
+
 def test_narrow_code_sign():
     result = file_linearity(CASES / "codes_mirrored.txt")
     assert result.dnl == pytest.approx([0.0, -0.5, 0.3, 0.2], abs=1e-9)

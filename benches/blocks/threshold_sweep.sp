@@ -14,9 +14,11 @@ rrefp refp_source refp 50
 rrefn refn_source refn 50
 
 * input through 50 ohm, up and down at the same slope so that the preamp's lag cancels in the mean
-* of both crossings (a dc sweep of the mismatched array needs gmin stepping at every point)
+* of both crossings (a dc sweep of the mismatched array needs gmin stepping at every point), then
+* a fast ramp up that drags the taps, given as short pieces so that every piece ends on a time point
 .param low=@low@ high=@high@ ramp=@ramp@ hold=@hold@
-vvin vin_source 0 pwl(0 {low} {hold} {low} {hold+ramp} {high} {2*hold+ramp} {high} {2*hold+2*ramp} {low})
+vvin vin_source 0 pwl(0 {low} {hold} {low} {hold+ramp} {high} {2*hold+ramp} {high} {2*hold+2*ramp} {low}
++ @fast_points@)
 rvin vin_source vin 50
 
 * ck low holds every strongarm in reset, so each preamp sees only its latch's input gates
@@ -30,9 +32,9 @@ xcore @ports@ core
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(refp) v(@top@) v(refn) @outputs@
+save v(vin) v(refp) v(@top@) v(refn) @outputs@ @taps@
 tran @step@ @stop@ 0 @max_step@
-wrdata sweep.txt v(vin) v(refp) v(@top@) v(refn) @outputs@
+wrdata sweep.txt v(vin) v(refp) v(@top@) v(refn) @outputs@ @taps@
 rusage time
 .endc
 .end

@@ -1,0 +1,282 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+from agamo_measure.ladder_drag import fit_drag, modes, share, tap_motion  # noqa: E402
+from agamo_measure.linearity import file_linearity  # noqa: E402
+from agamo_measure.thresholds import Ladder  # noqa: E402
+from model import PERIOD, RunFailed, ramp_switching, read_printed_scalars  # noqa: E402
+
+MODEL = [ROOT / "model/agamo_model.sv", ROOT / "rtl/agamo_encoder.sv"]
+SERVO = [ROOT / "model/model_servo.sv", ROOT / "servo/servo.sv"]
+SINE = [ROOT / "model/model_sine.sv"]
+
+
+def parameters(scale=1.0, switch_ohm=12.0, offsets=None, hysteresis=0.0, delay_ns=1.3, drag=(0.0, 0.0, 5e-12, 0.02)):
+    offsets = np.zeros(63) if offsets is None else offsets
+    above, below, farad, width = drag
+    lines = [f"scale {scale}", f"switch_ohm {switch_ohm}", f"drag_above {above}", f"drag_below {below}",
+             f"tap_farad {farad}", f"share_width {width}"]
+    lines += [f"{k} {offset:.9g} {hysteresis:.9g} {delay_ns:.9g}" for k, offset in enumerate(offsets, start=1)]
+    return "\n".join(lines + ["end", ""])
+
+
+def run(folder, sources, top, text, options=()):
+    (folder / "model_parameters.txt").write_text(text)
+    vvp = folder / "model.vvp"
+    flags = [f"-P{top}.{option}" for option in options]
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", top, *flags, *map(str, sources)], check=True)
+    return subprocess.run(["vvp", "-n", str(vvp)], cwd=folder, capture_output=True, text=True)
+
+
+def model_taps(folder):
+    rows = [line.split() for line in (folder / "model_taps.txt").read_text().splitlines()]
+    assert [int(row[0]) for row in rows] == list(range(1, 64))
+    return np.array([float(row[1]) for row in rows])
+
+
+def chain_operating_point(scale, switch_ohm):
+    """Node voltages of refn's source, 64 units and the switch up to refp's source, by nodal analysis."""
+    resistors = [50.0] + [scale * 31.3] * 64 + [switch_ohm, 50.0]
+    nodes = len(resistors) - 1
+    conductance = np.zeros((nodes, nodes))
+    injected = np.zeros(nodes)
+    for index, resistance in enumerate(resistors):
+        low, high = index - 1, index
+        for node in (low, high):
+            if 0 <= node < nodes:
+                conductance[node, node] += 1 / resistance
+        if 0 <= low < nodes and 0 <= high < nodes:
+            conductance[low, high] -= 1 / resistance
+            conductance[high, low] -= 1 / resistance
+        if low < 0:
+            injected[high] += 0.8 / resistance
+        if high >= nodes:
+            injected[low] += 1.3 / resistance
+    return np.linalg.solve(conductance, injected)
+
+
+# taps from the resistance scale alone
+
+def test_taps_at_slow_cold_scale(tmp_path):
+    (tmp_path / "servo_targets.txt").write_text("63\n")
+    done = run(tmp_path, MODEL + SERVO, "model_servo", parameters(scale=1.12, switch_ohm=15.3))
+    assert done.returncode == 0, done.stdout
+    taps = model_taps(tmp_path)
+    nodes = chain_operating_point(1.12, 15.3)
+    # node 0 is the refn end of unit 1, so tap k is node k
+    assert taps == pytest.approx(nodes[1:64], abs=1e-8)
+    assert taps == pytest.approx(Ladder(1.12, 15.3).taps(), abs=1e-8)
+    # the span scaled a second time by s would put tap 63 about 57 mV higher
+    twice = 0.8 + (nodes[1:64] - 0.8) * 1.12
+    assert twice[-1] - taps[-1] > 0.05
+
+
+# the servo over the model
+
+def test_ideal_model_linearity(tmp_path):
+    (tmp_path / "servo_targets.txt").write_text("".join(f"{code}\n" for code in range(1, 64)))
+    done = run(tmp_path, MODEL + SERVO, "model_servo", parameters())
+    assert done.returncode == 0, done.stdout
+    result = file_linearity(tmp_path / "servo_codes.txt")
+    assert result.missing == ()
+    assert np.max(np.abs(result.dnl)) < 0.03
+    assert result.levels == pytest.approx(Ladder(1.0, 12.0).taps(), abs=0.03 * 7.4e-3)
+
+
+def test_offset_reaches_levels_and_shorted_unit_is_missing(tmp_path):
+    """Comparator 32 on the tap of 31, as with unit 32 shorted: code 31 has no width."""
+    taps = Ladder(1.0, 12.0).taps()
+    offsets = np.zeros(63)
+    offsets[9] = 3.7e-3
+    offsets[31] = taps[30] - taps[31]
+    (tmp_path / "servo_targets.txt").write_text("".join(f"{code}\n" for code in range(1, 64)))
+    done = run(tmp_path, MODEL + SERVO, "model_servo", parameters(offsets=offsets))
+    assert done.returncode == 0, done.stdout
+    result = file_linearity(tmp_path / "servo_codes.txt")
+    assert result.missing == (31,)
+    assert result.levels[9] - taps[9] == pytest.approx(3.7e-3, abs=0.2e-3)
+
+
+# the sine through the model against the same equations in python
+
+def test_sine_codes_see_the_input_a_delay_earlier(tmp_path):
+    samples, cycles, delay = 256, 115, 1.7
+    done = run(tmp_path, MODEL + SINE, "model_sine", parameters(delay_ns=delay),
+               [f"SAMPLES={samples}", f"CYCLES={cycles}"])
+    assert done.returncode == 0, done.stdout
+    codes = [int(line) for line in (tmp_path / "model_sine_codes.txt").read_text().split()]
+    assert len(codes) == samples
+
+    # the bench's chords of 0.5 ns, exact at each breakpoint
+    omega = 2 * math.pi * cycles / samples / 25.0
+    moments = 150.0 + 25.0 * np.arange(samples) - delay
+    start = np.floor(moments / 0.5) * 0.5
+    level = 1.05 + 0.238 * np.sin(omega * start)
+    slope = (1.05 + 0.238 * np.sin(omega * (start + 0.5)) - level) / 0.5
+    seen = level + slope * (moments - start)
+    expected = np.sum(seen[:, None] > Ladder(1.0, 12.0).taps()[None, :], axis=1)
+    assert codes == list(expected)
+
+
+def test_sine_codes_with_tap_drag_follow_the_ladder_equations(tmp_path):
+    samples, cycles, delay = 256, 115, 1.3
+    drag = (0.035, 0.012, 5.4e-12, 0.02)
+    done = run(tmp_path, MODEL + SINE, "model_sine", parameters(delay_ns=delay, drag=drag),
+               [f"SAMPLES={samples}", f"CYCLES={cycles}"])
+    assert done.returncode == 0, done.stdout
+    codes = np.array([int(line) for line in (tmp_path / "model_sine_codes.txt").read_text().split()])
+
+    # the bench's chords of 0.5 ns from time zero, and the taps' motion along them
+    omega = 2 * math.pi * cycles / samples / 25.0
+    chords = np.arange(0, 150.0 + 25.0 * samples + 1.0, 0.5)
+    level = 1.05 + 0.238 * np.sin(omega * chords)
+    moments = 150.0 + 25.0 * np.arange(samples) - delay
+    times = np.sort(np.concatenate([chords, moments]))
+    vin = np.interp(times, chords, level)
+    ladder = Ladder(1.0, 12.0).taps()
+    taus, shapes, projections = modes(1.0, 12.0, drag[2])
+    motion = tap_motion(times * 1e-9, vin, ladder, taus, shapes, projections,
+                        lambda values: share(values, ladder, drag[3], drag[0], drag[1]))
+    at = np.searchsorted(times, moments)
+    expected = np.sum(vin[at, None] > ladder[None, :] + motion[at], axis=1)
+    still = np.sum(vin[at, None] > ladder[None, :], axis=1)
+    assert np.sum(codes != expected) <= 2
+    # the drag itself moves many codes, so a drag lost or doubled is seen
+    assert np.sum(codes != still) > 40
+
+
+# parameter files that must stop the model
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("scale 1.0", "scale x"), "no resistance scale"),
+    (lambda text: text.replace("switch_ohm 12.0\n", ""), "no switch resistance"),
+    (lambda text: text.replace("drag_above 0.0", "drag_above 0.7"), "no drag above the tap"),
+    (lambda text: text.replace("tap_farad 5e-12\n", ""), "no tap capacitance"),
+    (lambda text: text.replace("\n32 ", "\n33 "), "slice 32 unreadable"),
+    (lambda text: text.replace("\nend\n", "\n"), "no closing line"),
+    (lambda text: "\n".join(text.split("\n")[:40]), "unreadable"),
+    (lambda text: text.replace("\n5 0 0 1.3", "\n5 0.2 0 1.3"), "slice 5 out of range"),
+    (lambda text: text.replace("\n7 0 0 1.3", "\n7 0 0 -1"), "slice 7 out of range"),
+])
+def test_garbled_parameters(tmp_path, damage, message):
+    done = run(tmp_path, MODEL + SERVO, "model_servo", damage(parameters()))
+    assert done.returncode != 0
+    assert message in done.stdout
+
+
+def test_missing_parameters(tmp_path):
+    vvp = tmp_path / "model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "model_servo", *map(str, MODEL + SERVO)], check=True)
+    done = subprocess.run(["vvp", "-n", str(vvp)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode != 0 and "cannot read model_parameters.txt" in done.stdout
+
+
+# the slice's switching points along its ramp
+
+def ramp_waves(up_at, down_at, span=6e-3, conversions=60):
+    """Clock edges every period, vin up and down across the tap, decisions held a period."""
+    edges = 20e-9 + PERIOD * np.arange(2 * conversions + 1)
+    vin_at = np.concatenate([np.linspace(1.05 - span, 1.05 + span, conversions + 1),
+                             np.linspace(1.05 + span, 1.05 - span, conversions + 1)[1:]])
+    decided = np.zeros(len(edges), dtype=bool)
+    for index in range(len(edges)):
+        previous = decided[index - 1] if index else False
+        threshold = down_at if previous else up_at
+        decided[index] = vin_at[index] > threshold
+    times, vin, clock, output = [], [], [], []
+    for index, edge in enumerate(edges):
+        for offset, ck in ((-12.5e-9, 0.0), (-0.1e-9, 0.0), (0.1e-9, 1.8), (12.4e-9, 1.8)):
+            times.append(edge + offset)
+            vin.append(vin_at[index])
+            clock.append(ck)
+            output.append(1.8 * (decided[index - 1] if offset < 0 and index else decided[index] if offset > 0 else 0))
+    return np.array(times), np.array(vin), np.array(clock), np.array(output)
+
+
+@pytest.mark.parametrize("up_at, down_at", [(1.0512, 1.0498), (1.0498, 1.0512), (1.0503, 1.0503)])
+def test_ramp_switching_known(up_at, down_at):
+    waves = ramp_waves(up_at, down_at)
+    step = 12e-3 / 60
+    turn = waves[0][0] + 12.5e-9 + 60 * PERIOD
+    up = ramp_switching(*waves, True, 1.8, turn)
+    down = ramp_switching(*waves, False, 1.8, turn)
+    assert up == pytest.approx(up_at, abs=step / 2 + 1e-9)
+    assert down == pytest.approx(down_at, abs=step / 2 + 1e-9)
+    assert up - down == pytest.approx(up_at - down_at, abs=step + 1e-9)
+
+
+def test_ramp_without_a_change_fails():
+    waves = ramp_waves(1.2, 1.2)
+    with pytest.raises(RunFailed, match="do not start and end"):
+        ramp_switching(*waves, True, 1.8, waves[0][0] + 12.5e-9 + 60 * PERIOD)
+
+
+def test_ramp_noise_at_the_turn_is_harmless():
+    """Kickback makes vin at successive edges dip and rise by a few microvolts near the turn."""
+    times, vin, clock, output = ramp_waves(1.0512, 1.0498)
+    turn = times[0] + 12.5e-9 + 60 * PERIOD
+    vin = vin + 20e-6 * np.sin(times / PERIOD * 2.1)
+    assert ramp_switching(times, vin, clock, output, True, 1.8, turn) == pytest.approx(1.0512, abs=0.2e-3)
+    assert ramp_switching(times, vin, clock, output, False, 1.8, turn) == pytest.approx(1.0498, abs=0.2e-3)
+
+
+def test_printed_scalars(tmp_path):
+    path = tmp_path / "delay.txt"
+    path.write_text("rising = 1.2143554687e-09\nfalling = 1.3852539063e-09\n")
+    assert read_printed_scalars(path, ["rising", "falling"]) == [1.2143554687e-09, 1.3852539063e-09]
+    path.write_text("rising = 1.2143554687e-09\n")
+    with pytest.raises(RunFailed, match="no value of falling"):
+        read_printed_scalars(path, ["rising", "falling"])
+    path.write_text("rising = 1.21x\nfalling = 1e-9\n")
+    with pytest.raises(RunFailed, match="unreadable"):
+        read_printed_scalars(path, ["rising", "falling"])
+    with pytest.raises(RunFailed, match="missing"):
+        read_printed_scalars(tmp_path / "none.txt", ["rising"])
+
+
+# the tap drag fitted from a ramp of known drag
+
+def ramp_record(above=0.035, below=0.012, farad=5.4e-12, width=0.02):
+    times = np.concatenate([np.linspace(0, 19.2e-9, 11), 19.2e-9 + np.arange(1, 26) * 10e-9])
+    vin = np.interp(times, [0, 19.2e-9], [0.79, 1.31])
+    ladder = Ladder(1.0, 12.0).taps()
+    taus, shapes, projections = modes(1.0, 12.0, farad)
+    motion = tap_motion(times, vin, ladder, taus, shapes, projections,
+                        lambda values: share(values, ladder, width, above, below))
+    slices = (8, 16, 32, 48, 56)
+    return times, vin, motion[:, np.array(slices) - 1], slices, ladder
+
+
+def test_fit_drag_known():
+    times, vin, recorded, slices, ladder = ramp_record()
+    found = fit_drag(times, vin, recorded, slices, ladder, 1.0, 12.0)
+    assert found.above == pytest.approx(0.035, rel=1e-3)
+    assert found.below == pytest.approx(0.012, rel=1e-3)
+    assert found.farad == pytest.approx(5.4e-12, rel=1e-6)
+    assert found.width == pytest.approx(0.02, rel=1e-6)
+    assert found.misfit < 1e-7
+
+
+def test_fit_drag_twice_the_capacitance():
+    times, vin, recorded, slices, ladder = ramp_record(farad=10.8e-12)
+    assert fit_drag(times, vin, recorded, slices, ladder, 1.0, 12.0).farad == pytest.approx(10.8e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda record: (record[0][::-1], *record[1:]), "do not rise"),
+    (lambda record: (record[0], record[1], record[2][:, :4], *record[3:]), "shape"),
+    (lambda record: (record[0], np.where(record[1] > 1.2, np.nan, record[1]), *record[2:]), "not finite"),
+    (lambda record: (record[0], record[1], -record[2], *record[3:]), "not a fraction"),
+])
+def test_fit_drag_garbled(damage, message):
+    record = ramp_record()
+    with pytest.raises(ValueError, match=message):
+        fit_drag(*damage(record), 1.0, 12.0)
