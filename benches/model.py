@@ -44,10 +44,10 @@ DRAG_AFTER = 250e-9
 DRAG_SLICES = (8, 16, 32, 48, 56)
 REFERENCE_OHM = 50.0
 
-# bisection at the latch input, 16 mV either way in 5 steps of one conversion (1 mV, about 0.12 mV
-# at the preamp input)
+# bisection at the latch input, 16 mV either way in 4 steps of one conversion (2 mV, 0.2 to 0.3 mV
+# at the preamp input, which adds about 0.08 mV rms to offsets of 0.9 mV rms)
 LATCH_RANGE = 16e-3
-LATCH_STEPS = 5
+LATCH_STEPS = 4
 LATCH_MAX_STEP = 1e-9
 # preamp drain and wiring at each latch input
 LATCH_INPUT_CAP = "50f"
@@ -189,7 +189,7 @@ def sweep_thresholds(folder, core, ports, cells, header, netlist):
     fast_start = slow_end + SWEEP_HOLD
     stop = fast_start + DRAG_RAMP + DRAG_AFTER
     pieces = np.concatenate([[0.0], np.linspace(0, DRAG_RAMP, 21) + SWEEP_HOLD,
-                             SWEEP_HOLD + DRAG_RAMP + np.arange(1, 26) * DRAG_AFTER / 25])
+                             SWEEP_HOLD + DRAG_RAMP + np.arange(1, 13) * DRAG_AFTER / 12])
     levels = np.interp(pieces, [SWEEP_HOLD, SWEEP_HOLD + DRAG_RAMP], [SWEEP_LOW, SWEEP_HIGH])
     fast_points = " ".join(f"{slow_end + time:.6g} {level:.6g}" for time, level in zip(pieces, levels))
     values = {"ports": " ".join(ports), "top": core.ladder_top, "outputs": " ".join(outputs), "taps": " ".join(taps),

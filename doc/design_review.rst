@@ -104,8 +104,8 @@ Review of the drawn core and the model
    * - D1
      - With the core drawn, a ladder short patched into the schematic alone changes nothing and only fails LVS. Offsets measured against each slice's own tap read near zero across a shorted unit, so the model would give that code a full LSB.
      - serious
-     - Each comparator's offset in the model is its threshold (preamp crossing plus latch offset over gain) less the model's own tap from the resistance scale and the switch resistance, never a slice's own tap. The ladder-short fault (``tests/faults/ladder_unit_short.patch``) draws a metal2 strap across unit 32 in ``layout/core.tcl`` and types the same short into ``scripts/netlists.py`` and ``circuits/core.sp``; ``make reduced`` rebuilds and extracts it, and LVS still matches.
-     - The fault ``ladder_unit_short`` on model_missing_codes in ``signoff run signoff/agamo.toml`` (taps 31 and 32 one net in the extracted core; code 31 missing in the model at every tt sample of the fault's check). ``tests/test_thresholds.py`` (a shorted unit gives a missing code against the model's taps and none against the slices' own) and ``tests/test_model.py`` (the model with comparator 32 on the tap of 31 loses code 31).
+     - Each comparator's offset in the model is its threshold (preamp crossing plus latch offset over gain) less the model's own tap from the resistance scale and the switch resistance, never a slice's own tap. The ladder-short fault (``tests/faults/ladder_unit_short.patch``) draws a metal2 strap across unit 32 in ``layout/core.tcl`` and types the same short into ``scripts/netlists.py`` and ``circuits/core.sp``; ``make reduced`` rebuilds and extracts it, and LVS still matches. With taps 31 and 32 on one net, the bubble filter gives code 31 to the input between the two slices' crossed thresholds, so code 31 keeps their offset difference as its width and is never missing; the fault is therefore aimed at model_dnl, not at model_missing_codes as planned.
+     - The fault ``ladder_unit_short`` on model_dnl in ``signoff run signoff/agamo.toml``: in its first check the model's DNL at code 31 was -0.74 to -0.94 LSB over the 15 runs, three of them beyond 0.9 LSB, and no code was missing. ``tests/test_thresholds.py`` (a shorted unit gives a missing threshold against the model's taps and none against the slices' own) and ``tests/test_model.py`` (comparator 32 on the tap of 31 with no offset difference loses code 31).
    * - D2
      - The first landing's CI took 162 CPU minutes, and the drawn core, the model and its fault would take a two-core machine past CI's 120 minutes.
      - serious

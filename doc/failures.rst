@@ -258,7 +258,7 @@ servo levels 10.62 against 25.84, on a machine loaded with eight runs.
 Latch offset bisection too costly for the model's budget
 --------------------------------------------------------
 
-With the slice bench and the real-number model added, one run of the model bench took 66 CPU seconds at tt, of which the bisection of the 63 latch offsets (eight steps over 20 mV either way) took 37 s. Each step is an operating point of the 63 latches (about 1.9 s, with gmin stepping) and an 8 ns transient (about 2.9 s, 289 Newton iterations of 7,260 equations for 54 time points). The bisection now takes six steps over 16 mV either way (0.5 mV at the latch, about 0.06 mV at the preamp input), which ran in 25.8 s. One transient that stops after each conversion, alters the inputs and resumes took 33.7 s against 35.5 s for eight separate runs and moved offsets by up to 0.47 mV, because each SR latch then carries its last decision into the next one, so it was not taken. Measured on copies of the tt sample 1 deck, one ngspice thread.
+With the slice bench and the real-number model added, one run of the model bench took 66 CPU seconds at tt, of which the bisection of the 63 latch offsets (eight steps over 20 mV either way) took 37 s. Each step is an operating point of the 63 latches (about 1.9 s, with gmin stepping) and an 8 ns transient (about 2.9 s, 289 Newton iterations of 7,260 equations for 54 time points). The bisection now takes six steps over 16 mV either way (0.5 mV at the latch, about 0.06 mV at the preamp input), which ran in 25.8 s. One transient that stops after each conversion, alters the inputs and resumes took 33.7 s against 35.5 s for eight separate runs and moved offsets by up to 0.47 mV, because each SR latch then carries its last decision into the next one, so it was not taken. Measured on copies of the tt sample 1 deck, one ngspice thread. The first clean-clone CI run with the model and its ladder fault took 149.9 CPU minutes, at the 150-minute budget, so the bisection was cut again to four steps over the same range (2 mV at the latch, 0.2 to 0.3 mV at the preamp input), the agreement bench's servo was made to search two codes at a time on alternate conversions, and the threshold sweep's fast ramp keeps fewer pieces.
 
 Slice ramp read by the direction of the input
 ---------------------------------------------
@@ -269,4 +269,21 @@ Encoder port buffers
 --------------------
 
 The stock flow's ``buffer_ports`` placed the delay cell clkdlybuf4s15_1 on all 70 ports of the encoder. OpenROAD picks the buffer cell itself. The flow configuration names sky130_fd_sc_hd__buf_2 (``BUFFER_PORTS_ARGS``).
+
+Model without the taps' drag
+----------------------------
+
+The first model held offsets, hysteresis and one delay for each comparator. Compared code by code with the transistor sines (``make model-compare``, nominal, extracted core), 11 to 17 of 64 codes differed at 3.125 MHz after the best common shift of the sampling instants, and at 18.125 MHz 40 to 46 differed, by up to three codes. The transistors' fitted amplitude near Nyquist was 30.7 LSB against the model's 32.0, and the best common shift was 0.4 ns at 18 MHz but more than 1.6 ns at 3 MHz, which no fixed delay gives. The cause is the taps' drag: while vin is above a tap, that pair's tail follows vin and its gate capacitance pulls the tap, and the 5 pF tap capacitors and the 2 kohm ladder return the taps over about 70 ns. A fast ramp in the threshold sweep showed tap 32 moving 16 mV for a 0.52 V step of vin. The model now holds the ladder's first six modes, driven by each pair's share of the input's motion, with the drags, the share's width and the tap capacitance fitted to that ramp (0.6 to 0.7 mV rms misfit over five taps). After it, 1 to 4 codes differ at 3.125 MHz and the model's SNDR there agrees within 0.15 dB; near Nyquist 29 to 33 codes still differ by one or two (doc/model_compare.rst).
+
+With the drag in it, the model's SNDR near Nyquist over five samples at three corners is 34.45 to 35.65 dB, and eight of the 15 runs miss the specification's 35 dB stretch row. The transistor sines without mismatch give 35.0 (ff_hot) to 36.6 dB. A larger tap capacitor would lower the drag but slow the ladder's recovery from power-down, which the wake row holds at 455 ns of its 500 ns at ss_cold (extracted). No design change has been tried yet, so the row stands in signoff/pending.
+
+Ladder short not seen as a missing code
+---------------------------------------
+
+The planted strap across ladder unit 32 was aimed at model_missing_codes. In its first check (the clean-clone CI run of commit b37bf05) the model found no missing code in any of the 15 runs, while the threshold rows found code 31 missing in each. With taps 31 and 32 on one net, the two slices' thresholds differ by their offsets only and cross in about half the samples. The bubble filter's majority then makes t31 high for the input between them, so the output steps 30, 31, 32 and code 31 keeps the offset difference as its width: the model's DNL at code 31 was -0.74 to -0.94 LSB. The threshold rows read the crossed thresholds without the encoder and call the code missing. The fault now fails model_dnl, which three of the 15 runs miss.
+
+Encoder fault read as a crash
+-----------------------------
+
+The encoder bench ended with ``$fatal`` when a vector failed. Under the planted bubble-filter fault the sign-off read that as a bench that stopped, not as a failing row, and the fault did not count as caught. The benches now print their counts and end normally, ``make encoder-test`` fails on any count but zero, and ``make encoder-bench`` (the sign-off's logic bench) fails only when a bench stops before its result line.
 

@@ -106,10 +106,12 @@ def main():
         "",
         "The transistor sine benches (64 conversions of a full-scale coherent sine, extracted core, no "
         "mismatch) against the model with the parameters of its own bench at the same corner, also "
-        "without mismatch. The model's sampling instants are shifted together by the common delay "
-        "that gives the fewest differing codes, because the clock buffer, the clock driver and the "
-        "input's 50 ohm into the vin spine delay every slice alike and the model's delay is measured "
-        "from the array's clock edge. SNDR is by a three-parameter fit.",
+        "without mismatch. The model's delay is measured from the clock edge at one slice with the "
+        "input at its gate, while in the transistor benches the clock passes a kit buffer and the clock "
+        "driver and the input reaches the array through 50 ohm into the vin spine, which moves every "
+        "slice's sampling instant alike. The model's sampling instants are therefore shifted together "
+        "by the common shift (from the clock source's edge) that gives the fewest differing codes; the "
+        "range of shifts that give that count follows it in parentheses. SNDR is by a three-parameter fit.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

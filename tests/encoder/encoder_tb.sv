@@ -143,10 +143,10 @@ module encoder_tb;
         convert(clean_code(50), 50);
         convert(clean_code(50), 50);
 
+        // the count is the result, so a failing vector ends the run normally; make encoder-test
+        // fails on any count but zero
         $display("failures = %0d", failures);
         $display("vectors = %0d", vectors);
-        if (failures != 0)
-            $fatal(1, "encoder bench failed");
         $finish;
     end
 

@@ -31,40 +31,73 @@ The transistor top cell is `agamo` (circuits/agamo.sp) with ports vdda vssa vin 
 
 ## Results
 
-The converter's figures below come from `signoff run signoff/agamo.toml` as `.ci/run` ran it on a fresh clone (the separate runs named below gave the same figures). It simulates the drawn core extracted by Magic (capacitance only, key `extracted` of signoff/agamo.toml), reduced by `scripts/reduce_core.py` to one instance for each set of parallel fingers with the shorted dummies dropped, and the schematic of everything outside the core (bias, clock driver, wire estimates, kit buffers, the encoder's gate netlist in Icarus). Corners: tt is typical at 1.8 V and 27 C, ss_cold is slow at 1.62 V and -20 C with high resistance and capacitance, ff_hot is fast at 1.98 V and 85 C with low resistance and capacitance. The real-number model and the encoder's OpenROAD flow are not built yet, so their rows stand open in signoff/pending.
+The converter's figures below come from `signoff run signoff/agamo.toml` as `.ci/run` ran it on a fresh clone of commit CICOMMIT. It simulates the drawn core extracted by Magic (capacitance only, key `extracted` of signoff/agamo.toml), reduced by `scripts/reduce_core.py` to one instance for each set of parallel fingers with the shorted dummies dropped, and the schematic of everything outside the core (bias, clock driver, wire estimates, kit buffers, the encoder's gate netlist in Icarus). Corners: tt is typical at 1.8 V and 27 C, ss_cold is slow at 1.62 V and -20 C with high resistance and capacitance, ff_hot is fast at 1.98 V and 85 C with low resistance and capacitance. doc/datasheet.rst gives the same figures with their margins.
 
 | row | limit | tt | ss_cold | ff_hot | bench (netlist) |
 |---|---|---|---|---|---|
 | ramp missing codes | 0 | 0 | 0 | 0 | ramp (extracted core) |
 | ramp first and last code | 0, 63 | 0, 63 | 0, 63 | 0, 63 | ramp (extracted core) |
 | ramp decreases, largest step | 0, 2 | 0, 1 | 0, 1 | 0, 1 | ramp (extracted core) |
+| model missing codes, 5 samples | 0 | 0 | 0 | 0 | model (model, parameters from the extracted core) |
+| model largest \|DNL\|, 5 samples | 0.9 LSB | 0.5155 | 0.4939 | 0.5317 | model (model, parameters from the extracted core) |
+| model largest end-point \|INL\|, 5 samples | 1.0 LSB | 0.6707 | 0.6154 | 0.7172 | model (model, parameters from the extracted core) |
+| model SNDR near Nyquist, 5 samples (stretch) | 35 dB | 34.64 to 35.48 dB | 34.87 to 35.65 dB | 34.45 to 35.27 dB | model (model, parameters from the extracted core) |
+| model against transistors, eight servo levels | 0.3 LSB | 0.0563 LSB | | | agree (model, and transistors with the extracted core) |
 | threshold missing codes, 5 samples | 0 | 0 | 0 | 0 | model (extracted core) |
-| threshold largest \|DNL\|, 5 samples | 0.9 LSB | 0.5127 | 0.5007 | 0.5247 | model (extracted core) |
-| threshold largest end-point \|INL\|, 5 samples | 1.0 LSB | 0.6529 | 0.6231 | 0.7120 | model (extracted core) |
+| threshold largest \|DNL\|, 5 samples | 0.9 LSB | 0.5164 | 0.4970 | 0.5268 | model (extracted core) |
+| threshold largest end-point \|INL\|, 5 samples | 1.0 LSB | 0.6662 | 0.6159 | 0.7159 | model (extracted core) |
 | supply-ripple shift of the mid-scale transition | 3.7 mV | 0.7170 mV | 0.7170 mV | 0.7705 mV | ripple (extracted core) |
 | wake settle | 500 ns | 379.9 ns | 454.9 ns | 329.9 ns | wake (extracted core) |
 | power-down current | 10 uA | | | 5.834 uA | powerdown (extracted core) |
 | active power | 10 mW | 6.8653 mW | | | power (extracted core) |
 | bias start-up | 500 ns | 89.61 ns | 119.73 ns | 73.28 ns | startup (schematic: bias, ladder and the 63 preamps on the tail line) |
-| SNDR, 18.125 MHz sine, 64 samples (project's stretch row) | 35 dB | 35.143 dB | 36.633 dB | 35.008 dB | sine (extracted core) |
 | SNDR, 3.125 MHz sine, 64 samples (project's row) | 35 dB | 36.7 dB | | | sine_3mhz (extracted core) |
 | encoder bench failures | 0 | 0 | | | logic (Icarus, no corner) |
 | encoder unknown outputs after reset | 0 | 0 | | | logic (Icarus, no corner) |
+| encoder setup and hold slack, slow and fast with 5% derate | 0 ns | 3.426 ns, 0.318 ns | | | flow (routed encoder) |
+| encoder routing and DRC violations | 0 | 0 | | | flow (routed encoder) |
 | staircase thermometer errors | 0 | 0 | 0 | 0 | staircase, `signoff run signoff/core.toml` (extracted core alone) |
 
-The specification holds ramp missing codes and active power at tt alone and power-down current at ff_hot alone; the ramp runs at every corner for its other rows, so its missing codes are shown there too, and the empty cells were not run. The three threshold rows and the two sine rows are the project's own. A full-scale sine through an ideal 6-bit quantiser gives about 37.9 dB (6.02 N + 1.76 dB, `tests/test_sndr.py` on a long record). The near-Nyquist row holds with 0.01 dB to spare at ff_hot. The core's DRC, LVS and extraction pass in `signoff run signoff/core.toml` (SIGNOFF PASS), and the tap-via fault fails its LVS as it must.
+The specification holds ramp missing codes and active power at tt alone and power-down current at ff_hot alone; the ramp runs at every corner for its other rows, so its missing codes are shown there too, and the empty cells were not run. The three threshold rows and the 3.125 MHz sine row are the project's own. A full-scale sine through an ideal 6-bit quantiser gives about 37.9 dB (6.02 N + 1.76 dB, `tests/test_sndr.py` on a long record). The model's SNDR near Nyquist is a stretch row of the specification and is missed: it is printed, gates nothing, and stands in signoff/pending. The core's DRC, LVS and extraction pass in `signoff run signoff/core.toml` (SIGNOFF PASS), and the tap-via fault fails its LVS as it must.
 
 ### Comparator thresholds, mismatch
 
-`benches/model.py` finds the 63 thresholds of one mismatch sample on the extracted core: a slow transient ramp of vin up and down across the ladder with every comparator in reset gives each preamp's crossing, and a bisection of short transients of the 63 StrongARM and SR latch cells gives each latch's offset, referred to the input by that preamp's gain. Offsets are measured against the ideal taps of the ladder's resistance scale. Five fixed-seed samples at each corner, `signoff run signoff/agamo.toml` (rows thresholds_missing_codes, thresholds_dnl, thresholds_inl):
+`benches/model.py` finds the 63 thresholds of one mismatch sample on the extracted core: a slow transient ramp of vin up and down across the ladder (0.2 mV/ns) with every comparator in reset gives each preamp's crossing, and a bisection of short transients of the 63 StrongARM and SR latch cells (four steps over 16 mV either way) gives each latch's offset, referred to the input by that preamp's gain. Offsets are measured against the taps that the ladder's resistance scale and switch resistance give. Five fixed-seed samples at each corner, `signoff run signoff/agamo.toml` (rows thresholds_missing_codes, thresholds_dnl, thresholds_inl):
 
 | corner | input-referred offset sigma, per sample | pooled sigma | worst offset of any slice | latch offset sigma (at the latch) | lowest preamp gain |
 |---|---|---|---|---|---|
-| tt | 0.817 to 0.969 mV | 0.90 mV | 3.57 mV | 2.60 to 3.03 mV | 8.52 |
-| ss_cold | 0.808 to 0.956 mV | 0.89 mV | 3.52 mV | 2.46 to 2.89 mV | 9.88 |
-| ff_hot | 0.840 to 1.003 mV | 0.93 mV | 3.58 mV | 2.73 to 3.27 mV | 6.99 |
+| tt | 0.809 to 0.967 mV | 0.90 mV | 3.52 mV | 2.59 to 3.12 mV | 8.49 |
+| ss_cold | 0.807 to 0.956 mV | 0.89 mV | 3.49 mV | 2.50 to 2.90 mV | 9.84 |
+| ff_hot | 0.839 to 1.003 mV | 0.93 mV | 3.57 mV | 2.74 to 3.31 mV | 6.98 |
 
-The pooled sigma is the root mean square of the five samples' sigmas. One run took 43 to 70 CPU seconds.
+The pooled sigma is the root mean square of the five samples' sigmas. The same bench then runs the model, and one run of it took 53 to 78 CPU seconds in the CI run.
+
+### Real-number model
+
+model/agamo_model.sv models the converter for the records that are too long for the transistors, as the datasheet describes: the ladder from its resistance scale and switch resistance, each comparator with its offset against the model's own tap, its hysteresis and its delay, the taps' drag by the moving input as the ladder's first six modes, and the encoder RTL itself. `benches/model.py` measures every parameter on the extracted core at the same corner and mismatch sample and runs the model in Icarus: the servo over all 63 codes for missing codes, DNL and INL, and a coherent sine of 1857/4096 of the clock (18.13 MHz) for the SNDR by FFT. The agreement bench (`benches/agree.py`, tt) locates eight levels with the servo on the model and on the transistor converter, two codes at a time on alternate conversions with 8 updates each (0.028 LSB).
+
+Parameters found by the model bench in the CI run, ranges over the five samples of each corner:
+
+| corner | resistance scale s, switch | delay rising / falling | hysteresis | drag above / below a tap | tap capacitance, share width (misfit) | best-straight-line INL | SFDR |
+|---|---|---|---|---|---|---|---|
+| tt | 1.005 to 1.013, 12.0 ohm | 1.21 to 1.30 / 1.29 to 1.39 ns | -0.09 to 0.01 mV | 0.039 / 0.010 to 0.011 | 5.4 pF, 25 to 30 mV (0.71 to 0.73 mV) | 0.28 to 0.44 LSB | 40.4 to 43.6 dB |
+| ss_cold | 1.117 to 1.126, 15.3 ohm | 1.24 to 1.33 / 1.33 to 1.43 ns | -0.20 to 0.23 mV | 0.032 to 0.033 / 0.011 to 0.012 | 5.7 to 5.8 pF, 20 mV (0.74 to 0.75 mV) | 0.27 to 0.43 LSB | 41.2 to 43.7 dB |
+| ff_hot | 0.922 to 0.930, 9.9 ohm | 1.12 to 1.21 / 1.18 to 1.28 ns | -0.21 to 0.15 mV | 0.044 / 0.011 | 4.8 to 4.9 pF, 35 mV (0.65 to 0.66 mV) | 0.30 to 0.46 LSB | 39.7 to 43.0 dB |
+
+The hysteresis is within the slow ramp's step of 0.2 mV at every corner.
+
+The transistor sines were compared with the model code by code at three corners (`make model-compare`, doc/model_compare.rst, outside CI). At 3.125 MHz one to four of 64 codes differ and the SNDR agrees within 0.15 dB. Near Nyquist 29 to 33 of 64 codes differ by one or two, and the model's 64-code SNDR is 35.7 to 35.9 dB against 35.0 to 36.6 dB on the transistors, so the model does not hold every dynamic error of the slices there. Before the taps' drag was modelled, 11 to 17 codes differed at 3.125 MHz and the model's SNDR near Nyquist was 1.2 to 2.2 dB higher than the transistors' at tt and ff_hot (doc/failures.rst).
+
+### Encoder layout
+
+The encoder goes through the stock OpenROAD flow (`make encoder-flow`: scripts/encoder_flow.py with flow/encoder/config.mk and constraint.sdc) on sky130_fd_sc_hd at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, and is timed on the routed design with a 5% derate, one corner at a time (flow/encoder/timing.tcl). The constraints take the 25 ns clock, therm arriving 0.5 to 3.0 ns after the rising edge (the slice bench gives 0.80 to 1.63 ns), code read 5 ns before the next rising edge of the beamforming logic, and pd as asynchronous with a 5 ns bound on its spread to the registers.
+
+| corner | setup slack | hold slack |
+|---|---|---|
+| slow (ss_100C_1v60, maximum RC) | 3.426 ns (pd to the clear pins of the therm registers) | 1.903 ns (code outputs) |
+| fast (ff_n40C_1v95, minimum RC) | 4.346 ns (pd to the same pins) | 0.318 ns (code outputs) |
+
+The routed encoder has 386 cells besides the tap and fill cells (69 flip-flops) on a 100 x 100 um die, no routing or DRC violation and no antenna violation. The flow took 1.8 CPU minutes.
 
 ### Supply ripple
 
@@ -174,9 +207,12 @@ On a fresh machine, from the root of the checkout:
 | `make test` | builds everything, runs the unit tests, then `signoff run` on each configuration in signoff/, prints each bench's CPU time and signoff/pending |
 | `make layout`, `make reduced`, `make layout-picture` | draws the core in Magic; extracts it and writes the reduced netlist that the benches simulate; draws doc/core_layout*.png |
 | `make servo-levels` | locates eight transition levels on the transistors at tt with the servo |
+| `make encoder-flow`, `make encoder-bench` | the encoder through the stock OpenROAD flow, timed at the slow and fast corners; the encoder's logic bench and reset test as the sign-off runs them |
+| `make model-compare` | the transistor sines at three corners against the model, code by code, into doc/model_compare.rst (outside CI) |
+| `make datasheet-plots` | the datasheet's plots from the last sign-off run and `make model-compare` (needs matplotlib) |
 | `make step-check` | compares the ramp codes and servo levels at tt with the benches' step control and with a 250 ps cap and trtol 1 (outside CI) |
 
-`signoff sim benches/blocks/blocks.toml BENCH --corner C` runs a block bench, and `signoff sim benches/crossings.toml BENCH --corner C` one at the crossing corners; neither configuration is in CI. `.ci/run` installs pytest and NumPy, checks that the machine's tools are there, calls `make test`, and prints CI's wall and CPU time. It ends with SIGNOFF OPEN because the rows in signoff/pending are not built yet.
+`signoff sim benches/blocks/blocks.toml BENCH --corner C` runs a block bench, and `signoff sim benches/crossings.toml BENCH --corner C` one at the crossing corners; neither configuration is in CI. `.ci/run` installs pytest and NumPy, checks that the machine's tools are there, calls `make test`, and prints CI's wall and CPU time. signoff/pending lists what is not met: the model's stretch SNDR row, and two listed misses of the block configuration outside CI.
 
 ## Layout of the repository
 
@@ -185,10 +221,12 @@ On a fresh machine, from the root of the checkout:
 | circuits/ | one block a file, hand-written SPICE; core.sp, ladder.sp, wires.sp and agamo.sp are typed out by scripts/netlists.py |
 | layout/ | layout/core.tcl (Magic script of the core), spines.md (spine resistance), picture.py |
 | rtl/ | encoder RTL and its co-simulation wrapper |
+| model/ | real-number model of the converter and its two Icarus benches (servo, sine) |
+| flow/ | configuration, constraints and timing script of the encoder's OpenROAD flow |
 | servo/ | servo loop (SystemVerilog), the instrument that measures transition levels |
-| agamo_measure/ | Python measurement package (code files, DNL and INL, ramp figures, ripple shift, sine fit, netlist reading for the threshold bench) |
+| agamo_measure/ | Python measurement package (code files, DNL and INL, ramp figures, ripple shift, sine fit and spectrum, tap drag, netlist reading for the threshold bench) |
 | benches/ | ngspice benches with their post scripts; benches/blocks/ holds block benches and their configuration, benches/crossings.toml the crossing corners |
-| scripts/ | netlist generator, reduction of the extracted core, step check, CPU report, encoder synthesis script |
+| scripts/ | netlist generator, reduction of the extracted core, step check, CPU report, encoder synthesis and flow scripts, model comparison, datasheet plots |
 | tests/ | unit tests, test inputs (tests/cases/) and planted faults (tests/faults/) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review table, design failures, crossing runs and the layout pictures |
+| doc/ | datasheet, design review table, design failures, crossing runs, model comparison, plots and layout pictures |
