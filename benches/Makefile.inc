@@ -20,14 +20,13 @@ $(SERVO_RIPPLE_REFERENCE_VVP): $(SERVO_SOURCES)
 
 servo-cosim-ripple: $(SERVO_RIPPLE_VVP) $(SERVO_RIPPLE_REFERENCE_VVP)
 
-# the agreement bench locates its eight levels two at a time on alternate conversions, with 8 updates
-# each (to 0.028 LSB), on the model and the transistors
+# the agreement bench locates its eight levels with 8 updates each (to 0.028 LSB), on the model and the
+# transistors
 SERVO_AGREE_VVP := $(SERVO_BUILD)/agamo_servo_cosim_agree.vvp
 
 $(SERVO_AGREE_VVP): $(SERVO_SOURCES)
 	mkdir -p $(SERVO_BUILD)
-	iverilog -g2012 $(ENCODER_GATE_FLAGS) -Pagamo_servo_cosim.UPDATES=8 -Pagamo_servo_cosim.INTERLEAVE=2 \
-	  -s agamo_servo_cosim -o $@ $^ $(ENCODER_CELL_MODELS)
+	iverilog -g2012 $(ENCODER_GATE_FLAGS) -Pagamo_servo_cosim.UPDATES=8 -s agamo_servo_cosim -o $@ $^ $(ENCODER_CELL_MODELS)
 
 servo-cosim-agree: $(SERVO_AGREE_VVP)
 

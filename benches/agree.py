@@ -20,12 +20,10 @@ DECK = ROOT / "benches/servo_levels.sp"
 SERVO_VVP = ROOT / "build/servo/agamo_servo_cosim_agree.vvp"
 CLOCK_START = 150e-9
 UPDATES = 8
-INTERLEAVE = 2
 # the servo_levels deck's run, for 10 updates a level, and this bench's: the latency check ends on
-# falling edge 10, then 4 pairs of levels, each of 2 x UPDATES + 1 periods because the last update
-# comes two falling edges after the last level, and 2 periods to spare
+# falling edge 10, then 8 levels of 2 x UPDATES periods and 2 periods to spare
 LEVELS_RUN = "tran 250p 4470n 0 1n"
-AGREE_RUN = f"tran 250p {150 + 25 * (10 + 8 // INTERLEAVE * (2 * UPDATES + 1) + 2) + 20:g}n 0 1n"
+AGREE_RUN = f"tran 250p {150 + 25 * (10 + 8 * 2 * UPDATES + 2) + 20:g}n 0 1n"
 
 
 def located(path, wanted):
@@ -74,7 +72,7 @@ def main():
         figures = model_parameters(folder, header, netlist, supply, cpu)
         (folder / "servo_targets.txt").write_text("".join(f"{code}\n" for code in wanted))
         cpu["model_servo"] = icarus(folder, "model_servo", [*MODEL_SOURCES, *SERVO_SOURCES], "model_servo",
-                                    [("UPDATES", UPDATES), ("INTERLEAVE", INTERLEAVE)])
+                                    [("UPDATES", UPDATES)])
         model = located(folder / "servo_codes.txt", wanted)
         transistors, cpu["transistors"] = transistor_levels(folder / "transistors", header, netlist, wanted)
     except (RunFailed, ValueError) as error:

@@ -215,7 +215,7 @@ Real-number model
 * The moving input drags the taps. While vin is above a tap, that pair's tail follows vin and its gate capacitance pulls the tap; the 5 pF tap capacitors and the 2 kohm line return the taps over about 70 ns. The model holds the ladder's first six modes, driven by the share of the input's motion that each pair passes on. The drag above and below a tap, the share's width and the tap capacitance are fitted at every corner and sample to the taps' response to a fast ramp of vin in the threshold sweep.
 * The 63 decisions go to the encoder RTL itself, so latency and bubble handling are those of the macro.
 
-Agreement with the transistors: the agreement bench at tt locates eight transition levels (codes 4 to 60) with the servo, two codes at a time on alternate conversions with 8 updates each, on the model and on the transistor converter with the extracted core. The largest difference is 0.056 LSB, at code 12.
+Agreement with the transistors: the agreement bench at tt locates eight transition levels (codes 4 to 60) with the servo, 8 updates each, on the model and on the transistor converter with the extracted core. The largest difference is 0.056 LSB, at code 12.
 
 The model's sine was compared code by code with the transistor sines of 64 codes at three corners (``make model-compare``, doc/model_compare.rst, outside CI, both without mismatch). At 3.125 MHz one to four codes of 64 differ, by one, and the SNDR agrees within 0.15 dB. Near Nyquist 29 to 33 codes differ by one or two, and the model's SNDR over those 64 codes is 35.7 to 35.9 dB against 35.0 to 36.6 dB on the transistors. The model therefore holds the static figures and the slow dynamic error of the taps' drag, and holds the near-Nyquist SNDR to within about 0.8 dB, but not every fast error of the slices: their delays are all equal in the model, so a spread of delays along the row is not in it.
 

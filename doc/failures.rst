@@ -258,7 +258,7 @@ servo levels 10.62 against 25.84, on a machine loaded with eight runs.
 Latch offset bisection too costly for the model's budget
 --------------------------------------------------------
 
-With the slice bench and the real-number model added, one run of the model bench took 66 CPU seconds at tt, of which the bisection of the 63 latch offsets (eight steps over 20 mV either way) took 37 s. Each step is an operating point of the 63 latches (about 1.9 s, with gmin stepping) and an 8 ns transient (about 2.9 s, 289 Newton iterations of 7,260 equations for 54 time points). The bisection now takes six steps over 16 mV either way (0.5 mV at the latch, about 0.06 mV at the preamp input), which ran in 25.8 s. One transient that stops after each conversion, alters the inputs and resumes took 33.7 s against 35.5 s for eight separate runs and moved offsets by up to 0.47 mV, because each SR latch then carries its last decision into the next one, so it was not taken. Measured on copies of the tt sample 1 deck, one ngspice thread. The first clean-clone CI run with the model and its ladder fault took 149.9 CPU minutes, at the 150-minute budget, so the bisection was cut again to four steps over the same range (2 mV at the latch, 0.2 to 0.3 mV at the preamp input), the agreement bench's servo was made to search two codes at a time on alternate conversions, and the threshold sweep's fast ramp keeps fewer pieces.
+With the slice bench and the real-number model added, one run of the model bench took 66 CPU seconds at tt, of which the bisection of the 63 latch offsets (eight steps over 20 mV either way) took 37 s. Each step is an operating point of the 63 latches (about 1.9 s, with gmin stepping) and an 8 ns transient (about 2.9 s, 289 Newton iterations of 7,260 equations for 54 time points). The bisection now takes six steps over 16 mV either way (0.5 mV at the latch, about 0.06 mV at the preamp input), which ran in 25.8 s. One transient that stops after each conversion, alters the inputs and resumes took 33.7 s against 35.5 s for eight separate runs and moved offsets by up to 0.47 mV, because each SR latch then carries its last decision into the next one, so it was not taken. Measured on copies of the tt sample 1 deck, one ngspice thread. The first clean-clone CI run with the model and its ladder fault took 149.9 CPU minutes, at the 150-minute budget, so the bisection was cut again to four steps over the same range (2 mV at the latch, 0.2 to 0.3 mV at the preamp input), and the threshold sweep's fast ramp keeps fewer pieces. The agreement bench's servo was also tried searching two codes at a time on alternate conversions, as the plan allows, which halves its run. Each conversion then follows a jump of 8 LSB from the other code's level, and the taps' drag from that jump moved the located levels by up to 1.9 mV on the transistors and less on the model, so the agreement read 0.229 LSB against 0.056 LSB searching one code at a time (``signoff sim signoff/agamo.toml agree --corner tt``). The levels were then no longer the converter's static ones, so the bench searches one code at a time.
 
 Slice ramp read by the direction of the input
 ---------------------------------------------

@@ -52,6 +52,7 @@ module agamo_model #(
     real step_gain [MODES];
     real cached_moment;
     real cached_level;
+    real cached_reach;
     real cached_mode [MODES];
     int head;
     int stored;
@@ -232,20 +233,33 @@ module agamo_model #(
         end
     endtask
 
-    // comparators at the rising edge, all 63 decisions given to the encoder at once
+    // comparators at the rising edge, all 63 decisions given to the encoder at once. No tap moves
+    // by more than the sum of the mode amplitudes, because every mode shape lies within +-1, so the
+    // drag is summed only for comparators whose input is closer to their threshold than that.
     always @(posedge clk or posedge pd) begin
         logic [SLICES:1] next;
-        real pulled;
+        real margin, reach, pulled;
         if (pd)
             decision <= '0;
         else begin
             for (int k = 1; k <= SLICES; k++) begin
-                if ($realtime - delay[k] != cached_moment)
+                if ($realtime - delay[k] != cached_moment) begin
                     settle($realtime - delay[k]);
-                pulled = 0.0;
-                for (int m = 0; m < MODES; m++)
-                    pulled += shape[k][m] * cached_mode[m];
-                next[k] = cached_level - tap[k] - pulled - offset[k] + hysteresis[k] * (decision[k] - 0.5) > 0.0;
+                    cached_reach = 0.0;
+                    for (int m = 0; m < MODES; m++)
+                        cached_reach += cached_mode[m] < 0.0 ? -cached_mode[m] : cached_mode[m];
+                end
+                margin = cached_level - tap[k] - offset[k] + hysteresis[k] * (decision[k] - 0.5);
+                if (margin > cached_reach)
+                    next[k] = 1'b1;
+                else if (margin < -cached_reach)
+                    next[k] = 1'b0;
+                else begin
+                    pulled = 0.0;
+                    for (int m = 0; m < MODES; m++)
+                        pulled += shape[k][m] * cached_mode[m];
+                    next[k] = margin - pulled > 0.0;
+                end
             end
             decision <= next;
         end

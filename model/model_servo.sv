@@ -5,7 +5,6 @@ module model_servo #(
     parameter real VLOW = 0.78,
     parameter real VHIGH = 1.32,
     parameter int UPDATES = 10,
-    parameter int INTERLEAVE = 1,
     parameter int PERIOD_LIMIT = 5000
 ) ();
 
@@ -21,7 +20,7 @@ module model_servo #(
     always @(dac)
         vin = VLOW + (VHIGH - VLOW) * dac / 1048576.0;
 
-    servo #(.BITS(6), .DACBITS(20), .VLOW(VLOW), .VHIGH(VHIGH), .UPDATES(UPDATES), .INTERLEAVE(INTERLEAVE)) servo (
+    servo #(.BITS(6), .DACBITS(20), .VLOW(VLOW), .VHIGH(VHIGH), .UPDATES(UPDATES)) servo (
         .clk(clk), .code(code), .dac(dac), .done(done));
 
     agamo_model model (.clk(clk), .pd(1'b0), .vin(vin), .vin_slope(0.0), .code(code));

@@ -10,7 +10,6 @@ module agamo_servo_cosim #(
     parameter real EPSILON = 0.6,
     parameter int UPDATES = 10,
     parameter int PHASES = 1,
-    parameter int INTERLEAVE = 1,
     parameter int HOLD = 8,
     parameter TARGETS = "servo_targets.txt",
     parameter RESULTS = "servo_codes.txt",
@@ -50,8 +49,7 @@ module agamo_servo_cosim #(
 
     servo #(
         .BITS(6), .DACBITS(20), .VLOW(VLOW), .VHIGH(VHIGH), .VZERO(VZERO), .VLSB(VLSB),
-        .EPSILON(EPSILON), .UPDATES(UPDATES), .PHASES(PHASES), .INTERLEAVE(INTERLEAVE), .HOLD(HOLD), .TARGETS(TARGETS),
-        .RESULTS(RESULTS),
+        .EPSILON(EPSILON), .UPDATES(UPDATES), .PHASES(PHASES), .HOLD(HOLD), .TARGETS(TARGETS), .RESULTS(RESULTS),
         .START(START)
     ) servo (.clk(clk), .code(code), .dac(dac), .done(done));
 

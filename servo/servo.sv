@@ -10,7 +10,6 @@ module servo #(
   parameter real EPSILON = 0.6,
   parameter int UPDATES = 10,
   parameter int PHASES = 1,
-  parameter int INTERLEAVE = 1,
   parameter int HOLD = 8,
   parameter int LATENCY_LIMIT = 8,
   parameter TARGETS = "servo_targets.txt",
@@ -43,14 +42,12 @@ module servo #(
   real start_volts;
   real start_step;
 
-  // one integrator per phase, or per code of an interleaved group, which takes the conversions
-  // in turn as the phases do
-  localparam int INTEGRATORS = PHASES * INTERLEAVE;
-  real level [INTEGRATORS];
-  real step [INTEGRATORS];
-  int issued [INTEGRATORS];
-  int updated [INTEGRATORS];
-  logic seen [INTEGRATORS];
+  // one integrator per phase
+  real level [PHASES];
+  real step [PHASES];
+  int issued [PHASES];
+  int updated [PHASES];
+  logic seen [PHASES];
 
   // tags of the two samples in flight
   logic valid_new, valid_old;
@@ -68,17 +65,12 @@ module servo #(
     return VLOW + counts / COUNTS_PER_VOLT;
   endfunction
 
-  // code searched by integrator p
-  function automatic int goal(int p);
-    return target[current + p / PHASES];
-  endfunction
-
   task automatic start_search();
     // a bench that changes its conditions between searches reads this line: the first search
     // applies its first level one falling edge later, every other search at this edge
     $display("servo: search %0d of code %0d from %0.3f ns", current, target[current], $realtime);
-    for (int p = 0; p < INTEGRATORS; p++) begin
-      level[p] = ((started ? start_volts : VZERO + goal(p) * VLSB) - VLOW) * COUNTS_PER_VOLT;
+    for (int p = 0; p < PHASES; p++) begin
+      level[p] = ((started ? start_volts : VZERO + target[current] * VLSB) - VLOW) * COUNTS_PER_VOLT;
       step[p] = (started ? start_step : 1.0) * VLSB * COUNTS_PER_VOLT;
       issued[p] = 0;
       updated[p] = 0;
@@ -144,10 +136,6 @@ module servo #(
           finish($sformatf("unreadable entry after %0d targets in %0s", targets, TARGETS));
         if (state != STOP && targets == 0)
           finish($sformatf("no targets in %0s", TARGETS));
-        if (state != STOP && targets % INTERLEAVE != 0)
-          finish($sformatf("%0d targets in %0s, not groups of %0d", targets, TARGETS, INTERLEAVE));
-        if (state != STOP && INTERLEAVE > 1 && (PHASES > 1 || START != ""))
-          finish("interleaved searches take one phase and no start file");
         $fclose(file);
       end
     end
@@ -226,25 +214,25 @@ module servo #(
             p = index_old;
             if ($isunknown(code))
               unknown++;
-            if (code >= goal(p))
+            if (code >= target[current])
               level[p] -= step[p];
             else
               level[p] += step[p];
             step[p] *= EPSILON;
-            if (code == goal(p))
+            if (code == target[current])
               seen[p] = 1'b1;
             updated[p]++;
           end
 
           complete = 1'b1;
-          for (int q = 0; q < INTEGRATORS; q++)
+          for (int q = 0; q < PHASES; q++)
             if (updated[q] < UPDATES)
               complete = 1'b0;
 
           if (complete) begin
-            for (int q = 0; q < INTEGRATORS; q++)
-              $fdisplay(results, "%0d %0d %0.9f %0d", goal(q), q % PHASES, to_volts(level[q]), !seen[q]);
-            current += INTERLEAVE;
+            for (int q = 0; q < PHASES; q++)
+              $fdisplay(results, "%0d %0d %0.9f %0d", target[current], q, to_volts(level[q]), !seen[q]);
+            current++;
             if (current == targets) begin
               if (unknown > 0)
                 finish($sformatf("%0d unknown codes read", unknown));
@@ -259,7 +247,7 @@ module servo #(
           // A sample is discarded when the sample before it belongs to the same
           // integrator, because that one's update comes after this level was applied.
           if (state == SEARCH) begin
-            p = rises % INTEGRATORS;
+            p = rises % PHASES;
             apply = issued[p] < UPDATES && !(valid_new && index_new == p);
             if (apply)
               issued[p]++;

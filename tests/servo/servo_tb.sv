@@ -4,7 +4,6 @@ module servo_tb #(
   parameter VARIANT = "paper",
   parameter int LATENCY = 1,
   parameter int PHASES = 1,
-  parameter int INTERLEAVE = 1,
   parameter int UPDATES = 10,
   parameter real EPSILON = 0.6,
   parameter int SPECIAL = 100,
@@ -26,8 +25,7 @@ module servo_tb #(
 
   servo #(
     .BITS(8), .DACBITS(20), .VLOW(0.0), .VHIGH(1.4), .VZERO(0.2), .VLSB(1.0 / 256),
-    .EPSILON(EPSILON), .UPDATES(UPDATES), .PHASES(PHASES), .INTERLEAVE(INTERLEAVE), .TARGETS(TARGETS),
-    .RESULTS(RESULTS),
+    .EPSILON(EPSILON), .UPDATES(UPDATES), .PHASES(PHASES), .TARGETS(TARGETS), .RESULTS(RESULTS),
     .START(START)
   ) servo (.clk(clk), .code(code), .dac(dac), .done(done));
 

@@ -44,14 +44,14 @@ def tool(name):
     return path
 
 
-def run(name, targets, variant="paper", latency=1, phases=1, special=ABSENT, updates=UPDATES, start="", interleave=1):
+def run(name, targets, variant="paper", latency=1, phases=1, special=ABSENT, updates=UPDATES, start=""):
     if name in runs:
         return runs[name]
     folder = BUILD / name
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("servo_codes.txt", "chain_levels.txt"):
         (folder / stale).unlink(missing_ok=True)
-    overrides = {"VARIANT": f'"{variant}"', "LATENCY": latency, "PHASES": phases, "INTERLEAVE": interleave,
+    overrides = {"VARIANT": f'"{variant}"', "LATENCY": latency, "PHASES": phases,
                  "TARGETS": f'"{targets}"', "SPECIAL": special, "UPDATES": updates, "START": f'"{start}"'}
     command = [tool("iverilog"), "-g2012", "-s", "servo_tb", "-o", str(folder / "servo_tb.vvp")]
     command += [f"-Pservo_tb.{key}={value}" for key, value in overrides.items()]
@@ -243,32 +243,3 @@ def test_bad_targets_fail():
     assert "servo: run failed" in stdout
     with pytest.raises(CodeFileError, match="cannot read targets"):
         read_code_file(folder / "servo_codes.txt")
-
-
-# two codes searched on alternate conversions
-
-def test_interleaved_pairs_locate_the_same_levels():
-    codes, exact = located("pairs", "servo_targets_pairs.txt", interleave=2)
-    plain, _ = located("pairs_plain", "servo_targets_pairs.txt")
-    assert codes.phases == 1 and codes.codes == plain.codes == (31, 32, 40, 64, 128, 129, 200, 223)
-    for code in codes.codes:
-        assert abs(codes.levels[(code, 0)] - exact[code]) <= BOUND
-        assert abs(codes.levels[(code, 0)] - plain.levels[(code, 0)]) <= 2 * BOUND
-    assert not any(codes.missing.values())
-    folder, _ = run("pairs", CASES / "servo_targets_pairs.txt", interleave=2)
-    plain_folder, _ = run("pairs_plain", CASES / "servo_targets_pairs.txt")
-    finished = [float(text.split("after ")[1].split(" ns")[0])
-                for text in ((folder / "vvp.log").read_text(), (plain_folder / "vvp.log").read_text())]
-    assert finished[0] < 0.6 * finished[1]
-
-
-def test_interleaved_absent_code_flagged():
-    codes, _ = located("pairs_absent", "servo_targets_pairs_absent.txt", variant="absent", interleave=2)
-    assert codes.missing[(ABSENT, 0)] and sum(codes.missing.values()) == 1
-
-
-def test_interleaved_odd_count_fails():
-    folder, _ = run("pairs_odd", CASES / "servo_targets_single.txt", interleave=2)
-    with pytest.raises(CodeFileError, match="not groups of 2"):
-        read_code_file(folder / "servo_codes.txt")
-

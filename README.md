@@ -74,7 +74,7 @@ The pooled sigma is the root mean square of the five samples' sigmas. The same b
 
 ### Real-number model
 
-model/agamo_model.sv models the converter for the records that are too long for the transistors, as the datasheet describes: the ladder from its resistance scale and switch resistance, each comparator with its offset against the model's own tap, its hysteresis and its delay, the taps' drag by the moving input as the ladder's first six modes, and the encoder RTL itself. `benches/model.py` measures every parameter on the extracted core at the same corner and mismatch sample and runs the model in Icarus: the servo over all 63 codes for missing codes, DNL and INL, and a coherent sine of 1857/4096 of the clock (18.13 MHz) for the SNDR by FFT. The agreement bench (`benches/agree.py`, tt) locates eight levels with the servo on the model and on the transistor converter, two codes at a time on alternate conversions with 8 updates each (0.028 LSB).
+model/agamo_model.sv models the converter for the records that are too long for the transistors, as the datasheet describes: the ladder from its resistance scale and switch resistance, each comparator with its offset against the model's own tap, its hysteresis and its delay, the taps' drag by the moving input as the ladder's first six modes, and the encoder RTL itself. `benches/model.py` measures every parameter on the extracted core at the same corner and mismatch sample and runs the model in Icarus: the servo over all 63 codes for missing codes, DNL and INL, and a coherent sine of 1857/4096 of the clock (18.13 MHz) for the SNDR by FFT. The agreement bench (`benches/agree.py`, tt) locates eight levels with the servo on the model and on the transistor converter, with 8 updates each (0.028 LSB).
 
 Parameters found by the model bench in the CI run, ranges over the five samples of each corner:
 

@@ -25,7 +25,6 @@ Once the transition is bracketed the error is at most `EPSILON^(UPDATES-1)` LSB 
 | `EPSILON` | 0.6 | step refinement factor |
 | `UPDATES` | 10 | updates for each level |
 | `PHASES` | 1 | integrators for each target (4 for the supply-ripple bench) |
-| `INTERLEAVE` | 1 | targets searched together on alternate conversions (2 for the agreement bench); one phase only, and no start file |
 | `HOLD` | 8 | periods at the bottom of range before the latency step, at least 3 |
 | `LATENCY_LIMIT` | 8 | periods after the step before the latency is declared unmeasurable |
 | `TARGETS` | `servo_targets.txt` | target codes, read at time zero |
@@ -51,8 +50,6 @@ A code C is flagged missing when none of the conversions that updated its integr
 With `PHASES` = 4 the supply ripple of the bench is locked to clk/4, and each of the four conversions in a ripple period sees one supply state. The sample taken at rising edge n has phase n mod 4, where edge 0 is the first rising edge after time zero. The bench must place its ripple so that a given phase always sees the same supply state.
 
 Each phase has its own integrator, and the level of phase (n mod 4) is applied at the falling edge before edge n. The code of sample n is read two falling edges later, and that update comes before the level of the same phase is next applied. Until an integrator has its `UPDATES` updates, every sample of its phase updates it, from its own phase and its own level, and no sample is discarded. One target with four phases takes 4 × `UPDATES` periods plus one. The general rule in the code covers every `PHASES` value: a sample is discarded when the sample before it belongs to the same integrator. With one phase this discards every second sample as above.
-
-With `INTERLEAVE` = 2 the targets are searched in pairs, each code of a pair with an integrator of its own, and the two take the conversions in turn as two phases would. No sample is discarded, so a pair takes 2 × `UPDATES` periods instead of 4 × `UPDATES`. The code file is that of a plain run, one line a code with phase 0. The sample at edge n+1 still saw the input that the other code's integrator applied, which moves by a fraction of an LSB at a time, so a comparator's memory of its last decision (hysteresis, or the taps' drag) can differ from a plain run; `test_interleaved_pairs_locate_the_same_levels` finds the chain's levels within the bound either way.
 
 The ripple figure is the largest distance of the four phase levels from the level located without ripple (`python3 -m agamo_measure.ripple REFERENCE RIPPLED`).
 
@@ -103,9 +100,6 @@ Only one Icarus d_cosim instance can run in one ngspice process. A second one st
 | `test_narrow_code_located` | unit 41 at 50 Ω, code 40 0.05 LSB wide | every level within the bound, none flagged, DNL -0.95 |
 | `test_ripple_phases` | thresholds shifted by +3, -2, +1 and 0 mV by phase | each phase level within the bound of its shift, worst shift at phase 0 |
 | `test_two_phases_without_ripple` | `PHASES` = 2 | both phase levels within the bound |
-| `test_interleaved_pairs_locate_the_same_levels` | `INTERLEAVE` = 2, eight codes | every level within the bound of the chain and of a plain run, in under 0.6 of its time |
-| `test_interleaved_absent_code_flagged` | `INTERLEAVE` = 2, absent code | the absent code alone flagged missing |
-| `test_interleaved_odd_count_fails` | `INTERLEAVE` = 2, one target | the run fails with the count |
 | `test_wrong_latency_fails` | code register of 0 and 2 periods | run fails and the reader rejects the file |
 | `test_bad_targets_fail` | repeated and absent targets file | run fails and the reader rejects the file |
 | `test_ripple_phases_from_start` | ripple chain, one target started at its level without ripple, 0.5 LSB step, six updates | each phase level within 0.5 × 0.6^5 LSB of its shift |
