@@ -80,7 +80,7 @@ The StrongARM latches decide on rising clk edge n. The SR latches hold the decis
 Results
 -------
 
-Every figure comes from ``signoff run signoff/agamo.toml`` and ``signoff run signoff/core.toml`` as ``.ci/run`` ran them on a fresh clone of commit CICOMMIT. The transistor benches simulate the drawn core's extraction (capacitance only) with the bias block, the clock driver, the estimated wiring outside the core and the kit buffers as schematics, and the encoder's gate netlist in Icarus. The model's rows run the real-number model with parameters from block benches on the same extraction. Rows marked with samples hold over five fixed-seed mismatch samples at each corner; the worst is shown.
+Every figure comes from ``signoff run signoff/agamo.toml`` and ``signoff run signoff/core.toml`` as ``.ci/run`` ran them on a fresh clone of commit a3c05b0. The transistor benches simulate the drawn core's extraction (capacitance only) with the bias block, the clock driver, the estimated wiring outside the core and the kit buffers as schematics, and the encoder's gate netlist in Icarus. The model's rows run the real-number model with parameters from block benches on the same extraction. Rows marked with samples hold over five fixed-seed mismatch samples at each corner; the worst is shown.
 
 .. list-table::
    :header-rows: 1
@@ -100,21 +100,21 @@ Every figure comes from ``signoff run signoff/agamo.toml`` and ``signoff run sig
    * - largest \|DNL\|, 5 samples (model)
      - 0.9 LSB
      - 0.516
-     - 0.494
+     - 0.510
      - 0.532
      - 0.368 LSB
    * - largest end-point \|INL\|, 5 samples (model)
      - 1.0 LSB
-     - 0.671
+     - 0.642
      - 0.615
-     - 0.717
-     - 0.283 LSB
+     - 0.722
+     - 0.278 LSB
    * - SNDR of a 18.13 MHz full-scale sine, 4096 codes, 5 samples (model, stretch)
      - 35 dB
-     - 34.64
-     - 34.87
-     - 34.45
-     - missed by 0.55 dB
+     - 34.63
+     - 34.82
+     - 34.39
+     - missed by 0.61 dB
    * - model against transistors, eight servo levels (model and extracted)
      - 0.3 LSB
      - 0.056
@@ -129,16 +129,16 @@ Every figure comes from ``signoff run signoff/agamo.toml`` and ``signoff run sig
      - 1 code
    * - transistor thresholds: largest \|DNL\|, 5 samples (extracted)
      - 0.9 LSB
-     - 0.516
-     - 0.497
+     - 0.517
+     - 0.510
      - 0.527
      - 0.373 LSB
    * - transistor thresholds: largest end-point \|INL\|, 5 samples (extracted)
      - 1.0 LSB
-     - 0.666
-     - 0.616
-     - 0.716
-     - 0.284 LSB
+     - 0.651
+     - 0.629
+     - 0.711
+     - 0.289 LSB
    * - mid-scale shift under a 50 mV, 10 MHz square supply ripple (extracted)
      - 3.7 mV
      - 0.717
@@ -217,9 +217,9 @@ Real-number model
 
 Agreement with the transistors: the agreement bench at tt locates eight transition levels (codes 4 to 60) with the servo, 8 updates each, on the model and on the transistor converter with the extracted core. The largest difference is 0.056 LSB, at code 12.
 
-The model's sine was compared code by code with the transistor sines of 64 codes at three corners (``make model-compare``, doc/model_compare.rst, outside CI, both without mismatch). At 3.125 MHz one to four codes of 64 differ, by one, and the SNDR agrees within 0.15 dB. Near Nyquist 29 to 33 codes differ by one or two, and the model's SNDR over those 64 codes is 35.7 to 35.9 dB against 35.0 to 36.6 dB on the transistors. The model therefore holds the static figures and the slow dynamic error of the taps' drag, and holds the near-Nyquist SNDR to within about 0.8 dB, but not every fast error of the slices: their delays are all equal in the model, so a spread of delays along the row is not in it.
+The model's sine was compared code by code with the transistor sines of 64 codes at three corners (``make model-compare``, doc/model_compare.rst, outside CI, both without mismatch). At 3.125 MHz one to four codes of 64 differ, by one, and the SNDR agrees within 0.12 dB. Near Nyquist 29 to 34 codes differ by one or two, and the model's SNDR over those 64 codes is 35.3 to 36.2 dB against 35.0 to 36.6 dB on the transistors. The model therefore holds the static figures and the slow dynamic error of the taps' drag, and holds the near-Nyquist SNDR of 64 codes to within 0.6 dB, but not every fast error of the slices: their delays are all equal in the model, so a spread of delays along the row is not in it.
 
-The model's SNDR near Nyquist over five samples at three corners is 34.45 to 35.65 dB, under the specification's 35 dB stretch row in eight of 15 runs. The taps' drag by the moving input costs about 1.5 dB there, on the model and on the transistors alike.
+The model's SNDR near Nyquist over five samples at three corners is 34.39 to 35.62 dB, under the specification's 35 dB stretch row in eight of 15 runs. The taps' drag by the moving input costs about 1.5 dB there in the model, and the transistor sines near Nyquist without mismatch reach only 35.0 to 36.6 dB.
 
 Encoder
 -------
@@ -270,5 +270,5 @@ Open items
 
 ``signoff/pending`` lists what is not met:
 
-* The model's SNDR near Nyquist, a stretch row, is missed at 34.45 dB (ff_hot, mismatch sample 5). No design change has been tried yet; a larger tap capacitor would lower the drag but slow the wake-up, which has 45 ns to spare at ss_cold.
+* The model's SNDR near Nyquist, a stretch row, is missed at 34.39 dB (ff_hot, mismatch sample 5). No design change has been tried yet; a larger tap capacitor would lower the drag but slow the wake-up, which has 45 ns to spare at ss_cold.
 * Two rows of the project's block configuration (``benches/blocks/blocks.toml``, outside CI, schematic) are listed misses: the slice offset sigma of 1.17 mV at ff_hot against its own 1.1 mV line, and the StrongARM offset sigma of 3.04 and 3.09 mV at tt and ss_cold against its own 3 mV line. The converter's threshold and model rows above hold with them.

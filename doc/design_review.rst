@@ -19,7 +19,7 @@ First review
      - A W 6 L 4 preamp pair at 15 uA a side sits in moderate inversion, with a gain of 3.2 to 3.9 into 20 kohm, so the StrongARM offset dominates and model_dnl fails.
      - serious
      - Four W 24 L 1 nfet_01v8_lvt fingers a side in weak inversion, res_high_po loads of 28.9 kohm (W 1.41 L 124), and a StrongARM offset near 3 mV.
-     - ``benches/blocks/preamp_gain.sp`` at tt, ss_cold and ff_hot (gain 6.92 to 10.37 on the schematic, ``signoff sim benches/blocks/blocks.toml preamp_gain``, recorded in the README). model_dnl and model_missing_codes are open until the model is built.
+     - ``benches/blocks/preamp_gain.sp`` at tt, ss_cold and ff_hot (gain 6.92 to 10.37 on the schematic, ``signoff sim benches/blocks/blocks.toml preamp_gain``, recorded in the README), and model_missing_codes and model_dnl over five samples at three corners (largest \|DNL\| 0.532 LSB, no missing code, clean-clone CI run of commit a3c05b0).
    * - R2
      - The 63 tails put 4 to 8 pF on nbias, which a beta multiplier charges only with its branch difference, so the restart takes 0.35 to 0.7 us.
      - serious
@@ -34,7 +34,7 @@ First review
      - Two latencies in the plan, and a servo that steers on the previous sample's code, end up to 0.86 LSB off.
      - serious
      - One latency (code loaded one period after its sample). The servo updates once per two periods on the code of its own sample and measures the latency with a step first, failing on any value but one.
-     - ``tests/servo`` on the 8-bit chain (latency 0 and 2 must fail), the servo's own latency check at the start of every servo run on the transistors (``benches/ripple.py``, ``benches/servo_levels.sp``). model_agreement is open until the model is built.
+     - ``tests/servo`` on the 8-bit chain (latency 0 and 2 must fail), the servo's own latency check at the start of every servo run on the transistors (``benches/ripple.py``, ``benches/servo_levels.sp``, ``benches/agree.py``), and model_agreement at tt (0.056 LSB, clean-clone CI run of commit a3c05b0).
    * - R5
      - One integrator under a 10 MHz ripple at 40 MS/s settles between the two supply states and reports a small shift, so the ripple row cannot fail.
      - serious
@@ -53,7 +53,7 @@ First review
    * - R8
      - Faults rerun their rows at every corner and sample, so a fault on a ramp or a ten-sample model row would take CI to 45 to 75 minutes.
      - moderate
-     - Five fixed-seed samples, faults on short rows only (bias_startup now, model_missing_codes with the model), and CPU time logged by every bench.
+     - Five fixed-seed samples, faults on short rows only (bias_startup, and model_dnl for the ladder short), and CPU time logged by every bench.
      - CI wall time in the README.
    * - R9
      - A code file cut at a line boundary is still well formed line by line.
@@ -105,12 +105,12 @@ Review of the drawn core and the model
      - With the core drawn, a ladder short patched into the schematic alone changes nothing and only fails LVS. Offsets measured against each slice's own tap read near zero across a shorted unit, so the model would give that code a full LSB.
      - serious
      - Each comparator's offset in the model is its threshold (preamp crossing plus latch offset over gain) less the model's own tap from the resistance scale and the switch resistance, never a slice's own tap. The ladder-short fault (``tests/faults/ladder_unit_short.patch``) draws a metal2 strap across unit 32 in ``layout/core.tcl`` and types the same short into ``scripts/netlists.py`` and ``circuits/core.sp``; ``make reduced`` rebuilds and extracts it, and LVS still matches. With taps 31 and 32 on one net, the bubble filter gives code 31 to the input between the two slices' crossed thresholds, so code 31 keeps their offset difference as its width and is never missing; the fault is therefore aimed at model_dnl, not at model_missing_codes as planned.
-     - The fault ``ladder_unit_short`` on model_dnl in ``signoff run signoff/agamo.toml``: in its first check the model's DNL at code 31 was -0.74 to -0.94 LSB over the 15 runs, three of them beyond 0.9 LSB, and no code was missing. ``tests/test_thresholds.py`` (a shorted unit gives a missing threshold against the model's taps and none against the slices' own) and ``tests/test_model.py`` (comparator 32 on the tap of 31 with no offset difference loses code 31).
+     - The fault ``ladder_unit_short`` on model_dnl in ``signoff run signoff/agamo.toml`` (clean-clone CI run of commit a3c05b0): the model's worst DNL was 0.74 to 0.96 LSB over the 15 runs, two of them beyond 0.9 LSB, and no code was missing. ``tests/test_thresholds.py`` (a shorted unit gives a missing threshold against the model's taps and none against the slices' own) and ``tests/test_model.py`` (comparator 32 on the tap of 31 with no offset difference loses code 31).
    * - D2
      - The first landing's CI took 162 CPU minutes, and the drawn core, the model and its fault would take a two-core machine past CI's 120 minutes.
      - serious
      - Every transient states its maximum step, and the converter decks keep ngspice's default trtol under the XSPICE bridges. The ripple searches are shortened. The benches simulate the extracted core with its shorted dummies dropped and its parallel fingers merged. CI is budgeted at 150 CPU minutes.
-     - ``make step-check`` (ramp codes and servo levels with a 1 ns cap and ngspice's default trtol, against a 250 ps cap and the trtol of 1 that the XSPICE bridges set), the extracted core reduced to the schematic's device count by ``scripts/reduce_core.py`` (``tests/test_reduce.py``), and the CPU time of every bench and of the whole CI in the README.
+     - ``make step-check`` (ramp codes and servo levels with a 1 ns cap and ngspice's default trtol, against a 250 ps cap and the trtol of 1 that the XSPICE bridges set), the extracted core reduced to the schematic's device count by ``scripts/reduce_core.py`` (``tests/test_reduce.py``), and the CPU time of every bench and of the whole CI in the README: 143.3 CPU minutes in the clean-clone CI run of commit a3c05b0, with the model, its ladder fault and the agreement bench.
    * - D3
      - A tap equation that scales the measured span again by s counts the resistance twice, and at ss_cold the servo misses codes 21 to 63.
      - serious
@@ -119,7 +119,7 @@ Review of the drawn core and the model
    * - D4
      - A delay equal in every slice only shifts a coherent sine, so a model with one delay cannot see the preamp, and the spread along a 1 um metal2 vin spine is lost by a capacitance-only extraction.
      - moderate
-     - vin and ck are wide upper-metal spines fed at the middle of the row, 5 ohm or less to the farthest slice. The model holds a delay for each comparator, set from one slice's delay at the 27 mV/ns slope of the near-Nyquist sine (the mean of rising and falling). The transistor sines showed an error that offsets, hysteresis and delays cannot give: the moving input drags the taps through the pairs' gate capacitance, and the ladder's 5 pF tap capacitors and 2 kohm line return them over about 70 ns. The model therefore holds the taps' drag as the ladder's first eight modes, fitted at every corner and sample from the taps' response to a fast ramp in the threshold sweep.
+     - vin and ck are wide upper-metal spines fed at the middle of the row, 5 ohm or less to the farthest slice. The model holds a delay for each comparator, set from one slice's delay at the 27 mV/ns slope of the near-Nyquist sine (the mean of rising and falling). The transistor sines showed an error that offsets, hysteresis and delays cannot give: the moving input drags the taps through the pairs' gate capacitance, and the ladder's 5 pF tap capacitors and 2 kohm line return them over about 70 ns. The model therefore holds the taps' drag as the ladder's first six modes, fitted at every corner and sample from the taps' response to a fast ramp in the threshold sweep.
      - The spine calculation in ``layout/spines.md`` (vin 3.6 ohm, ck 3.0 ohm, typical). ``make model-compare`` compares the model with the transistor sines code by code at three corners (``doc/model_compare.rst``, outside CI). The per-slice delays are equal, so their spread (about 30 ps along the spines by calculation) is not in the model.
    * - D5
      - Dummies with gates tied to sources keep their devices after LVS reduction, so the end units and the pair's dummy fingers fail LVS.

@@ -273,14 +273,14 @@ The stock flow's ``buffer_ports`` placed the delay cell clkdlybuf4s15_1 on all 7
 Model without the taps' drag
 ----------------------------
 
-The first model held offsets, hysteresis and one delay for each comparator. Compared code by code with the transistor sines (``make model-compare``, nominal, extracted core), 11 to 17 of 64 codes differed at 3.125 MHz after the best common shift of the sampling instants, and at 18.125 MHz 40 to 46 differed, by up to three codes. The transistors' fitted amplitude near Nyquist was 30.7 LSB against the model's 32.0, and the best common shift was 0.4 ns at 18 MHz but more than 1.6 ns at 3 MHz, which no fixed delay gives. The cause is the taps' drag: while vin is above a tap, that pair's tail follows vin and its gate capacitance pulls the tap, and the 5 pF tap capacitors and the 2 kohm ladder return the taps over about 70 ns. A fast ramp in the threshold sweep showed tap 32 moving 16 mV for a 0.52 V step of vin. The model now holds the ladder's first six modes, driven by each pair's share of the input's motion, with the drags, the share's width and the tap capacitance fitted to that ramp (0.6 to 0.7 mV rms misfit over five taps). After it, 1 to 4 codes differ at 3.125 MHz and the model's SNDR there agrees within 0.15 dB; near Nyquist 29 to 33 codes still differ by one or two (doc/model_compare.rst).
+The first model held offsets, hysteresis and one delay for each comparator. Compared code by code with the transistor sines (``make model-compare``, nominal, extracted core), 11 to 17 of 64 codes differed at 3.125 MHz after the best common shift of the sampling instants, and at 18.125 MHz 40 to 46 differed, by up to three codes. The transistors' fitted amplitude near Nyquist was 30.7 LSB against the model's 32.0, and the best common shift was 0.4 ns at 18 MHz but more than 1.6 ns at 3 MHz, which no fixed delay gives. The cause is the taps' drag: while vin is above a tap, that pair's tail follows vin and its gate capacitance pulls the tap, and the 5 pF tap capacitors and the 2 kohm ladder return the taps over about 70 ns. A fast ramp in the threshold sweep showed tap 32 moving 16 mV for a 0.52 V step of vin. The model now holds the ladder's first six modes, driven by each pair's share of the input's motion, with the drags, the share's width and the tap capacitance fitted to that ramp (0.6 to 0.7 mV rms misfit over five taps). After it, 1 to 4 codes differ at 3.125 MHz and the model's SNDR there agrees within 0.12 dB; near Nyquist 29 to 34 codes still differ by one or two (doc/model_compare.rst, from the nominal runs of commit a3c05b0).
 
-With the drag in it, the model's SNDR near Nyquist over five samples at three corners is 34.45 to 35.65 dB, and eight of the 15 runs miss the specification's 35 dB stretch row. The transistor sines without mismatch give 35.0 (ff_hot) to 36.6 dB. A larger tap capacitor would lower the drag but slow the ladder's recovery from power-down, which the wake row holds at 455 ns of its 500 ns at ss_cold (extracted). No design change has been tried yet, so the row stands in signoff/pending.
+With the drag in it, the model's SNDR near Nyquist over five samples at three corners is 34.39 to 35.62 dB (clean-clone CI run of commit a3c05b0), and eight of the 15 runs miss the specification's 35 dB stretch row. The transistor sines without mismatch give 35.0 (ff_hot) to 36.6 dB. A larger tap capacitor would lower the drag but slow the ladder's recovery from power-down, which the wake row holds at 455 ns of its 500 ns at ss_cold (extracted). No design change has been tried yet, so the row stands in signoff/pending.
 
 Ladder short not seen as a missing code
 ---------------------------------------
 
-The planted strap across ladder unit 32 was aimed at model_missing_codes. In its first check (the clean-clone CI run of commit b37bf05) the model found no missing code in any of the 15 runs, while the threshold rows found code 31 missing in each. With taps 31 and 32 on one net, the two slices' thresholds differ by their offsets only and cross in about half the samples. The bubble filter's majority then makes t31 high for the input between them, so the output steps 30, 31, 32 and code 31 keeps the offset difference as its width: the model's DNL at code 31 was -0.74 to -0.94 LSB. The threshold rows read the crossed thresholds without the encoder and call the code missing. The fault now fails model_dnl, which three of the 15 runs miss.
+The planted strap across ladder unit 32 was aimed at model_missing_codes. In its first check (the clean-clone CI run of commit b37bf05) the model found no missing code in any of the 15 runs, while the threshold rows found code 31 missing in each. With taps 31 and 32 on one net, the two slices' thresholds differ by their offsets only and cross in about half the samples. The bubble filter's majority then makes t31 high for the input between them, so the output steps 30, 31, 32 and code 31 keeps the offset difference as its width: the model's DNL at code 31 was -0.74 to -0.94 LSB. The threshold rows read the crossed thresholds without the encoder and call the code missing. The fault now fails model_dnl: in the clean-clone CI run of commit a3c05b0 the model's worst DNL under the fault was 0.74 to 0.96 LSB, and two of the 15 runs miss the 0.9 LSB limit.
 
 Encoder fault read as a crash
 -----------------------------

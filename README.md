@@ -31,7 +31,7 @@ The transistor top cell is `agamo` (circuits/agamo.sp) with ports vdda vssa vin 
 
 ## Results
 
-The converter's figures below come from `signoff run signoff/agamo.toml` as `.ci/run` ran it on a fresh clone of commit CICOMMIT. It simulates the drawn core extracted by Magic (capacitance only, key `extracted` of signoff/agamo.toml), reduced by `scripts/reduce_core.py` to one instance for each set of parallel fingers with the shorted dummies dropped, and the schematic of everything outside the core (bias, clock driver, wire estimates, kit buffers, the encoder's gate netlist in Icarus). Corners: tt is typical at 1.8 V and 27 C, ss_cold is slow at 1.62 V and -20 C with high resistance and capacitance, ff_hot is fast at 1.98 V and 85 C with low resistance and capacitance. doc/datasheet.rst gives the same figures with their margins.
+The converter's figures below come from `signoff run signoff/agamo.toml` as `.ci/run` ran it on a fresh clone of commit a3c05b0. It simulates the drawn core extracted by Magic (capacitance only, key `extracted` of signoff/agamo.toml), reduced by `scripts/reduce_core.py` to one instance for each set of parallel fingers with the shorted dummies dropped, and the schematic of everything outside the core (bias, clock driver, wire estimates, kit buffers, the encoder's gate netlist in Icarus). Corners: tt is typical at 1.8 V and 27 C, ss_cold is slow at 1.62 V and -20 C with high resistance and capacitance, ff_hot is fast at 1.98 V and 85 C with low resistance and capacitance. doc/datasheet.rst gives the same figures with their margins.
 
 | row | limit | tt | ss_cold | ff_hot | bench (netlist) |
 |---|---|---|---|---|---|
@@ -39,13 +39,13 @@ The converter's figures below come from `signoff run signoff/agamo.toml` as `.ci
 | ramp first and last code | 0, 63 | 0, 63 | 0, 63 | 0, 63 | ramp (extracted core) |
 | ramp decreases, largest step | 0, 2 | 0, 1 | 0, 1 | 0, 1 | ramp (extracted core) |
 | model missing codes, 5 samples | 0 | 0 | 0 | 0 | model (model, parameters from the extracted core) |
-| model largest \|DNL\|, 5 samples | 0.9 LSB | 0.5155 | 0.4939 | 0.5317 | model (model, parameters from the extracted core) |
-| model largest end-point \|INL\|, 5 samples | 1.0 LSB | 0.6707 | 0.6154 | 0.7172 | model (model, parameters from the extracted core) |
-| model SNDR near Nyquist, 5 samples (stretch) | 35 dB | 34.64 to 35.48 dB | 34.87 to 35.65 dB | 34.45 to 35.27 dB | model (model, parameters from the extracted core) |
+| model largest \|DNL\|, 5 samples | 0.9 LSB | 0.5158 | 0.5097 | 0.5321 | model (model, parameters from the extracted core) |
+| model largest end-point \|INL\|, 5 samples | 1.0 LSB | 0.6421 | 0.6154 | 0.7222 | model (model, parameters from the extracted core) |
+| model SNDR near Nyquist, 5 samples (stretch) | 35 dB | 34.63 to 35.46 dB | 34.82 to 35.62 dB | 34.39 to 35.31 dB | model (model, parameters from the extracted core) |
 | model against transistors, eight servo levels | 0.3 LSB | 0.0563 LSB | | | agree (model, and transistors with the extracted core) |
 | threshold missing codes, 5 samples | 0 | 0 | 0 | 0 | model (extracted core) |
-| threshold largest \|DNL\|, 5 samples | 0.9 LSB | 0.5164 | 0.4970 | 0.5268 | model (extracted core) |
-| threshold largest end-point \|INL\|, 5 samples | 1.0 LSB | 0.6662 | 0.6159 | 0.7159 | model (extracted core) |
+| threshold largest \|DNL\|, 5 samples | 0.9 LSB | 0.5168 | 0.5105 | 0.5267 | model (extracted core) |
+| threshold largest end-point \|INL\|, 5 samples | 1.0 LSB | 0.6512 | 0.6288 | 0.7110 | model (extracted core) |
 | supply-ripple shift of the mid-scale transition | 3.7 mV | 0.7170 mV | 0.7170 mV | 0.7705 mV | ripple (extracted core) |
 | wake settle | 500 ns | 379.9 ns | 454.9 ns | 329.9 ns | wake (extracted core) |
 | power-down current | 10 uA | | | 5.834 uA | powerdown (extracted core) |
@@ -66,11 +66,11 @@ The specification holds ramp missing codes and active power at tt alone and powe
 
 | corner | input-referred offset sigma, per sample | pooled sigma | worst offset of any slice | latch offset sigma (at the latch) | lowest preamp gain |
 |---|---|---|---|---|---|
-| tt | 0.809 to 0.967 mV | 0.90 mV | 3.52 mV | 2.59 to 3.12 mV | 8.49 |
-| ss_cold | 0.807 to 0.956 mV | 0.89 mV | 3.49 mV | 2.50 to 2.90 mV | 9.84 |
-| ff_hot | 0.839 to 1.003 mV | 0.93 mV | 3.57 mV | 2.74 to 3.31 mV | 6.98 |
+| tt | 0.817 to 0.987 mV | 0.91 mV | 3.58 mV | 2.59 to 3.09 mV | 8.49 |
+| ss_cold | 0.819 to 0.975 mV | 0.89 mV | 3.54 mV | 2.50 to 3.02 mV | 9.84 |
+| ff_hot | 0.851 to 1.006 mV | 0.94 mV | 3.64 mV | 2.74 to 3.33 mV | 6.98 |
 
-The pooled sigma is the root mean square of the five samples' sigmas. The same bench then runs the model, and one run of it took 53 to 78 CPU seconds in the CI run.
+The pooled sigma is the root mean square of the five samples' sigmas. The same bench then runs the model, and one run of it took 51 to 67 CPU seconds in the CI run.
 
 ### Real-number model
 
@@ -80,13 +80,13 @@ Parameters found by the model bench in the CI run, ranges over the five samples 
 
 | corner | resistance scale s, switch | delay rising / falling | hysteresis | drag above / below a tap | tap capacitance, share width (misfit) | best-straight-line INL | SFDR |
 |---|---|---|---|---|---|---|---|
-| tt | 1.005 to 1.013, 12.0 ohm | 1.21 to 1.30 / 1.29 to 1.39 ns | -0.09 to 0.01 mV | 0.039 / 0.010 to 0.011 | 5.4 pF, 25 to 30 mV (0.71 to 0.73 mV) | 0.28 to 0.44 LSB | 40.4 to 43.6 dB |
-| ss_cold | 1.117 to 1.126, 15.3 ohm | 1.24 to 1.33 / 1.33 to 1.43 ns | -0.20 to 0.23 mV | 0.032 to 0.033 / 0.011 to 0.012 | 5.7 to 5.8 pF, 20 mV (0.74 to 0.75 mV) | 0.27 to 0.43 LSB | 41.2 to 43.7 dB |
-| ff_hot | 0.922 to 0.930, 9.9 ohm | 1.12 to 1.21 / 1.18 to 1.28 ns | -0.21 to 0.15 mV | 0.044 / 0.011 | 4.8 to 4.9 pF, 35 mV (0.65 to 0.66 mV) | 0.30 to 0.46 LSB | 39.7 to 43.0 dB |
+| tt | 1.005 to 1.013, 12.0 ohm | 1.21 to 1.30 / 1.29 to 1.39 ns | -0.09 to 0.01 mV | 0.040 to 0.041 / 0.010 | 5.2 pF, 30 to 35 mV (0.80 to 0.81 mV) | 0.28 to 0.44 LSB | 40.3 to 43.5 dB |
+| ss_cold | 1.117 to 1.126, 15.3 ohm | 1.24 to 1.33 / 1.33 to 1.43 ns | -0.20 to 0.23 mV | 0.034 to 0.035 / 0.011 to 0.012 | 5.5 to 5.6 pF, 25 mV (0.82 to 0.83 mV) | 0.27 to 0.43 LSB | 41.1 to 43.5 dB |
+| ff_hot | 0.922 to 0.930, 9.9 ohm | 1.12 to 1.21 / 1.18 to 1.28 ns | -0.21 to 0.15 mV | 0.044 to 0.045 / 0.011 | 4.7 pF, 35 mV (0.73 to 0.74 mV) | 0.30 to 0.47 LSB | 39.5 to 42.7 dB |
 
 The hysteresis is within the slow ramp's step of 0.2 mV at every corner.
 
-The transistor sines were compared with the model code by code at three corners (`make model-compare`, doc/model_compare.rst, outside CI). At 3.125 MHz one to four of 64 codes differ and the SNDR agrees within 0.15 dB. Near Nyquist 29 to 33 of 64 codes differ by one or two, and the model's 64-code SNDR is 35.7 to 35.9 dB against 35.0 to 36.6 dB on the transistors, so the model does not hold every dynamic error of the slices there. Before the taps' drag was modelled, 11 to 17 codes differed at 3.125 MHz and the model's SNDR near Nyquist was 1.2 to 2.2 dB higher than the transistors' at tt and ff_hot (doc/failures.rst).
+The transistor sines were compared with the model code by code at three corners (`make model-compare`, doc/model_compare.rst, outside CI). At 3.125 MHz one to four of 64 codes differ and the SNDR agrees within 0.12 dB. Near Nyquist 29 to 34 of 64 codes differ by one or two, and the model's 64-code SNDR is 35.3 to 36.2 dB against 35.0 to 36.6 dB on the transistors, so the model does not hold every dynamic error of the slices there. Before the taps' drag was modelled, 11 to 17 codes differed at 3.125 MHz and the model's 64-code SNDR near Nyquist was 2.3 to 2.4 dB higher than the transistors' at tt and ff_hot (doc/failures.rst).
 
 ### Encoder layout
 
@@ -176,24 +176,25 @@ Magic's extraction holds 2,193 transistor fingers, 318 of them shorted dummies. 
 
 Every transient states its maximum step (1 ns in the converter benches), and the converter decks keep ngspice's default trtol of 7, which the XSPICE bridges would lower to 1, with `set xtrtol=7`. `make step-check` compares the ramp codes and the servo's eight levels at tt with a 250 ps cap and trtol 1: the 128 codes were equal and the levels equal to 0.0001 LSB (doc/failures.rst). `make test` prints each bench's CPU time from its logs (`scripts/cpu_report.py`: ngspice's analysis time of a deck bench, the printed CPU of a command bench); `.ci/run` prints the CPU time of the whole CI.
 
-CPU time of each bench in `.ci/run` on a fresh clone of commit 94cd292 (8 cores, every bench's runs at once as signoff schedules them), from `scripts/cpu_report.py`:
+CPU time of each bench in `.ci/run` on a fresh clone of commit a3c05b0 (8 cores, every bench's runs at once as signoff schedules them), from `scripts/cpu_report.py`:
 
 | bench | runs | CPU minutes | planned (architecture) |
 |---|---|---|---|
-| ramp | 3 corners | 24.3 (8.1 a corner) | 6 a corner |
-| ripple | 3 corners, 2 ngspice runs each | 28.6 (9.5 a corner) | 10 a corner |
-| model (thresholds) | 3 corners x 5 samples | 14.6 (1.0 a run) | 2 a run |
-| sine (18.125 MHz) | 3 corners | 13.8 | |
-| sine_3mhz | tt | 4.5 | |
-| wake | 3 corners | 8.5 (2.8 a corner) | 3 a corner |
-| power | tt | 2.9 | |
+| ramp | 3 corners | 25.1 (8.4 a corner) | 6 a corner |
+| ripple | 3 corners, 2 ngspice runs each | 28.4 (9.5 a corner) | 10 a corner |
+| model (block benches and model) | 3 corners x 5 samples | 14.5 (0.97 a run) | 2 a run |
+| agree | tt | 9.4 | |
+| sine_3mhz | tt | 4.2 | |
+| wake | 3 corners | 8.2 (2.7 a corner) | 3 a corner |
+| power | tt | 2.5 | |
 | powerdown | ff_hot | 0.7 | |
-| startup | 3 corners | 1.5 | |
+| startup | 3 corners | 1.1 | |
+| flow | no corner | 2.0 | |
 | logic | Icarus | not logged (seconds) | |
-| staircase (signoff/core.toml) | 3 corners | 9.4 (3.1 a corner) | 4 a corner |
-| all benches | | 108.8 | |
+| staircase (signoff/core.toml) | 3 corners | 10.6 (3.5 a corner) | 4 a corner |
+| all benches | | 106.8 | |
 
-The whole of `.ci/run` (commit 94cd292) took 125.7 CPU minutes (7439 s user and 102 s system, from `/usr/bin/time` and the script's own `times` line) and 1580 s of wall time on 8 cores, against the budget of 150 CPU minutes; the run before it (commit fcd98e5) took 123.3. The 17 minutes beyond the benches are the builds, the core's extraction in `make reduced` and in the sign-off run, the core's DRC, LVS and extraction checks, the two faults (the start-up injector's three runs and the tap via's layout rebuild and LVS) and the unit tests. The ramp is over its planned 6 CPU minutes a corner: with the 5 pF tap capacitors and the extracted wiring, most of its time points fall on the 63 latches' decisions at every clock edge, and the settings that would have saved more (trtol 14, device bypass) moved codes or levels (doc/failures.rst). The CI total is within budget with it.
+The whole of `.ci/run` (commit a3c05b0) took 143.3 CPU minutes (8454 s user and 143 s system, from `/usr/bin/time` and the script's own `times` line) and 2685 s of wall time on 8 cores, against the budget of 150 CPU minutes. The 37 minutes beyond the benches are the builds, the core's extraction in `make reduced` and in the sign-off run, the core's DRC, LVS and extraction checks, the four faults (the ladder short's layout rebuild, extraction and 15 model runs, about 19 minutes; the start-up injector's three runs; the encoder fault's logic bench; the tap via's layout rebuild and LVS) and the unit tests. The run before it (commit b37bf05) took 149.9, so the latch bisection of the model bench was cut to four steps and the tap-drag ramp of its threshold sweep to fewer pieces, and the model's comparators sum the tap drag only near their thresholds. The threshold sweep runs at 0.2 mV/ns, whose crossings were within 0.035 mV of those at 0.1 mV/ns at tt. The 18.125 MHz transistor sine left CI for `make model-compare`, because the model's SNDR row holds every corner and sample there. The ramp is over its planned 6 CPU minutes a corner: with the 5 pF tap capacitors and the extracted wiring, most of its time points fall on the 63 latches' decisions at every clock edge, and the settings that would have saved more (trtol 14, device bypass) moved codes or levels (doc/failures.rst). The CI total is within budget with it.
 
 ## Use
 
