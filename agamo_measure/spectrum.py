@@ -1,11 +1,7 @@
-import argparse
 import math
-import sys
 from dataclasses import dataclass
 
 import numpy as np
-
-from .sndr import read_codes
 
 
 @dataclass(frozen=True)
@@ -65,24 +61,3 @@ def spectrum(codes, cycles, bits=6):
     worst = int(np.argmax(rest))
     return Spectrum(signal, float(np.sum(rest)), worst, float(rest[worst]))
 
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m agamo_measure.spectrum",
-        description="SNDR of a coherent sine record by its FFT")
-    parser.add_argument("file", help="output codes in conversion order")
-    parser.add_argument("cycles", type=int, help="sine periods in the record")
-    parser.add_argument("--bits", type=int, default=6)
-    args = parser.parse_args(argv)
-    try:
-        result = spectrum(read_codes(args.file), args.cycles, args.bits)
-    except (OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    for name, value in result.figures().items():
-        print(f"{name} = {value}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

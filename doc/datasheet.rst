@@ -241,7 +241,7 @@ It is synthesised to sky130_fd_sc_hd and placed and routed by the kit's stock Op
      - 4.346 ns
      - 0.318 ns
 
-The worst setup path is pd to the clear pins of the thermometer registers, bounded at 5 ns; the worst hold paths are the code outputs. The routed encoder has no routing, DRC or antenna violation.
+Slacks of the flow bench in the CI run above, on the routed gate netlist with its extracted wiring RC. The worst setup path is pd to the clear pins of the thermometer registers, bounded at 5 ns; the worst hold paths are the code outputs. The routed encoder has no routing, DRC or antenna violation.
 
 The same RTL runs inside the model, and its gate netlist runs in every transistor bench through ngspice's d_cosim.
 

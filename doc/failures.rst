@@ -287,3 +287,8 @@ Encoder fault read as a crash
 
 The encoder bench ended with ``$fatal`` when a vector failed. Under the planted bubble-filter fault the sign-off read that as a bench that stopped, not as a failing row, and the fault did not count as caught. The benches now print their counts and end normally, ``make encoder-test`` fails on any count but zero, and ``make encoder-bench`` (the sign-off's logic bench) fails only when a bench stops before its result line.
 
+Tap drag fit at the end of its grid
+-----------------------------------
+
+The first fit of the taps' drag took its share width from 2 to 40 mV. At ff_hot sample 1 the best width was the grid's 40 mV end, and the model bench stopped there (``signoff sim signoff/agamo.toml model --corner ff_hot --samples 2``). The ramp then held eleven pieces, too few points for the width to be found well: fits of the same tt run gave 6 mV with dense points and 20 mV with sparse ones. The ramp now has twenty pieces and the grid runs to 100 mV; the fits of the CI run of commit a3c05b0 lie between 25 and 35 mV, and a width at either end of the grid still stops the bench.
+

@@ -1,5 +1,4 @@
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from agamo_measure.sndr import read_codes  # noqa: E402
 from agamo_measure.spectrum import spectrum  # noqa: E402
 
 SAMPLES = 4096
@@ -58,24 +58,19 @@ def test_rejected_record(codes, cycles, message):
         spectrum(codes, cycles)
 
 
-def test_command(tmp_path):
+def test_read_and_measure(tmp_path):
     path = tmp_path / "codes.txt"
     path.write_text("\n".join(map(str, sine_codes(harmonic=2.0))) + "\n")
-    done = subprocess.run([sys.executable, "-m", "agamo_measure.spectrum", str(path), str(CYCLES)],
-                          cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    assert "spur_bin = 1475" in done.stdout
+    assert spectrum(read_codes(path), CYCLES).worst_bin == 1475
 
 
-def test_command_garbled_file(tmp_path):
+def test_garbled_file(tmp_path):
     path = tmp_path / "codes.txt"
     path.write_text("\n".join(map(str, sine_codes())) + "\n12x\n")
-    done = subprocess.run([sys.executable, "-m", "agamo_measure.spectrum", str(path), str(CYCLES)],
-                          cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 2 and "not a code" in done.stderr
+    with pytest.raises(ValueError, match="not a code"):
+        spectrum(read_codes(path), CYCLES)
 
 
-def test_command_missing_file(tmp_path):
-    done = subprocess.run([sys.executable, "-m", "agamo_measure.spectrum", str(tmp_path / "none.txt"), str(CYCLES)],
-                          cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 2
+def test_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        read_codes(tmp_path / "none.txt")

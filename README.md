@@ -97,7 +97,7 @@ The encoder goes through the stock OpenROAD flow (`make encoder-flow`: scripts/e
 | slow (ss_100C_1v60, maximum RC) | 3.426 ns (pd to the clear pins of the therm registers) | 1.903 ns (code outputs) |
 | fast (ff_n40C_1v95, minimum RC) | 4.346 ns (pd to the same pins) | 0.318 ns (code outputs) |
 
-The routed encoder has 386 cells besides the tap and fill cells (69 flip-flops) on a 100 x 100 um die, no routing or DRC violation and no antenna violation. The flow took 1.8 CPU minutes.
+Figures of the flow bench in the clean-clone CI run of commit a3c05b0 (routed gate netlist of the encoder with extracted wiring RC). The routed encoder has 386 cells besides the tap and fill cells (69 flip-flops) on a 100 x 100 um die, no routing or DRC violation and no antenna violation. The flow took 2.0 CPU minutes.
 
 ### Supply ripple
 
