@@ -194,7 +194,7 @@ CPU time of each bench in `.ci/run` on a fresh clone of commit a3c05b0 (8 cores,
 | staircase (signoff/core.toml) | 3 corners | 10.6 (3.5 a corner) | 4 a corner |
 | all benches | | 106.8 | |
 
-The whole of `.ci/run` (commit a3c05b0) took 143.3 CPU minutes (8454 s user and 143 s system, from `/usr/bin/time` and the script's own `times` line) and 2685 s of wall time on 8 cores, against the budget of 150 CPU minutes. The 37 minutes beyond the benches are the builds, the core's extraction in `make reduced` and in the sign-off run, the core's DRC, LVS and extraction checks, the four faults (the ladder short's layout rebuild, extraction and 15 model runs, about 19 minutes; the start-up injector's three runs; the encoder fault's logic bench; the tap via's layout rebuild and LVS) and the unit tests. The run before it (commit b37bf05) took 149.9, so the latch bisection of the model bench was cut to four steps and the tap-drag ramp of its threshold sweep to fewer pieces, and the model's comparators sum the tap drag only near their thresholds. The threshold sweep runs at 0.2 mV/ns, whose crossings were within 0.035 mV of those at 0.1 mV/ns at tt. The 18.125 MHz transistor sine left CI for `make model-compare`, because the model's SNDR row holds every corner and sample there. The ramp is over its planned 6 CPU minutes a corner: with the 5 pF tap capacitors and the extracted wiring, most of its time points fall on the 63 latches' decisions at every clock edge, and the settings that would have saved more (trtol 14, device bypass) moved codes or levels (doc/failures.rst). The CI total is within budget with it.
+The whole of `.ci/run` (commit a3c05b0) took 143.3 CPU minutes (8454 s user and 143 s system, from `/usr/bin/time` and the script's own `times` line) and 2685 s of wall time on 8 cores, against the budget of 150 CPU minutes. The last clean-clone run, of commit 288baeb, whose benches are the same, took 150.0 CPU minutes (8841 s user, 147.3 minutes, and 160 s system) and 2846 s of wall time, with the benches at 110.0 against 106.8: the same work varies by about 5% with the load of the machine, so the budget has no margin left, and the next bench must come with a cheaper one. The 37 minutes beyond the benches are the builds, the core's extraction in `make reduced` and in the sign-off run, the core's DRC, LVS and extraction checks, the four faults (the ladder short's layout rebuild, extraction and 15 model runs, about 19 minutes; the start-up injector's three runs; the encoder fault's logic bench; the tap via's layout rebuild and LVS) and the unit tests. The run before it (commit b37bf05) took 149.9, so the latch bisection of the model bench was cut to four steps and the tap-drag ramp of its threshold sweep to fewer pieces, and the model's comparators sum the tap drag only near their thresholds. The threshold sweep runs at 0.2 mV/ns, whose crossings were within 0.035 mV of those at 0.1 mV/ns at tt. The 18.125 MHz transistor sine left CI for `make model-compare`, because the model's SNDR row holds every corner and sample there. The ramp is over its planned 6 CPU minutes a corner: with the 5 pF tap capacitors and the extracted wiring, most of its time points fall on the 63 latches' decisions at every clock edge, and the settings that would have saved more (trtol 14, device bypass) moved codes or levels (doc/failures.rst). The CI total is within budget with it.
 
 ## Use
 
