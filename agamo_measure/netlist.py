@@ -200,3 +200,31 @@ def preamp_load(cells, cell="preamp", supply="vdda", output="outp"):
 
 def natural(name):
     return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
+
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(word):
+    """A SPICE value with its scale suffix (1.2f, 3meg, 4.7e-15)."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", word.lower())
+    if not found:
+        raise NetlistError(f"not a number: {word}")
+    return float(found[1]) * SUFFIXES.get(found[2], 1.0)
+
+
+def net_capacitance(cells, cell, net):
+    """Sum of the capacitors of one cell's own lines that touch a net, in farad."""
+    if cell not in cells:
+        raise NetlistError(f"no .subckt {cell}")
+    total = 0.0
+    for line in cells[cell][1]:
+        words = re.sub(r"\s*=\s*", "=", line).split()
+        if not words[0].startswith("c") or net not in words[1:3]:
+            continue
+        values = [word for word in words[3:] if "=" not in word]
+        values += [word[2:] for word in words[3:] if word.startswith("c=")]
+        if not values:
+            raise NetlistError(f"capacitor with no value: {line}")
+        total += spice_number(values[0])
+    return total

@@ -1,7 +1,8 @@
 import argparse
 import sys
 from dataclasses import dataclass
-from pathlib import Path
+
+from agamo_measure.sndr import read_codes
 
 
 @dataclass(frozen=True)
@@ -40,25 +41,16 @@ def ramp_summary(codes, bits=6):
     )
 
 
-def read_codes(path):
-    codes = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        for word in line.split():
-            if not word.isdigit():
-                raise ValueError(f"{path}: line {number}: not a code: {word!r}")
-            codes.append(int(word))
-    return codes
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m agamo_measure.ramp",
         description="monotonicity, steps and missing codes of a rising ramp")
     parser.add_argument("file", help="output codes in conversion order")
+    parser.add_argument("conversions", type=int, help="conversions in the ramp")
     parser.add_argument("--bits", type=int, default=6)
     args = parser.parse_args(argv)
     try:
-        summary = ramp_summary(read_codes(args.file), args.bits)
+        summary = ramp_summary(read_codes(args.file, args.conversions), args.bits)
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -62,13 +62,19 @@ def sine_fit(codes, cycles, bits=6):
                    offset=float(offset), residual=tuple(residual))
 
 
-def read_codes(path):
+def read_codes(path, samples):
+    """Output codes of a record of exactly samples conversions, any number of them to a line."""
+    text = Path(path).read_text()
+    if text and not text.endswith("\n"):
+        raise ValueError(f"{path}: file cut off inside its last line")
     codes = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         for word in line.split():
             if not word.isdigit():
                 raise ValueError(f"{path}: line {number}: not a code: {word!r}")
             codes.append(int(word))
+    if len(codes) != samples:
+        raise ValueError(f"{path}: record of {len(codes)} codes, not {samples}")
     return codes
 
 
@@ -77,11 +83,12 @@ def main(argv=None):
         prog="python3 -m agamo_measure.sndr",
         description="SNDR of a coherent sine record by a three-parameter fit")
     parser.add_argument("file", help="output codes in conversion order")
+    parser.add_argument("samples", type=int, help="conversions in the record")
     parser.add_argument("cycles", type=int, help="sine periods in the record")
     parser.add_argument("--bits", type=int, default=6)
     args = parser.parse_args(argv)
     try:
-        fit = sine_fit(read_codes(args.file), args.cycles, args.bits)
+        fit = sine_fit(read_codes(args.file, args.samples), args.cycles, args.bits)
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

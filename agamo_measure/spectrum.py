@@ -52,8 +52,9 @@ def spectrum(codes, cycles, bits=6):
     if outside.size:
         raise ValueError(f"code {codes[outside[0]]:g} at sample {outside[0]} outside 0 to {top}")
 
+    # dc and the nyquist bin have no mirror image in the single-sided spectrum and count once
     power = np.abs(np.fft.rfft(codes)) ** 2
-    power[1:] *= 2
+    power[1:count // 2] *= 2
     signal = float(power[int(cycles)])
     rest = power.copy()
     rest[0] = 0

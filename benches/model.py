@@ -13,8 +13,10 @@ sys.path.insert(0, str(ROOT))
 
 from agamo_measure.codefile import CodeFileError  # noqa: E402
 from agamo_measure.ladder_drag import fit_drag  # noqa: E402
+from agamo_measure.lags import slice_lags  # noqa: E402
 from agamo_measure.linearity import file_linearity  # noqa: E402
-from agamo_measure.netlist import NetlistError, find_core, flatten, preamp_load, subcircuits  # noqa: E402
+from agamo_measure.netlist import (NetlistError, find_core, flatten, net_capacitance, preamp_load,  # noqa: E402
+                                  subcircuits)
 from agamo_measure.sndr import read_codes  # noqa: E402
 from agamo_measure.spectrum import spectrum  # noqa: E402
 from agamo_measure.thresholds import (REFP, SLICES, Crossing, ladder_from_operating_point,  # noqa: E402
@@ -26,7 +28,8 @@ MODEL = ROOT / "model"
 SWEEP_DECK = BLOCKS / "threshold_sweep.sp"
 LATCH_DECK = BLOCKS / "latch_offsets.sp"
 TIMING_DECK = BLOCKS / "slice_timing.sp"
-LATCH_CELLS = ("preamp.sp", "strongarm.sp", "srlatch.sp", "slice.sp", "clkdrv.sp", "wires.sp")
+SWEEP_CELLS = ("core.sp", "bias.sp", "clkdrv.sp", "wires.sp")
+LATCH_CELLS = ("preamp.sp", "strongarm.sp", "srlatch.sp", "slice.sp", "bias.sp", "clkdrv.sp", "wires.sp")
 MODEL_SOURCES = (MODEL / "agamo_model.sv", ROOT / "rtl/agamo_encoder.sv")
 SERVO_SOURCES = (MODEL / "model_servo.sv", ROOT / "servo/servo.sv")
 SINE_SOURCES = (MODEL / "model_sine.sv",)
@@ -37,11 +40,19 @@ SWEEP_HOLD = 100e-9
 # 0.2 mV/ns, so a 40 ns step moves vin 8 mV; the crossings were within 0.035 mV of those at 0.1 mV/ns (tt)
 SWEEP_RAMP = 2.6e-6
 SWEEP_MAX_STEP = 40e-9
-# then a full-scale ramp at the slope of the near-nyquist sine, and the taps of these slices recorded
-# as the ladder pulls them back
+# then full-scale ramps up and down at the slope of the near-nyquist sine: the taps of these slices,
+# recorded as the ladder pulls them back after the ramp up, give the drag, and every slice's preamp
+# crossing against its own tap gives its lag
 DRAG_RAMP = 19.2e-9
 DRAG_AFTER = 250e-9
 DRAG_SLICES = (8, 16, 32, 48, 56)
+# the fast ramps are given in 40 pieces, and the 10 ns after each in 20, which bound the time step
+# there; each lag is read over its ramp and those 10 ns, since a preamp saturated before the ramp
+# crosses late.
+# The drag is fitted on 192 points of the ramp up and as many of the hold after it.
+DRAG_PIECES = 40
+DRAG_FIT_POINTS = 192
+DRAG_SETTLE = 10e-9
 REFERENCE_OHM = 50.0
 
 # bisection at the latch input, 16 mV either way in 4 steps of one conversion (2 mV, 0.2 to 0.3 mV
@@ -181,18 +192,26 @@ def read_printed(path, names, rows):
     return [table[:, column] for column in range(len(names))]
 
 
-def sweep_thresholds(folder, core, ports, cells, header, netlist):
+def sweep_thresholds(folder, core, ports, wires, cells, header, netlist):
     outputs = [f"v({node})" for item in core.slices for node in (item.outp, item.outn)]
     ladder_nodes = ["v(refp)", f"v({core.ladder_top})", "v(refn)"]
-    taps = [f"v({core.slices[k - 1].tap})" for k in DRAG_SLICES]
+    taps = [f"v({item.tap})" for item in core.slices]
     slow_end = 2 * SWEEP_HOLD + 2 * SWEEP_RAMP
     fast_start = slow_end + SWEEP_HOLD
-    stop = fast_start + DRAG_RAMP + DRAG_AFTER
-    pieces = np.concatenate([[0.0], np.linspace(0, DRAG_RAMP, 21) + SWEEP_HOLD,
-                             SWEEP_HOLD + DRAG_RAMP + np.arange(1, 13) * DRAG_AFTER / 12])
+    fall_start = fast_start + DRAG_RAMP + DRAG_AFTER
+    stop = fall_start + DRAG_RAMP + DRAG_SETTLE
+    ramp = np.linspace(0, DRAG_RAMP, DRAG_PIECES + 1)
+    settle = np.arange(1, DRAG_PIECES // 2 + 1) * DRAG_SETTLE / (DRAG_PIECES // 2)
+    held = DRAG_SETTLE + np.arange(1, 13) * (DRAG_AFTER - DRAG_SETTLE) / 12
+    pieces = np.concatenate([[0.0], SWEEP_HOLD + ramp, SWEEP_HOLD + DRAG_RAMP + settle, SWEEP_HOLD + DRAG_RAMP + held,
+                             fall_start - slow_end + ramp[1:], fall_start - slow_end + DRAG_RAMP + settle])
     levels = np.interp(pieces, [SWEEP_HOLD, SWEEP_HOLD + DRAG_RAMP], [SWEEP_LOW, SWEEP_HIGH])
-    fast_points = " ".join(f"{slow_end + time:.6g} {level:.6g}" for time, level in zip(pieces, levels))
+    falling = pieces >= fall_start - slow_end
+    levels[falling] = np.interp(pieces[falling], [fall_start - slow_end, fall_start - slow_end + DRAG_RAMP],
+                                [SWEEP_HIGH, SWEEP_LOW])
+    fast_points = " ".join(f"{slow_end + time:.9g} {level:.9g}" for time, level in zip(pieces, levels))
     values = {"ports": " ".join(ports), "top": core.ladder_top, "outputs": " ".join(outputs), "taps": " ".join(taps),
+              "wires": " ".join(bench_node(port) for port in wires), "piece": f"{DRAG_RAMP / DRAG_PIECES:g}",
               "low": SWEEP_LOW, "high": SWEEP_HIGH, "ramp": f"{SWEEP_RAMP:g}", "hold": f"{SWEEP_HOLD:g}",
               "fast_points": fast_points, "step": f"{SWEEP_MAX_STEP / 2:g}", "stop": f"{stop:g}",
               "max_step": f"{SWEEP_MAX_STEP:g}"}
@@ -203,6 +222,8 @@ def sweep_thresholds(folder, core, ports, cells, header, netlist):
     times, vin = columns[0], columns[1]
     refp, top, refn = (column[0] for column in columns[2:5])
     ladder = ladder_from_operating_point(refp, top, refn, (REFP - refp) / REFERENCE_OHM)
+    differentials = np.column_stack([columns[2 * k + 3] - columns[2 * k + 4] for k in range(1, SLICES + 1)])
+    voltages = np.column_stack(columns[-len(taps):])
 
     # the falling ramp is read backwards, so that both see vin rising
     up = np.flatnonzero((times >= SWEEP_HOLD) & (times <= SWEEP_HOLD + SWEEP_RAMP))
@@ -218,17 +239,29 @@ def sweep_thresholds(folder, core, ports, cells, header, netlist):
                                     for name in ("vin", "gain", "common_mode"))))
         lags.append((both[0].vin - both[1].vin) / 2)
 
-    # tap drag from the fast ramp, each tap against its value before it
-    fast = np.flatnonzero(times >= fast_start)
+    # tap drag from the fast ramp up and the hold after it, each tap against its value before it. The
+    # simulator takes most of its steps in the ramp, so the record is read on evenly spaced points, as
+    # many in the hold as in the ramp, to weigh the drag and the ladder's recovery alike.
+    fast = np.flatnonzero((times >= fast_start) & (times <= fall_start))
     if len(fast) < 40 or times[-1] < stop * (1 - 1e-9):
         raise RunFailed(f"sweep: {len(fast)} time points after the fast ramp began, the run ends at {times[-1]:g} s")
-    recorded = np.column_stack([column[fast] - column[fast[0]] for column in columns[-len(taps):]])
+    grid = np.concatenate([fast_start + np.linspace(0, DRAG_RAMP, DRAG_FIT_POINTS + 1),
+                           fast_start + DRAG_RAMP + np.arange(1, DRAG_FIT_POINTS + 1) * DRAG_AFTER / DRAG_FIT_POINTS])
+    recorded = np.column_stack([np.interp(grid, times, voltages[:, k - 1]) for k in DRAG_SLICES])
     try:
-        drag = fit_drag(times[fast], vin[fast], recorded, DRAG_SLICES, ladder.taps(SLICES), ladder.scale,
-                        ladder.switch_ohm)
+        drag = fit_drag(grid, np.interp(grid, times, vin), recorded - recorded[0], DRAG_SLICES, ladder.taps(SLICES),
+                        ladder.scale, ladder.switch_ohm)
     except ValueError as error:
         raise RunFailed(f"sweep: tap drag: {error}") from None
-    return ladder, crossings, float(np.mean(lags)), drag, cpu
+
+    # each slice's lag at the near-nyquist slope, timed against its own tap at the instant
+    up = np.flatnonzero((times >= fast_start) & (times <= fast_start + DRAG_RAMP + DRAG_SETTLE))
+    down = np.flatnonzero((times >= fall_start) & (times <= fall_start + DRAG_RAMP + DRAG_SETTLE))
+    try:
+        fast_lags, _, _ = slice_lags(times, vin, voltages, differentials, up, down)
+    except ValueError as error:
+        raise RunFailed(f"sweep: slice lags: {error}") from None
+    return ladder, crossings, float(np.mean(lags)), drag, fast_lags, cpu
 
 
 def latch_instances(common, load):
@@ -295,8 +328,24 @@ def ramp_switching(times, vin, clock, output, rising, supply, turn):
     return float((levels[changes[0]] + levels[changes[0] + 1]) / 2)
 
 
-def slice_timing(folder, cells, header, netlist, supply):
+def clock_crossing(times, clock, near):
+    """Time at which the clk pin rises through its mid-swing nearest a given time."""
+    middle = (np.max(clock) + np.min(clock)) / 2
+    rising = np.flatnonzero((clock[:-1] < middle) & (clock[1:] >= middle))
+    if len(rising) == 0:
+        raise RunFailed("clk never rises through its mid-swing")
+    crossings = times[rising] + (middle - clock[rising]) / (clock[rising + 1] - clock[rising]) \
+        * (times[rising + 1] - times[rising])
+    nearest = crossings[np.argmin(np.abs(crossings - near))]
+    if abs(nearest - near) > 1e-9:
+        raise RunFailed(f"clk rises {(nearest - near) * 1e9:.3f} ns from its source edge")
+    return float(nearest)
+
+
+def slice_timing(folder, cells, wires, ck_wiring, header, netlist, supply):
     values = {
+        "wires": " ".join(port if port in ("vin", "ck", "nbias") else "0" for port in wires),
+        "ck_wiring": f"{ck_wiring:.6g}",
         "first_edge": f"{TIMING_FIRST_EDGE:g}", "frequency": f"{SINE_CYCLES / SINE_SAMPLES * CLOCK:.9g}",
         "output_load": TIMING_OUTPUT_LOAD, "span": f"{TIMING_SPAN:g}", "half": f"{TIMING_HALF:g}",
         "ramp_stop": f"{TIMING_FIRST_EDGE - PERIOD / 2 + 2 * TIMING_HALF + PERIOD:g}",
@@ -307,16 +356,21 @@ def slice_timing(folder, cells, header, netlist, supply):
     deck = write_deck(folder, "slice_timing", TIMING_DECK, values, cells, header, netlist)
     cpu = simulate(deck)
 
-    times, vin, clock, output = read_columns(folder / "ramp.txt", ["time", "v(vin)", "v(ck)", "v(t)"])
+    times, vin, pin, clock, output = read_columns(folder / "ramp.txt", ["time", "v(vin)", "v(clk)", "v(ck)", "v(t)"])
     turn = TIMING_FIRST_EDGE - PERIOD / 2 + TIMING_HALF
     up = ramp_switching(times, vin, clock, output, True, supply, turn)
     down = ramp_switching(times, vin, clock, output, False, supply, turn)
     rising, falling = read_printed_scalars(folder / "delay.txt", ["rising", "falling"])
+    resolution = TIMING_WINDOW / 2 ** TIMING_STEPS
     for name, value in (("rising", rising), ("falling", falling)):
-        if not 0 < value < TIMING_WINDOW - 2 * TIMING_WINDOW / 2 ** TIMING_STEPS:
+        if not -1e-9 + 2 * resolution < value < TIMING_WINDOW - 1e-9 - 2 * resolution:
             raise RunFailed(f"slice delay {name} {value * 1e9:.3f} ns lies at the end of its bisection window")
-    return {"hysteresis": up - down, "threshold": (up + down) / 2, "delay_rising": rising,
-            "delay_falling": falling}, cpu
+
+    # the bisection times the source edge, the model the clk pin's
+    edge = TIMING_FIRST_EDGE + PERIOD
+    shift = clock_crossing(times, pin, edge) - edge
+    return {"hysteresis": up - down, "threshold": (up + down) / 2, "delay_rising": rising + shift,
+            "delay_falling": falling + shift, "clk_pin_ps": shift * 1e12}, cpu
 
 
 def read_printed_scalars(path, names):
@@ -337,10 +391,13 @@ def read_printed_scalars(path, names):
     return [found[name] for name in names]
 
 
-def write_parameters(path, ladder, drag, offsets, hysteresis, delay):
+def write_parameters(path, ladder, drag, offsets, hysteresis, delays):
+    if np.any(~(np.asarray(delays) > 0)):
+        raise RunFailed(f"slice delays {np.round(np.asarray(delays) * 1e9, 3).tolist()} ns hold one not positive")
     lines = [f"scale {ladder.scale:.9g}", f"switch_ohm {ladder.switch_ohm:.9g}", f"drag_above {drag.above:.9g}",
              f"drag_below {drag.below:.9g}", f"tap_farad {drag.farad:.9g}", f"share_width {drag.width:.9g}"]
-    lines += [f"{k} {offset:.9g} {hysteresis:.9g} {delay * 1e9:.9g}" for k, offset in enumerate(offsets, start=1)]
+    lines += [f"{k} {offset:.9g} {hysteresis:.9g} {delay * 1e9:.9g}"
+              for k, (offset, delay) in enumerate(zip(offsets, delays), start=1)]
     path.write_text("\n".join(lines + ["end", ""]))
 
 
@@ -375,12 +432,10 @@ def model_linearity(folder, targets=range(1, SLICES + 1)):
 def model_sine(folder):
     cpu = icarus(folder, "model_sine", [*MODEL_SOURCES, *SINE_SOURCES], "model_sine")
     try:
-        codes = read_codes(folder / "model_sine_codes.txt")
+        codes = read_codes(folder / "model_sine_codes.txt", SINE_SAMPLES)
         result = spectrum(codes, SINE_CYCLES)
     except (OSError, ValueError) as error:
         raise RunFailed(f"model sine: {error}") from None
-    if len(codes) != SINE_SAMPLES:
-        raise RunFailed(f"model sine: {len(codes)} codes, not {SINE_SAMPLES}")
     return result, cpu
 
 
@@ -388,10 +443,10 @@ def read_cells(netlist):
     """Cells of the sign-off netlist, with the project's own files for the levels above its leaves."""
     netlist_cells = subcircuits(netlist.read_text())
     given = set(netlist_cells)
-    core_lines = project_cells([CIRCUITS / "core.sp"], given)
+    core_lines = project_cells([CIRCUITS / name for name in SWEEP_CELLS], given)
     latch_lines = project_cells([CIRCUITS / name for name in LATCH_CELLS], given)
     cells = {**subcircuits("\n".join(core_lines + latch_lines)), **netlist_cells}
-    for needed in ("core", "preamp", "strongarm", "srlatch", "clkdrv", "wires"):
+    for needed in ("core", "preamp", "strongarm", "srlatch", "bias", "clkdrv", "wires"):
         if needed not in cells:
             raise NetlistError(f"no .subckt {needed} in the sign-off netlist or circuits/")
     return cells, "core" in given, core_lines, latch_lines
@@ -406,12 +461,14 @@ def model_parameters(folder, header, netlist, supply, cpu):
         ports = [bench_node(port) for port in cells["core"][0]]
         core = find_core(flatten(cells, "core", ports, "xcore"))
         load = preamp_load(cells)
+        ck_wiring = net_capacitance(cells, "core", "ck")
     except NetlistError as error:
         raise RunFailed(f"core netlist: {error}") from None
 
     # the same start-up settings as the sign-off decks, and one thread
     (folder / ".spiceinit").write_text(SPICE_INIT)
-    ladder, crossings, lag, drag, cpu["sweep"] = sweep_thresholds(folder, core, ports, core_lines, header, netlist)
+    ladder, crossings, lag, drag, lags, cpu["sweep"] = sweep_thresholds(folder, core, ports, cells["wires"][0],
+                                                                     core_lines, header, netlist)
     latch, unresolved, cpu["latch"] = latch_offsets(folder, crossings, load, cells["wires"][0], latch_lines,
                                                    header, netlist)
     gains = np.array([crossing.gain for crossing in crossings])
@@ -434,21 +491,29 @@ def model_parameters(folder, header, netlist, supply, cpu):
         "drag_misfit_mv": drag.misfit * 1e3,
     })
     with open(folder / "thresholds.txt", "w") as table:
-        table.write("slice ideal_v crossing_v gain common_mode_v latch_mv threshold_v\n")
+        table.write("slice ideal_v crossing_v gain common_mode_v latch_mv threshold_v lag_ps\n")
         for k in range(SLICES):
             table.write(f"{k + 1} {ideal[k]:.9f} {crossings[k].vin:.9f} {gains[k]:.5f} {crossings[k].common_mode:.6f} "
-                        f"{latch[k] * 1e3:.5f} {thresholds[k]:.9f}\n")
+                        f"{latch[k] * 1e3:.5f} {thresholds[k]:.9f} {lags[k] * 1e12:.2f}\n")
 
-    # each comparator's offset against the model's own tap, so ladder errors reach the model, and
-    # the one slice's hysteresis and mean delay for every comparator
-    timing, cpu["slice"] = slice_timing(folder, latch_lines, header, netlist, supply)
+    # each comparator's offset against the model's own tap, so ladder errors reach the model, the one
+    # slice's hysteresis for every comparator, and its mean delay moved by each slice's lag from the mean
+    timing, cpu["slice"] = slice_timing(folder, latch_lines, cells["wires"][0], ck_wiring, header, netlist,
+                                        supply)
     delay = (timing["delay_rising"] + timing["delay_falling"]) / 2
+    delays = delay + lags - np.mean(lags)
     write_parameters(folder / "model_parameters.txt", ladder, drag, offsets(thresholds, ideal), timing["hysteresis"],
-                     delay)
+                     delays)
     figures.update({
         "slice_hysteresis_mv": timing["hysteresis"] * 1e3,
         "slice_delay_rising_ns": timing["delay_rising"] * 1e9,
         "slice_delay_falling_ns": timing["delay_falling"] * 1e9,
+        "clk_pin_ps": timing["clk_pin_ps"],
+        "ck_wiring_pf": ck_wiring * 1e12,
+        "slice_lag_mean_ps": float(np.mean(lags)) * 1e12,
+        "slice_lag_spread_ps": float(np.max(lags) - np.min(lags)) * 1e12,
+        "delay_min_ns": float(np.min(delays)) * 1e9,
+        "delay_max_ns": float(np.max(delays)) * 1e9,
     })
     return figures
 

@@ -19,7 +19,7 @@ for each corner C::
 
     signoff sim benches/crossings.toml ladder_dc preamp_gain slice_threshold startup powerdown wake --corner C -j 1
 
-All runs are on the schematic (the core's hand-written netlist, circuits/core.sp, with the preamp of the
+All runs are on the schematic (circuits/core.sp, typed out by scripts/netlists.py, with the preamp of the
 drawn core: 19.3 kohm loads and a 45 uA tail), with no mismatch, into ``build/sim/crossings2``. The wake
 and power-down benches took 238 to 371 s and 38 to 52 s of analysis time a corner on a machine loaded with
 other runs.

@@ -211,15 +211,17 @@ Real-number model
 ``model/agamo_model.sv`` models the converter for records too long for the transistors. Its parameters come from block simulations of the same corner and mismatch sample, run by the model bench (``benches/model.py``) in every sign-off run:
 
 * The ladder is 64 units of s x 31.3 ohm between the two 50 ohm sources, with the switch resistance r_sw at the refp end. s and r_sw come from the operating point of the core's ladder, and tap k sits at 0.8 V + i (50 ohm + k s 31.3 ohm) with i = 0.5 V / (64 s 31.3 ohm + 100 ohm + r_sw).
-* Comparator k decides on vin(t - tau_k) - tap_k(t) - os_k + h_k (d_k[n-1] - 1/2) > 0. Its offset os_k is its threshold on the extracted core (the preamp's zero crossing in a slow sweep of vin, plus the latch offset over the preamp gain) less the model's own tap_k, so ladder errors reach the model. The hysteresis h_k and the delay tau_k come from one slice: a slow ramp up and down gives h, and a bisection of the crossing time of a full-scale 18.13 MHz sine (27 mV/ns) gives the delay, the mean of rising and falling. Every comparator has the same h and tau.
+* Comparator k decides on vin(t - tau_k) - tap_k(t) - os_k + h (d_k[n-1] - 1/2) > 0. Its offset os_k is its threshold on the extracted core (the preamp's zero crossing in a slow sweep of vin, plus the latch offset over the preamp gain) less the model's own tap_k, so ladder errors reach the model. The latch offsets come from 63 StrongARM and SR latch cells in a deck of their own, each behind a stand-in for its preamp. They share the sample's seed but not the devices of the core's latches, so latch k's offset is a draw of the same statistics, not the offset of the core's latch k.
+* The hysteresis h comes from one slice, from a slow ramp up and down, and is the same for every comparator. The delay tau_k is that slice's delay plus the difference of slice k's lag from the mean lag. The slice's delay is a bisection of the crossing time of a full-scale 18.13 MHz sine (27 mV/ns), the mean of rising and falling, counted from the clk pin's edge. The lags come from fast ramps of vin up and down across the extracted core at 27 mV/ns. Each preamp's zero crossing is timed against its own tap's voltage at that instant, so the tap's drag, which the model holds on its own, is not counted as lag, and the mean of the two ramps cancels static offsets.
+* The threshold sweep and the slice bench bias the tails from the bias block and clock through the clock driver, as in the converter. The slice's ck also carries the other 62 StrongARMs' clocked gates and the extracted core's ck wiring.
 * The moving input drags the taps. While vin is above a tap, that pair's tail follows vin and its gate capacitance pulls the tap; the 5 pF tap capacitors and the 2 kohm line return the taps over about 70 ns. The model holds the ladder's first six modes, driven by the share of the input's motion that each pair passes on. The drag above and below a tap, the share's width and the tap capacitance are fitted at every corner and sample to the taps' response to a fast ramp of vin in the threshold sweep.
 * The 63 decisions go to the encoder RTL itself, so latency and bubble handling are those of the macro.
 
 Agreement with the transistors: the agreement bench at tt locates eight transition levels (codes 4 to 60) with the servo, 8 updates each, on the model and on the transistor converter with the extracted core. The largest difference is 0.056 LSB, at code 12.
 
-The model's sine was compared code by code with the transistor sines of 64 codes at three corners (``make model-compare``, doc/model_compare.rst, outside CI, both without mismatch). At 3.125 MHz one to four codes of 64 differ, by one, and the SNDR agrees within 0.12 dB. Near Nyquist 29 to 34 codes differ by one or two, and the model's SNDR over those 64 codes is 35.3 to 36.2 dB against 35.0 to 36.6 dB on the transistors. The model therefore holds the static figures and the slow dynamic error of the taps' drag, and holds the near-Nyquist SNDR of 64 codes to within 0.6 dB, but not every fast error of the slices: their delays are all equal in the model, so a spread of delays along the row is not in it.
+The model's sine was compared code by code with the transistor sines of 64 codes at three corners (``make model-compare``, doc/model_compare.rst, outside CI, both without mismatch). The model's sampling instants are first shifted together by the shift that gives the fewest differing codes (-0.40 to -1.60 ns), which stands for the kit buffer on clk and the input's 50 ohm into the whole array, and the counts are after that shift. At 3.125 MHz none to two codes of 64 differ, by one, and the model's SNDR is within 0.52 dB of the transistors'. Near Nyquist 26 to 31 codes differ by one or two, and the model's SNDR over those 64 codes is 35.43 to 36.09 dB against 35.01 to 36.63 dB on the transistors. Without the shift, 22 to 40 codes differ at 3.125 MHz and 53 to 59 near Nyquist. The model therefore holds the static figures and the slow dynamic error of the taps' drag, and the near-Nyquist SNDR of 64 codes to within 0.95 dB, but not every fast error of the slices. The shift that fits best is 0.4 to 0.8 ns longer at 3.125 MHz than near Nyquist, which no delay fixed in time gives.
 
-The model's SNDR near Nyquist over five samples at three corners is 34.39 to 35.62 dB, under the specification's 35 dB stretch row in eight of 15 runs. The taps' drag by the moving input costs about 1.5 dB there in the model, and the transistor sines near Nyquist without mismatch reach only 35.0 to 36.6 dB.
+The model's SNDR near Nyquist over five samples at three corners is 34.39 to 35.62 dB, under the specification's 35 dB stretch row in eight of 15 runs. The taps' drag by the moving input costs the model 1.7 to 2.0 dB there at three corners without mismatch (``make model-compare``, drags set to zero), and the transistor sines near Nyquist without mismatch reach only 35.0 to 36.6 dB.
 
 Encoder
 -------
@@ -263,7 +265,7 @@ The refn end of the row: the dummy unit and the first four units.
 Verification
 ------------
 
-``signoff run signoff/agamo.toml`` and ``signoff run signoff/core.toml`` are the sign-off; ``.ci/run`` calls them through ``make test`` on every landing. Only a run whose last line is SIGNOFF PASS is signed off. Planted faults check that the rows can fail: a start-up injector left unconnected (bias_startup), a strap across ladder unit 32 in the layout and the schematic (model_dnl; the bubble filter keeps code 31 present with the two slices' offset difference as its width), a bubble filter that repeats its lower pair of taps (encoder_bench) and a tap via left out of the layout (the core's LVS).
+``signoff run signoff/agamo.toml`` and ``signoff run signoff/core.toml`` are the sign-off; ``.ci/run`` calls them through ``make test`` on every landing. Only a run whose last line is SIGNOFF PASS is signed off. Planted faults check that the rows can fail: a start-up injector left unconnected (bias_startup), ladder unit 32 drawn at a third of its width in the layout and the schematic (model_dnl_nominal, one model run at tt without mismatch; code 31 spans three units), a bubble filter that repeats its lower pair of taps (encoder_bench) and a tap via left out of the layout (the core's LVS).
 
 Open items
 ----------

@@ -18,7 +18,7 @@ First review
    * - R1
      - A W 6 L 4 preamp pair at 15 uA a side sits in moderate inversion, with a gain of 3.2 to 3.9 into 20 kohm, so the StrongARM offset dominates and model_dnl fails.
      - serious
-     - Four W 24 L 1 nfet_01v8_lvt fingers a side in weak inversion, res_high_po loads of 28.9 kohm (W 1.41 L 124), and a StrongARM offset near 3 mV.
+     - Four W 24 L 1 nfet_01v8_lvt fingers a side in weak inversion, res_high_po loads, and a StrongARM offset near 3 mV. The loads were first 28.9 kohm (W 1.41 L 124) and are now 19.3 kohm (W 1.41 L 82.6) with a 45 uA tail, since the drawn output wiring slowed the 28.9 kohm preamp at ss_cold (doc/failures.rst).
      - ``benches/blocks/preamp_gain.sp`` at tt, ss_cold and ff_hot (gain 6.92 to 10.37 on the schematic, ``signoff sim benches/blocks/blocks.toml preamp_gain``, recorded in the README), and model_missing_codes and model_dnl over five samples at three corners (largest \|DNL\| 0.532 LSB, no missing code, clean-clone CI run of commit a3c05b0).
    * - R2
      - The 63 tails put 4 to 8 pF on nbias, which a beta multiplier charges only with its branch difference, so the restart takes 0.35 to 0.7 us.
@@ -53,8 +53,8 @@ First review
    * - R8
      - Faults rerun their rows at every corner and sample, so a fault on a ramp or a ten-sample model row would take CI to 45 to 75 minutes.
      - moderate
-     - Five fixed-seed samples, faults on short rows only (bias_startup, and model_dnl for the ladder short), and CPU time logged by every bench.
-     - CI wall time in the README.
+     - Five fixed-seed samples, faults on short rows only (bias_startup, and one nominal model run for the ladder fault), and CPU time logged by every bench.
+     - The CI run's wall and CPU time as measured, and each bench's CPU time, in the README.
    * - R9
      - A code file cut at a line boundary is still well formed line by line.
      - moderate
@@ -102,10 +102,10 @@ Review of the drawn core and the model
      - fix
      - covered by
    * - D1
-     - With the core drawn, a ladder short patched into the schematic alone changes nothing and only fails LVS. Offsets measured against each slice's own tap read near zero across a shorted unit, so the model would give that code a full LSB.
+     - With the core drawn, a ladder fault patched into the schematic alone changes nothing and only fails LVS. Offsets measured against each slice's own tap read near zero across a shorted unit, so the model would give that code a full LSB.
      - serious
-     - Each comparator's offset in the model is its threshold (preamp crossing plus latch offset over gain) less the model's own tap from the resistance scale and the switch resistance, never a slice's own tap. The ladder-short fault (``tests/faults/ladder_unit_short.patch``) draws a metal2 strap across unit 32 in ``layout/core.tcl`` and types the same short into ``scripts/netlists.py`` and ``circuits/core.sp``; ``make reduced`` rebuilds and extracts it, and LVS still matches. With taps 31 and 32 on one net, the bubble filter gives code 31 to the input between the two slices' crossed thresholds, so code 31 keeps their offset difference as its width and is never missing; the fault is therefore aimed at model_dnl, not at model_missing_codes as planned.
-     - The fault ``ladder_unit_short`` on model_dnl in ``signoff run signoff/agamo.toml`` (clean-clone CI run of commit a3c05b0): the model's worst DNL was 0.74 to 0.96 LSB over the 15 runs, two of them beyond 0.9 LSB, and no code was missing. ``tests/test_thresholds.py`` (a shorted unit gives a missing threshold against the model's taps and none against the slices' own) and ``tests/test_model.py`` (comparator 32 on the tap of 31 with no offset difference loses code 31).
+     - Each comparator's offset in the model is its threshold (preamp crossing plus latch offset over gain) less the model's own tap from the resistance scale and the switch resistance, never a slice's own tap. The ladder fault is drawn in ``layout/core.tcl`` and typed into ``scripts/netlists.py`` and ``circuits/core.sp`` in one patch, so ``make reduced`` rebuilds and extracts it and LVS still matches. The first such fault, a metal2 strap across unit 32, left code 31 with the two slices' offset difference as its width and was caught only in some draws (E4), so it was replaced by unit 32 drawn at a third of its width, three times its resistance (``tests/faults/ladder_unit_narrow.patch``).
+     - The fault ``ladder_unit_narrow`` on model_dnl_nominal in ``signoff run signoff/agamo.toml``. ``tests/test_thresholds.py`` (a shorted unit gives a missing threshold against the model's taps and none against the slices' own) and ``tests/test_model.py`` (comparator 32 on the tap of 31 with no offset difference loses code 31, and a unit of three times the resistance gives a DNL over 0.9 LSB with an offset difference of 2 mV either way).
    * - D2
      - The first landing's CI took 162 CPU minutes, and the drawn core, the model and its fault would take a two-core machine past CI's 120 minutes.
      - serious
@@ -120,9 +120,92 @@ Review of the drawn core and the model
      - A delay equal in every slice only shifts a coherent sine, so a model with one delay cannot see the preamp, and the spread along a 1 um metal2 vin spine is lost by a capacitance-only extraction.
      - moderate
      - vin and ck are wide upper-metal spines fed at the middle of the row, 5 ohm or less to the farthest slice. The model holds a delay for each comparator, set from one slice's delay at the 27 mV/ns slope of the near-Nyquist sine (the mean of rising and falling). The transistor sines showed an error that offsets, hysteresis and delays cannot give: the moving input drags the taps through the pairs' gate capacitance, and the ladder's 5 pF tap capacitors and 2 kohm line return them over about 70 ns. The model therefore holds the taps' drag as the ladder's first six modes, fitted at every corner and sample from the taps' response to a fast ramp in the threshold sweep.
-     - The spine calculation in ``layout/spines.md`` (vin 3.6 ohm, ck 3.0 ohm, typical). ``make model-compare`` compares the model with the transistor sines code by code at three corners (``doc/model_compare.rst``, outside CI). The per-slice delays are equal, so their spread (about 30 ps along the spines by calculation) is not in the model.
+     - The spine calculation in ``layout/spines.md`` (vin 3.6 ohm, ck 3.0 ohm, typical). ``make model-compare`` compares the model with the transistor sines code by code at three corners (``doc/model_compare.rst``, outside CI). Each comparator's delay now carries its own slice's lag from fast ramps on the extracted core (E3). The spines' resistance is not in a capacitance-only extraction, so its share of the spread (about 30 ps by calculation) is still not in the model.
    * - D5
      - Dummies with gates tied to sources keep their devices after LVS reduction, so the end units and the pair's dummy fingers fail LVS.
      - moderate
      - Every dummy device has drain, gate and source (a dummy resistor, both ends) on one rail.
      - The core's LVS in ``signoff run signoff/core.toml`` (match, with the dummies of both end units and the pair's dummy fingers dropped as shorted), and ``scripts/reduce_core.py``, which drops the same shorted dummies from the netlist that the converter benches simulate.
+
+Review of the signed-off converter
+----------------------------------
+
+The converter as signed off with its drawn core and model was read again on its circuits and layout, its model and measurements, and its documents, and the wake was rerun from a settled power-down on the extracted core at three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - The wake bench releases pd 200 ns after it rises, before the taps with their 5 pF have fallen to refn. From a 2 us power-down at ss_cold every code was right only 480 ns after release with the input at the centre of code 32, and with mismatch the settling reached 555 ns.
+     - serious
+     - The ladder rests at mid-scale in power-down, and the wake bench starts from a settled power-down at each corner's centre of code 32, repeated at codes 5 and 58.
+     - Open, with the wake's redesign: wake_settle still releases pd after 200 ns.
+   * - E2
+     - The model's parameter benches fed the tail line from a bench 100 uA and clocked the slice from an ideal pulse, so every model parameter came from another operating point than the converter's (34.8 to 66.6 uA a tail from the bias block against 43.5 to 44.6 uA).
+     - serious
+     - The threshold sweep (``benches/blocks/threshold_sweep.sp``) and the slice timing (``benches/blocks/slice_timing.sp``) bias from the bias block and clock through the clock driver, as the latch offsets (``benches/blocks/latch_offsets.sp``) already did. The slice timing's ck carries the other 62 StrongARMs' gates and the extracted core's ck wiring.
+     - The model rows at three corners over five samples in ``signoff run signoff/agamo.toml``, and ``make model-compare`` at three corners (``doc/model_compare.rst``).
+   * - E3
+     - One delay and one hysteresis from a standalone slice stood for all 63 comparators, so the model lacked the spread of the slices' delays.
+     - serious
+     - Comparator k's delay is the slice's measured delay plus the difference of slice k's lag from the mean, with the lags from fast ramps of vin up and down across the extracted core at 27 mV/ns (``agamo_measure/lags.py``). The hysteresis stays common, from one slice.
+     - ``tests/test_lags.py`` (unequal lags recovered through static offsets), the lag spread printed by the model bench, and the model's SNDR row at three corners.
+   * - E4
+     - A shorted ladder unit gives code 31 the width of the two slices' offset difference, so model_dnl caught it in about 43% of draws, two of 15 runs in one CI run, and its tests set the difference to zero.
+     - serious
+     - The ladder fault draws unit 32 at a third of its width in ``layout/core.tcl`` and in the typed-out schematic (``tests/faults/ladder_unit_narrow.patch``). Code 31 then spans three units, a DNL of 1.91 LSB without mismatch, and the offset difference of slices 32 and 31 (about 0.2 LSB in spread) cannot bring it under 0.9 LSB. It is aimed at model_dnl_nominal, one model run at tt without mismatch. Twice the length was tried first: its DNL of 0.97 LSB sits 0.07 LSB over the limit, so an offset difference under -0.5 mV, about a third of draws, would hide it.
+     - The fault ``ladder_unit_narrow`` in ``signoff run signoff/agamo.toml``, and ``tests/test_model.py`` (a unit of three times the resistance gives a DNL over 0.9 LSB with an offset difference of 2 mV either way).
+   * - E5
+     - The model's hysteresis term could change sign and every test still passed. The SNDR command accepted a 64-code record cut by one line and printed 0.21 dB.
+     - serious
+     - A model test with h of +4 and -4 mV on one comparator and a slow ramp up and down. The SNDR reader takes the number of samples and fails on a record of any other length or one cut inside a line. The spectrum counts its Nyquist bin once.
+     - ``tests/test_hysteresis.py`` (fails with the term's sign flipped in a copy of the model), ``tests/test_sndr.py`` and ``tests/test_spectrum.py`` (fail on the former reader and spectrum).
+   * - E6
+     - CI took 45 to 47 minutes of wall time and 143 to 150 CPU minutes, against the specification's 30 minutes, and the README did not say so.
+     - moderate
+     - The cheaper ladder fault now, and the configurations run at once with the costly runs made cheaper.
+     - Open, with the CI time cut: the cheaper fault is in this CI run, whose wall and CPU time the README states.
+   * - E7
+     - The datasheet gives no input capacitance, reference current, dvdd range or current, clock-to-code delay, pd timing or macro area.
+     - moderate
+     - The datasheet's integration section, from runs on the extracted core with the drawn blocks.
+     - Open, with the drawn bias block and clock driver and the assembled macro.
+
+Review of the plan for the wake, the model's parameters and the drawn macro
+----------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The per-bench budgets, the whole macro's staircase and a ladder fault that reruns 15 model runs would take CI to 165 to 180 CPU minutes and about 65 minutes of wall time.
+     - serious
+     - The ladder fault fails a nominal model row at tt, one run, and the configurations run at once.
+     - The fault ``ladder_unit_narrow`` runs one model bench (its CPU time in the README). The configurations running at once are open, with the CI time cut.
+   * - F2
+     - The core's vssa and the encoder's dvss share one substrate, the flow's final netlist holds port and clock-tree buffers that the synthesis netlist lacks, and pins on 0.46 um tracks miss straight straps on a 19.2 um grid.
+     - serious
+     - The encoder's substrate marked as its own or dvss joined to vssa, the macro's schematic from the flow's final netlist, and each strap from its pin's position in the LEF.
+     - Open, with the assembled macro.
+   * - F3
+     - The wake budget's parts add to 270 ns, not 250, and the tails turning on kick the taps, which recover through the ladder's slowest odd mode.
+     - moderate
+     - A wake budget of about 300 ns at ss_cold, counted from the tails turning on, and the taps' mean error printed at that moment.
+     - Open, with the wake's redesign.
+   * - F4
+     - A fast ramp drags tap 32 by about 3 mV before vin reaches it, which reads as about 110 ps of lag, and the model adds the drag again through its tap modes.
+     - moderate
+     - Each slice's crossing is timed against its own tap's voltage at that instant.
+     - ``tests/test_lags.py`` (a dragged tap is not counted as lag, where timing against a static tap is over 100 ps off).

@@ -171,7 +171,7 @@ The first latch bisection ran four 25 ns conversions a step with preset decision
 StrongARM offset slightly over its budget
 -----------------------------------------
 
-``signoff sim benches/blocks/blocks.toml strongarm_offset --corner tt --samples 8`` gave a sigma of 3.04 mV against the 3 mV budget line of its own row. The whole slice meets its 1.1 mV input-referred budget (``slice_offset``, 1.077 mV at tt over 8 samples), and the threshold rows hold over five samples at three corners. The StrongARM was not resized, and the miss stays a listed row of the block configuration.
+``signoff sim benches/blocks/blocks.toml strongarm_offset --corner tt --samples 8`` gave a sigma of 3.04 mV against the 3 mV budget line of its own row. The whole slice met its 1.1 mV input-referred budget with the former preamp (``slice_offset``, 1.077 mV at tt over 8 samples). With the preamp of the drawn core it reads 1.17 mV at ff_hot, over that budget (see below), and the threshold rows hold over five samples at three corners. The StrongARM was not resized, and the miss stays a listed row of the block configuration.
 
 Preamp too slow on the extracted core at ss_cold
 ------------------------------------------------
@@ -280,7 +280,7 @@ With the drag in it, the model's SNDR near Nyquist over five samples at three co
 Ladder short not seen as a missing code
 ---------------------------------------
 
-The planted strap across ladder unit 32 was aimed at model_missing_codes. In its first check (the clean-clone CI run of commit b37bf05) the model found no missing code in any of the 15 runs, while the threshold rows found code 31 missing in each. With taps 31 and 32 on one net, the two slices' thresholds differ by their offsets only and cross in about half the samples. The bubble filter's majority then makes t31 high for the input between them, so the output steps 30, 31, 32 and code 31 keeps the offset difference as its width: the model's DNL at code 31 was -0.74 to -0.94 LSB. The threshold rows read the crossed thresholds without the encoder and call the code missing. The fault now fails model_dnl: in the clean-clone CI run of commit a3c05b0 the model's worst DNL under the fault was 0.74 to 0.96 LSB, and two of the 15 runs miss the 0.9 LSB limit.
+The planted strap across ladder unit 32 was aimed at model_missing_codes. In its first check (the clean-clone CI run of commit b37bf05) the model found no missing code in any of the 15 runs, while the threshold rows found code 31 missing in each. With taps 31 and 32 on one net, the two slices' thresholds differ by their offsets only and cross in about half the samples. The bubble filter's majority then makes t31 high for the input between them, so the output steps 30, 31, 32 and code 31 keeps the offset difference as its width: the model's DNL at code 31 was -0.74 to -0.94 LSB. The threshold rows read the crossed thresholds without the encoder and call the code missing. The fault was then aimed at model_dnl: in the clean-clone CI run of commit a3c05b0 the model's worst DNL under the fault was 0.74 to 0.96 LSB, and two of the 15 runs missed the 0.9 LSB limit. Code 31's width is the offset difference, so the DNL passes 0.9 LSB only where that difference is under 0.1 LSB, about 43% of draws, and the fault was caught by those two runs alone. Unit 32 drawn at twice its length was tried next and gave a model DNL of 0.970 LSB at tt without mismatch (0.028 LSB without the fault, ``signoff sim signoff/agamo.toml model --corner tt --samples 0`` on the patched copy), only 0.07 LSB over the limit, so an offset difference under -0.5 mV would hide it in about a third of draws. The fault is now unit 32 drawn at a third of its width (``tests/faults/ladder_unit_narrow.patch``), three times its resistance, which gave a model DNL of 1.948 LSB in the same run, about 1 LSB over the limit against an offset difference of about 0.2 LSB in spread. It is aimed at one model run at tt without mismatch (model_dnl_nominal).
 
 Encoder fault read as a crash
 -----------------------------
@@ -292,3 +292,17 @@ Tap drag fit at the end of its grid
 
 The first fit of the taps' drag took its share width from 2 to 40 mV. At ff_hot sample 1 the best width was the grid's 40 mV end, and the model bench stopped there (``signoff sim signoff/agamo.toml model --corner ff_hot --samples 2``). The ramp then held eleven pieces, too few points for the width to be found well: fits of the same tt run gave 6 mV with dense points and 20 mV with sparse ones. The ramp now has twenty pieces and the grid runs to 100 mV; the fits of the CI run of commit a3c05b0 lie between 25 and 35 mV, and a width at either end of the grid still stops the bench.
 
+CI time at its budget
+---------------------
+
+The whole of ``.ci/run`` on a fresh clone took 143.3 CPU minutes and 2685 s of wall time on 8 cores at commit a3c05b0, and 150.0 CPU minutes (8841 s user, 160 s system) and 2846 s at commit 288baeb, whose benches were the same (110.0 against 106.8 CPU minutes of benches), so the same work varies by about 5% with the machine's load. Both missed the specification's 30 minutes of wall time. The run before them (commit b37bf05) took 149.9 CPU minutes, so the latch bisection of the model bench was cut to four steps, the tap-drag ramp of its threshold sweep to fewer pieces, and the model's comparators sum the taps' drag only near their thresholds. The 18.125 MHz transistor sine left CI for ``make model-compare`` to save its CPU time, so no transistor sine near Nyquist runs in CI. The 37 minutes beyond the benches were the builds, the core's extraction in ``make reduced`` and in the sign-off run, the core's DRC, LVS and extraction checks, the four faults (the ladder short's layout rebuild, extraction and 15 model runs, about 19 minutes, the start-up injector's three runs, the encoder fault's logic bench, and the tap via's layout rebuild and LVS) and the unit tests.
+
+Tap drag fit weighted by the simulator's steps
+----------------------------------------------
+
+When the threshold sweep gained its fast ramps for the slices' lags, given in pieces of 100 ps, the drag fit of the same tt run (``signoff sim signoff/agamo.toml model --corner tt --samples 0``) moved from about 5.2 pF to 3.6 pF of tap capacitance. The simulator took 852 of its 915 time points in the 19.2 ns ramp, and the fit weighed every point alike, so it fitted the ramp and hardly the ladder's recovery after it. The record is now read on evenly spaced points, 192 in the ramp and 192 in the 250 ns hold after it. On the same record, 48, 96, 192 and 384 points in the hold gave 4.8, 5.1, 5.3 and 5.4 pF, and one even grid of 0.5 ns over the whole window put the share width at the end of its grid.
+
+Lag of a saturated preamp read outside its window
+-------------------------------------------------
+
+With the fast ramps in 20 pieces, the lag of slice 1 on the ramp down could not be read (``signoff sim signoff/agamo.toml model --corner tt --samples 0``). Its preamp, held 490 mV above its tap before the ramp, left saturation and crossed zero more than 5 ns after the ramp's end, where the simulator's steps had grown to 2.6 ns. Each lag is now read over its ramp and the 10 ns after it, and the ramps and those 10 ns are given in 40 and 20 pieces. The sweep then took 13.6 to 20.7 s of analysis, against 45.1 s with pieces of 100 ps, and the lags of slices 8 to 57 were within 0.3 ps of those of the 100 ps run. The end slices differ by up to 70 ps, because their preamps leave saturation between sparse points in both runs. Their taps lie near or beyond the model sine's peaks, where the input moves at half its greatest slope or less.

@@ -19,8 +19,8 @@ from agamo_measure.sndr import read_codes  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 RAMP_LOW, RAMP_HIGH, RAMP_CONVERSIONS = 0.78, 1.32, 128
-MODEL_CYCLES = 1857
-TRANSISTOR_CYCLES = 29
+MODEL_SAMPLES, MODEL_CYCLES = 4096, 1857
+TRANSISTOR_SAMPLES, TRANSISTOR_CYCLES = 64, 29
 
 
 def folder(runs, bench, name):
@@ -30,11 +30,18 @@ def folder(runs, bench, name):
     return path
 
 
+def record(path, samples):
+    try:
+        return read_codes(path, samples)
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"datasheet_plots: {error}") from None
+
+
 def transfer(runs, out):
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
     vin = RAMP_LOW + np.arange(RAMP_CONVERSIONS) * (RAMP_HIGH - RAMP_LOW) / (RAMP_CONVERSIONS - 1)
     for corner in CORNERS:
-        codes = read_codes(folder(runs, "ramp", corner) / "ramp_codes.txt")
+        codes = record(folder(runs, "ramp", corner) / "ramp_codes.txt", RAMP_CONVERSIONS)
         axes.step(vin, codes, where="post", color=COLOURS[corner], label=corner, linewidth=1)
     axes.set_xlabel("input at the sampling edge (V)")
     axes.set_ylabel("output code")
@@ -78,8 +85,8 @@ def spectrum_db(codes):
 
 def spectra(runs, sines, out):
     figure, (model_axes, transistor_axes) = plt.subplots(2, 1, figsize=(6.4, 5.6))
-    model = read_codes(folder(runs, "model", "tt_sample_1") / "model_sine_codes.txt")
-    transistors = read_codes(folder(sines, "sine", "tt") / "sine_codes.txt")
+    model = record(folder(runs, "model", "tt_sample_1") / "model_sine_codes.txt", MODEL_SAMPLES)
+    transistors = record(folder(sines, "sine", "tt") / "sine_codes.txt", TRANSISTOR_SAMPLES)
     for axes, codes, cycles, title in (
             (model_axes, model, MODEL_CYCLES, "real-number model, 4096 codes, tt mismatch sample 1 (model bench)"),
             (transistor_axes, transistors, TRANSISTOR_CYCLES,

@@ -18,9 +18,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from agamo_measure.sndr import read_codes, sine_fit  # noqa: E402
+from agamo_measure.spectrum import spectrum  # noqa: E402
 
 SOURCES = [ROOT / "model/agamo_model.sv", ROOT / "rtl/agamo_encoder.sv", ROOT / "model/model_sine.sv"]
+SAMPLES = 64
 SINES = {"sine": 29, "sine_3mhz": 5}
+LONG_SAMPLES = 4096
+LONG_CYCLES = 1857
 CLOCK_SOURCE_EDGE = 150.05
 # common shifts of the model's sampling instants tried, in ns: the clock buffer, the clock driver
 # and the input's 50 ohm into the vin spine each delay the transistors' sampling by a few hundred ps
@@ -36,19 +40,37 @@ def run_folder(bench, corner):
     return folders[0]
 
 
-def compile_sine(cycles, work):
-    vvp = work / f"sine_{cycles}.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "model_sine", "-Pmodel_sine.SAMPLES=64",
+def record(path):
+    try:
+        return np.array(read_codes(path, SAMPLES))
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"model_compare: {error}") from None
+
+
+def compile_sine(cycles, work, samples=SAMPLES):
+    vvp = work / f"sine_{samples}_{cycles}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "model_sine", f"-Pmodel_sine.SAMPLES={samples}",
                     f"-Pmodel_sine.CYCLES={cycles}", *map(str, SOURCES)], check=True)
     return vvp
 
 
-def model_codes(vvp, parameters, first_edge, work):
+def model_codes(vvp, parameters, first_edge, work, samples=SAMPLES):
     (work / "model_parameters.txt").write_text(parameters)
-    done = subprocess.run(["vvp", "-n", str(vvp), f"+first_edge={first_edge}"], cwd=work, capture_output=True, text=True)
+    edge = [f"+first_edge={first_edge}"] if first_edge is not None else []
+    done = subprocess.run(["vvp", "-n", str(vvp), *edge], cwd=work, capture_output=True, text=True)
     if done.returncode != 0 or "FATAL" in done.stdout:
         raise SystemExit(f"model_compare: model run failed: {done.stdout.strip()}")
-    return np.array(read_codes(work / "model_sine_codes.txt"))
+    try:
+        return np.array(read_codes(work / "model_sine_codes.txt", samples))
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"model_compare: {error}") from None
+
+
+def without_drag(parameters, work):
+    """The model bench's 4096-code sine near Nyquist again, with both drags set to zero."""
+    lines = [re.sub(r"^(drag_above|drag_below) .*", r"\1 0", line) for line in parameters.split("\n")]
+    codes = model_codes(compile_sine(LONG_CYCLES, work, LONG_SAMPLES), "\n".join(lines), None, work, LONG_SAMPLES)
+    return spectrum(codes, LONG_CYCLES).sndr_db
 
 
 def printed(path, name):
@@ -59,7 +81,7 @@ def printed(path, name):
 
 
 def compare(corner, bench, cycles, work):
-    transistors = np.array(read_codes(run_folder(bench, corner) / "sine_codes.txt"))
+    transistors = record(run_folder(bench, corner) / "sine_codes.txt")
     model_folder = run_folder("model", corner)
     parameters = (model_folder / "model_parameters.txt").read_text()
     vvp = compile_sine(cycles, work)
@@ -84,6 +106,7 @@ def compare(corner, bench, cycles, work):
         "differing": differing, "largest": int(np.max(np.abs(codes - transistors))),
         "shift": shift, "shift_range": (tied[0][1], tied[-1][1]), "differing_unshifted": at_zero[0],
         "model_4096_sndr": printed(model_folder / "command.log", "sndr_db"),
+        "model_4096_sndr_without_drag": without_drag(parameters, work) if bench == "sine" else None,
     }
 
 
@@ -106,12 +129,16 @@ def main():
         "",
         "The transistor sine benches (64 conversions of a full-scale coherent sine, extracted core, no "
         "mismatch) against the model with the parameters of its own bench at the same corner, also "
-        "without mismatch. The model's delay is measured from the clock edge at one slice with the "
-        "input at its gate, while in the transistor benches the clock passes a kit buffer and the clock "
-        "driver and the input reaches the array through 50 ohm into the vin spine, which moves every "
-        "slice's sampling instant alike. The model's sampling instants are therefore shifted together "
-        "by the common shift (from the clock source's edge) that gives the fewest differing codes; the "
-        "range of shifts that give that count follows it in parentheses. SNDR is by a three-parameter fit.",
+        "without mismatch. The model's delays are counted from the clk pin's edge at one slice, clocked "
+        "through the clock driver with the input at its gate through 50 ohm. In the transistor benches "
+        "the clock reaches the clk pin through a kit buffer, and the input reaches the 63 slices through "
+        "50 ohm into the capacitance of the whole array, which moves every slice's sampling instant "
+        "alike. The model's sampling instants are therefore shifted together by the common shift (from "
+        "the clock source's edge) that gives the fewest differing codes, and the counts of differing "
+        "codes are after that shift. The range of shifts that give that count follows it in parentheses, "
+        "and the count at no shift has a column of its own. SNDR is by a three-parameter fit over 64 "
+        "codes, and by FFT over the model bench's 4096 codes near Nyquist, which are also run with both "
+        "drags of the taps set to zero to show what the drag costs.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -124,7 +151,9 @@ def main():
         "     - common shift (ns)",
         "     - differing codes unshifted",
         "     - model SNDR, 4096 codes near Nyquist (dB)",
+        "     - the same without drag (dB)",
     ]
+    without = {row["corner"]: row["model_4096_sndr_without_drag"] for row in results if row["bench"] == "sine"}
     for row in results:
         frequency = "18.125 MHz" if row["bench"] == "sine" else "3.125 MHz"
         low, high = row["shift_range"]
@@ -137,6 +166,7 @@ def main():
             f"     - {row['shift']:.2f} ({low:.2f} to {high:.2f})",
             f"     - {row['differing_unshifted']}",
             f"     - {row['model_4096_sndr']:.2f}",
+            f"     - {without[row['corner']]:.2f}",
         ]
     Path(args.out).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))

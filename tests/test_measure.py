@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from agamo_measure.codefile import CodeFileError, read_code_file, read_searches  # noqa: E402
 from agamo_measure.linearity import file_linearity, linearity, worst  # noqa: E402
+from agamo_measure.netlist import NetlistError, net_capacitance, subcircuits  # noqa: E402
 from agamo_measure.ramp import ramp_summary  # noqa: E402
 from agamo_measure.ripple import phase_shift  # noqa: E402
 
@@ -276,10 +277,29 @@ def test_ramp_rejects(codes, message):
 
 
 def test_ramp_command():
-    result = command("ramp", CASES / "codes_ramp.txt", "--bits", 3)
+    result = command("ramp", CASES / "codes_ramp.txt", 9, "--bits", 3)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == {"first_code": 0, "last_code": 7, "decreases": 1,
                                       "max_step": 2, "missing_codes": 0}
-    result = command("ramp", CASES / "codes_ramp_garbled.txt", "--bits", 3)
+    result = command("ramp", CASES / "codes_ramp_garbled.txt", 8, "--bits", 3)
     assert result.returncode != 0
     assert "line 2" in result.stderr
+    result = command("ramp", CASES / "codes_ramp.txt", 10, "--bits", 3)
+    assert result.returncode == 2 and result.stdout == ""
+    assert "9 codes, not 10" in result.stderr
+
+
+def test_net_capacitance():
+    cells = subcircuits(".subckt core ck t1 vssa\nCw0 ck t1 1.1e-15\nc1 vssa ck 2.5f\nc2 t1 vssa 3f\n"
+                        "xm1 a ck vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15\nc3 ck vssa c=0.4p\n.ends core\n")
+    assert net_capacitance(cells, "core", "ck") == pytest.approx(1.1e-15 + 2.5e-15 + 0.4e-12)
+    assert net_capacitance(cells, "core", "t1") == pytest.approx(4.1e-15)
+    assert net_capacitance(cells, "core", "nbias") == 0
+
+
+def test_net_capacitance_rejects():
+    cells = subcircuits(".subckt core ck\nc1 ck 0 big\n.ends core\n")
+    with pytest.raises(NetlistError, match="not a number"):
+        net_capacitance(cells, "core", "ck")
+    with pytest.raises(NetlistError, match="no .subckt"):
+        net_capacitance(cells, "slice", "ck")

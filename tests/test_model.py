@@ -21,10 +21,11 @@ SINE = [ROOT / "model/model_sine.sv"]
 
 def parameters(scale=1.0, switch_ohm=12.0, offsets=None, hysteresis=0.0, delay_ns=1.3, drag=(0.0, 0.0, 5e-12, 0.02)):
     offsets = np.zeros(63) if offsets is None else offsets
+    hysteresis = np.broadcast_to(hysteresis, np.shape(offsets))
     above, below, farad, width = drag
     lines = [f"scale {scale}", f"switch_ohm {switch_ohm}", f"drag_above {above}", f"drag_below {below}",
              f"tap_farad {farad}", f"share_width {width}"]
-    lines += [f"{k} {offset:.9g} {hysteresis:.9g} {delay_ns:.9g}" for k, offset in enumerate(offsets, start=1)]
+    lines += [f"{k} {offsets[k - 1]:.9g} {hysteresis[k - 1]:.9g} {delay_ns:.9g}" for k in range(1, len(offsets) + 1)]
     return "\n".join(lines + ["end", ""])
 
 
@@ -103,6 +104,28 @@ def test_offset_reaches_levels_and_shorted_unit_is_missing(tmp_path):
     result = file_linearity(tmp_path / "servo_codes.txt")
     assert result.missing == (31,)
     assert result.levels[9] - taps[9] == pytest.approx(3.7e-3, abs=0.2e-3)
+
+
+@pytest.mark.parametrize("difference", [-2e-3, 0.0, 2e-3])
+def test_narrow_unit_shows_past_the_offset_difference(tmp_path, difference):
+    """Unit 32 at three times its resistance: code 31 spans three units plus the offset difference of
+    slices 32 and 31, so its DNL passes 0.9 LSB with a difference of 2 mV either way."""
+    current = 0.5 / (66 * 31.3 + 100 + 12.0)
+    units = np.concatenate([np.arange(1, 32), np.arange(34, 66)])
+    own = 0.8 + current * (50 + units * 31.3)
+    ladder = Ladder(66 / 64, 12.0)
+    offsets = own - ladder.taps()
+    offsets[30] -= difference / 2
+    offsets[31] += difference / 2
+    (tmp_path / "servo_targets.txt").write_text("".join(f"{code}\n" for code in range(1, 64)))
+    done = run(tmp_path, MODEL + SERVO, "model_servo", parameters(scale=66 / 64, offsets=offsets))
+    assert done.returncode == 0, done.stdout
+    result = file_linearity(tmp_path / "servo_codes.txt")
+    lsb = (own[-1] - own[0]) / 62
+    assert result.missing == ()
+    assert result.dnl[30] == pytest.approx(3 * 62 / 64 - 1 + difference / lsb, abs=0.03)
+    assert result.dnl[30] > 0.9
+    assert np.argmax(np.abs(result.dnl)) == 30
 
 
 # the sine through the model against the same equations in python

@@ -90,23 +90,42 @@ def test_rejected_record(codes, cycles, message):
 
 def test_garbled_file():
     with pytest.raises(ValueError, match="not a code"):
-        read_codes(CASES / "sine_codes_garbled.txt")
+        read_codes(CASES / "sine_codes_garbled.txt", 12)
 
 
 def test_missing_file(tmp_path):
     with pytest.raises(OSError):
-        read_codes(tmp_path / "absent.txt")
+        read_codes(tmp_path / "absent.txt", 64)
 
 
-def test_command(tmp_path):
-    path = tmp_path / "codes.txt"
-    path.write_text(" ".join(map(str, quantised(64, 29))) + "\n")
-    result = subprocess.run([sys.executable, "-m", "agamo_measure.sndr", path, "29"],
+def test_full_record():
+    codes = read_codes(CASES / "sine_codes_full.txt", 64)
+    assert codes == list(quantised(64, 29))
+
+
+@pytest.mark.parametrize("name, message", [
+    ("sine_codes_cut.txt", "63 codes, not 64"),
+    ("sine_codes_long.txt", "65 codes, not 64"),
+    ("sine_codes_cut_midline.txt", "cut off inside its last line"),
+])
+def test_record_of_wrong_length(name, message):
+    with pytest.raises(ValueError, match=message):
+        read_codes(CASES / name, 64)
+
+
+def test_command():
+    result = subprocess.run([sys.executable, "-m", "agamo_measure.sndr", CASES / "sine_codes_full.txt", "64", "29"],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0
     values = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(values["sndr_db"]) == pytest.approx(sine_fit(quantised(64, 29), 29).sndr_db, abs=1e-3)
-    for name in ("sine_codes_garbled.txt", "absent.txt"):
-        result = subprocess.run([sys.executable, "-m", "agamo_measure.sndr", CASES / name, "29"],
-                                cwd=ROOT, capture_output=True, text=True)
-        assert result.returncode == 2 and "error" in result.stderr
+
+
+@pytest.mark.parametrize("name", [
+    "sine_codes_garbled.txt", "absent.txt", "sine_codes_cut.txt", "sine_codes_long.txt", "sine_codes_cut_midline.txt",
+])
+def test_command_rejects(name):
+    result = subprocess.run([sys.executable, "-m", "agamo_measure.sndr", CASES / name, "64", "29"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2 and "error" in result.stderr
+    assert result.stdout == ""

@@ -38,6 +38,15 @@ def test_third_harmonic():
     assert result.worst_bin == 1475
 
 
+def test_nyquist_term_counts_once():
+    # an alternating 2 LSB lies wholly in the nyquist bin, with a power of 4 LSB^2 and not half that
+    alternating = 2 * (-1) ** np.arange(SAMPLES)
+    result = spectrum(sine_codes(amplitude=29.5) + alternating, CYCLES)
+    assert result.worst_bin == SAMPLES // 2
+    assert result.sfdr_db == pytest.approx(10 * math.log10(29.5 ** 2 / 2 / 4), abs=0.1)
+    assert result.sndr_db == pytest.approx(10 * math.log10(29.5 ** 2 / 2 / (4 + 1 / 12)), abs=0.15)
+
+
 def test_half_amplitude_loses_6_db():
     full = spectrum(sine_codes(harmonic=1.0), CYCLES)
     half = spectrum(sine_codes(amplitude=15.75, harmonic=1.0), CYCLES)
@@ -61,16 +70,16 @@ def test_rejected_record(codes, cycles, message):
 def test_read_and_measure(tmp_path):
     path = tmp_path / "codes.txt"
     path.write_text("\n".join(map(str, sine_codes(harmonic=2.0))) + "\n")
-    assert spectrum(read_codes(path), CYCLES).worst_bin == 1475
+    assert spectrum(read_codes(path, SAMPLES), CYCLES).worst_bin == 1475
 
 
 def test_garbled_file(tmp_path):
     path = tmp_path / "codes.txt"
     path.write_text("\n".join(map(str, sine_codes())) + "\n12x\n")
     with pytest.raises(ValueError, match="not a code"):
-        spectrum(read_codes(path), CYCLES)
+        spectrum(read_codes(path, SAMPLES), CYCLES)
 
 
 def test_missing_file(tmp_path):
     with pytest.raises(OSError):
-        read_codes(tmp_path / "none.txt")
+        read_codes(tmp_path / "none.txt", SAMPLES)

@@ -2,18 +2,26 @@ slice timing: one slice, hysteresis from a slow ramp up and down, delay at the s
 
 vsupply vdda 0 {vdd}
 
-* tail line, a bench current into the bias block's diode
-vbias biassupply 0 {vdd}
-ibias biassupply nbias 100u
-xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+vdigital dvdd 0 {dvdd}
+vpd pd 0 0
+
+* tail line from the converter's bias block
+xbias vdda 0 pd nbias bias
 
 * mid-scale tap through the ladder's 500 ohm at its middle
 .param tap=1.05
 vvref refsource 0 dc {tap}
 rvref refsource vref 500
 
-* clock as at the array, 100 ps edges, rising at @first_edge@ and every 25 ns after
-vck ck 0 pulse(0 {vdd} {@first_edge@ - 50p} 100p 100p 12.4n 25n)
+* clock through the converter's own driver, 100 ps edges at the source, rising at @first_edge@ and
+* every 25 ns after; ck carries the other 62 strongarms' tail and reset gates and the core's ck wiring
+vclk clk_source 0 pulse(0 {dvdd} {@first_edge@ - 50p} 100p 100p 12.4n 25n)
+rclk clk_source clk 100
+xclkdrv vdda 0 clk pd ck clkdrv
+xwires @wires@ wires
+xtails 0 ck 0 0 sky130_fd_pr__nfet_01v8 w=0.7 l=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=62 mult=62
+xresets vdda ck vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=248 mult=248
+cckwiring ck 0 @ck_wiring@
 
 * input through 50 ohm: a ramp (span and time of each half) added to a sine of amplitude
 * sine_amplitude that leaves its trough a quarter period before crossing the tap at crossing
@@ -37,9 +45,9 @@ set wr_vecnames
 alterparam span = @span@
 alterparam half = @half@
 reset
-save v(vin) v(ck) v(t)
+save v(vin) v(clk) v(ck) v(t)
 tran 50p @ramp_stop@ 0 @ramp_max_step@
-wrdata ramp.txt v(vin) v(ck) v(t)
+wrdata ramp.txt v(vin) v(clk) v(ck) v(t)
 destroy all
 
 * delay: bisection of the crossing time at which the decision at the edge after
@@ -52,7 +60,7 @@ let falling = 0
 foreach direction 1 -1
   let amplitude = $direction * @amplitude@
   alterparam sine_amplitude = $&amplitude
-  let early = edge - @window@
+  let early = edge - @window@ + 1n
   let late = edge + 1n
   let step = 0
   while step lt @steps@

@@ -2,10 +2,13 @@ array threshold sweep: the core with every comparator in reset, vin ramped up an
 
 vsupply vdda 0 {vdd}
 
-* tail line, a bench current into the bias block's diode
-vbias biassupply 0 {vdd}
-ibias biassupply nbias 100u
-xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* tail line from the converter's bias block; clk held low through the clock driver keeps every
+* strongarm in reset, so each preamp sees only its latch's input gates
+vpd pd 0 0
+vclk clk 0 0
+xbias vdda 0 pd nbias bias
+xclkdrv vdda 0 clk pd ck clkdrv
+xwires @wires@ wires
 
 * references through 50 ohm
 vrefp refp_source 0 1.3
@@ -15,15 +18,12 @@ rrefn refn_source refn 50
 
 * input through 50 ohm, up and down at the same slope so that the preamp's lag cancels in the mean
 * of both crossings (a dc sweep of the mismatched array needs gmin stepping at every point), then
-* a fast ramp up that drags the taps, given as short pieces so that every piece ends on a time point
+* fast ramps up and down that drag the taps and time each slice's lag. The fast ramps are given in
+* pieces of about @piece@ s, which bound the time step there, since every piece ends on a time point.
 .param low=@low@ high=@high@ ramp=@ramp@ hold=@hold@
 vvin vin_source 0 pwl(0 {low} {hold} {low} {hold+ramp} {high} {2*hold+ramp} {high} {2*hold+2*ramp} {low}
 + @fast_points@)
 rvin vin_source vin 50
-
-* ck low holds every strongarm in reset, so each preamp sees only its latch's input gates
-vck ck 0 0
-vpd pd 0 0
 
 xcore @ports@ core
 

@@ -62,7 +62,7 @@ The specification holds ramp missing codes and active power at tt alone and powe
 
 ### Comparator thresholds, mismatch
 
-`benches/model.py` finds the 63 thresholds of one mismatch sample on the extracted core: a slow transient ramp of vin up and down across the ladder (0.2 mV/ns) with every comparator in reset gives each preamp's crossing, and a bisection of short transients of the 63 StrongARM and SR latch cells (four steps over 16 mV either way) gives each latch's offset, referred to the input by that preamp's gain. Offsets are measured against the taps that the ladder's resistance scale and switch resistance give. Five fixed-seed samples at each corner, `signoff run signoff/agamo.toml` (rows thresholds_missing_codes, thresholds_dnl, thresholds_inl):
+`benches/model.py` finds the 63 thresholds of one mismatch sample on the extracted core, biased by the bias block with the clock driver holding every comparator in reset: a slow transient ramp of vin up and down across the ladder (0.2 mV/ns) gives each preamp's crossing, and a bisection of short transients of 63 StrongARM and SR latch cells (four steps over 16 mV either way) gives each latch's offset, referred to the input by that preamp's gain. The latch cells are a deck of their own behind stand-ins for the preamps. They share the sample's seed but not the devices of the core's latches, so each latch offset is a draw of the same statistics, not the offset of that slice's own latch. Offsets are measured against the taps that the ladder's resistance scale and switch resistance give. Five fixed-seed samples at each corner, `signoff run signoff/agamo.toml` (rows thresholds_missing_codes, thresholds_dnl, thresholds_inl):
 
 | corner | input-referred offset sigma, per sample | pooled sigma | worst offset of any slice | latch offset sigma (at the latch) | lowest preamp gain |
 |---|---|---|---|---|---|
@@ -74,7 +74,7 @@ The pooled sigma is the root mean square of the five samples' sigmas. The same b
 
 ### Real-number model
 
-model/agamo_model.sv models the converter for the records that are too long for the transistors, as the datasheet describes: the ladder from its resistance scale and switch resistance, each comparator with its offset against the model's own tap, its hysteresis and its delay, the taps' drag by the moving input as the ladder's first six modes, and the encoder RTL itself. `benches/model.py` measures every parameter on the extracted core at the same corner and mismatch sample and runs the model in Icarus: the servo over all 63 codes for missing codes, DNL and INL, and a coherent sine of 1857/4096 of the clock (18.13 MHz) for the SNDR by FFT. The agreement bench (`benches/agree.py`, tt) locates eight levels with the servo on the model and on the transistor converter, with 8 updates each (0.028 LSB).
+model/agamo_model.sv models the converter for the records that are too long for the transistors, as the datasheet describes: the ladder from its resistance scale and switch resistance, each comparator with its offset against the model's own tap, a hysteresis common to all from one slice, and a delay of its own (the one slice's delay moved by that slice's lag from the mean, timed in fast ramps against its own tap), the taps' drag by the moving input as the ladder's first six modes, and the encoder RTL itself. `benches/model.py` measures every parameter on the extracted core at the same corner and mismatch sample and runs the model in Icarus: the servo over all 63 codes for missing codes, DNL and INL, and a coherent sine of 1857/4096 of the clock (18.13 MHz) for the SNDR by FFT. The agreement bench (`benches/agree.py`, tt) locates eight levels with the servo on the model and on the transistor converter, with 8 updates each (0.028 LSB).
 
 Parameters found by the model bench in the CI run, ranges over the five samples of each corner:
 
@@ -86,7 +86,7 @@ Parameters found by the model bench in the CI run, ranges over the five samples 
 
 The hysteresis is within the slow ramp's step of 0.2 mV at every corner.
 
-The transistor sines were compared with the model code by code at three corners (`make model-compare`, doc/model_compare.rst, outside CI). At 3.125 MHz one to four of 64 codes differ and the SNDR agrees within 0.12 dB. Near Nyquist 29 to 34 of 64 codes differ by one or two, and the model's 64-code SNDR is 35.3 to 36.2 dB against 35.0 to 36.6 dB on the transistors, so the model does not hold every dynamic error of the slices there. Before the taps' drag was modelled, 11 to 17 codes differed at 3.125 MHz and the model's 64-code SNDR near Nyquist was 2.3 to 2.4 dB higher than the transistors' at tt and ff_hot (doc/failures.rst).
+The transistor sines were compared with the model code by code at three corners without mismatch (`make model-compare`, doc/model_compare.rst, outside CI). The counts below are after a common shift of the model's sampling instants, fitted at each corner and frequency (-0.40 to -1.60 ns), which stands for the kit buffer on clk and the input's 50 ohm into the whole array. At 3.125 MHz none to two of 64 codes differ, by one, and the model's SNDR is within 0.52 dB of the transistors' (35.43 to 37.22 against 35.43 to 36.70 dB). Near Nyquist 26 to 31 of 64 codes differ by one or two, and the model's 64-code SNDR is 35.43 to 36.09 dB against 35.01 to 36.63 dB on the transistors, so the model does not hold every dynamic error of the slices there. Without the shift, 22 to 40 codes differ at 3.125 MHz and 53 to 59 near Nyquist. The same run gives the model's 4096-code SNDR near Nyquist with both drags of the taps set to zero: 36.98, 37.31 and 36.56 dB at tt, ss_cold and ff_hot against 35.10, 35.64 and 34.60 dB with them, so the drag costs the model 1.7 to 2.0 dB there. Before the taps' drag was modelled, 11 to 17 codes differed at 3.125 MHz and the model's 64-code SNDR near Nyquist was 2.3 to 2.4 dB higher than the transistors' at tt and ff_hot (doc/failures.rst).
 
 ### Encoder layout
 

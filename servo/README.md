@@ -81,7 +81,7 @@ Levels are written for each target in the order of the targets file, phases 0 to
 | `missing_codes` | codes flagged missing or of zero or negative width |
 | `levels` | number of levels |
 
-`python3 -m agamo_measure.linearity FILE` prints these as `name = number`, one a line, and exits with status 2 and a message on stderr for a bad file. A file of several phases needs `--phase P`. The targets must be consecutive codes. `python3 -m agamo_measure.ramp FILE --bits 6` reads the output codes of a rising ramp and prints `first_code`, `last_code`, `decreases`, `max_step` (largest absolute code change between conversions) and `missing_codes` (codes from 0 to 2^bits-1 never seen). The worst-case pick takes the first of equal magnitudes.
+`python3 -m agamo_measure.linearity FILE` prints these as `name = number`, one a line, and exits with status 2 and a message on stderr for a bad file. A file of several phases needs `--phase P`. The targets must be consecutive codes. `python3 -m agamo_measure.ramp FILE CONVERSIONS --bits 6` reads the output codes of a rising ramp, which must hold CONVERSIONS codes, and prints `first_code`, `last_code`, `decreases`, `max_step` (largest absolute code change between conversions) and `missing_codes` (codes from 0 to 2^bits-1 never seen). The worst-case pick takes the first of equal magnitudes.
 
 ## Co-simulation
 
