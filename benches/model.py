@@ -69,7 +69,9 @@ PERIOD = 25e-9
 TIMING_FIRST_EDGE = 20e-9
 TIMING_SPAN = 6e-3
 TIMING_HALF = 60 * PERIOD
-TIMING_RAMP_MAX_STEP = 1e-9
+# the ramp's decisions lie near the latch's balance, where regeneration taken in steps of 250 to 330 ps
+# flipped them at ss_cold and read as 2 mV of negative hysteresis, so the ramp is capped like the delay runs
+TIMING_RAMP_MAX_STEP = 50e-12
 TIMING_WINDOW = 4e-9
 TIMING_STEPS = 10
 TIMING_MAX_STEP = 50e-12

@@ -306,3 +306,8 @@ Lag of a saturated preamp read outside its window
 -------------------------------------------------
 
 With the fast ramps in 20 pieces, the lag of slice 1 on the ramp down could not be read (``signoff sim signoff/agamo.toml model --corner tt --samples 0``). Its preamp, held 490 mV above its tap before the ramp, left saturation and crossed zero more than 5 ns after the ramp's end, where the simulator's steps had grown to 2.6 ns. Each lag is now read over its ramp and the 10 ns after it, and the ramps and those 10 ns are given in 40 and 20 pieces. The sweep then took 13.6 to 20.7 s of analysis, against 45.1 s with pieces of 100 ps, and the lags of slices 8 to 57 were within 0.3 ps of those of the 100 ps run. The end slices differ by up to 70 ps, because their preamps leave saturation between sparse points in both runs. Their taps lie near or beyond the model sine's peaks, where the input moves at half its greatest slope or less.
+
+Slice hysteresis read from numerical decisions
+----------------------------------------------
+
+With the slice biased from the bias block and clocked through the clock driver, the model bench read a hysteresis of -2.39 and -1.99 mV at ss_cold samples 1 and 4 (clean-clone CI run of commit 6fbd4da), against -0.37 to 0.03 mV in every other run. The slice's decisions along the slow ramp ran 0, 1, 0, 1 over 2.4 mV of input while its preamp output rose smoothly. The ramp run had a maximum step of 1 ns, and the simulator took steps of 250 to 330 ps through the StrongARM's regeneration, which decided the inputs near the latch's balance numerically. The same deck with a 50 ps maximum step switched once each way and read 0.007 mV. The ramp now has the 50 ps cap of the delay runs, which costs about 13 s of analysis a run. The latch offsets of the same sample with a 50 ps cap in place of 1 ns moved one latch of 63 by one bisection step (2 mV at the latch), so their 1 ns cap was kept. The converter benches keep their 1 ns cap. ``make step-check`` compares them with 250 ps at tt only, and has not been run at ss_cold.
