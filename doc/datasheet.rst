@@ -80,7 +80,7 @@ The StrongARM latches decide on rising clk edge n. The SR latches hold the decis
 Results
 -------
 
-Every figure comes from ``signoff run signoff/agamo.toml`` and ``signoff run signoff/core.toml`` as ``.ci/run`` ran them on a fresh clone of commit a3c05b0. The transistor benches simulate the drawn core's extraction (capacitance only) with the bias block, the clock driver, the estimated wiring outside the core and the kit buffers as schematics, and the encoder's gate netlist in Icarus. The model's rows run the real-number model with parameters from block benches on the same extraction. Rows marked with samples hold over five fixed-seed mismatch samples at each corner; the worst is shown.
+Every figure comes from ``signoff run signoff/agamo.toml`` and ``signoff run signoff/core.toml`` as ``.ci/run`` ran them on a fresh clone of commit 56bdebe. The transistor benches simulate the drawn core's extraction (capacitance only) with the bias block, the clock driver, the estimated wiring outside the core and the kit buffers as schematics, and the encoder's gate netlist in Icarus. The model's rows run the real-number model with parameters from block benches on the same extraction. Rows marked with samples hold over five fixed-seed mismatch samples at each corner; the worst is shown.
 
 .. list-table::
    :header-rows: 1
@@ -99,28 +99,34 @@ Every figure comes from ``signoff run signoff/agamo.toml`` and ``signoff run sig
      - met
    * - largest \|DNL\|, 5 samples (model)
      - 0.9 LSB
-     - 0.516
-     - 0.510
-     - 0.532
-     - 0.368 LSB
+     - 0.560
+     - 0.569
+     - 0.526
+     - 0.331 LSB
    * - largest end-point \|INL\|, 5 samples (model)
      - 1.0 LSB
-     - 0.642
-     - 0.615
-     - 0.722
-     - 0.278 LSB
+     - 0.481
+     - 0.490
+     - 0.483
+     - 0.510 LSB
    * - SNDR of a 18.13 MHz full-scale sine, 4096 codes, 5 samples (model, stretch)
      - 35 dB
-     - 34.63
-     - 34.82
-     - 34.39
-     - missed by 0.61 dB
+     - 34.66
+     - 35.16
+     - 34.11
+     - missed by 0.89 dB
+   * - largest \|DNL\| without mismatch, the ladder fault's row (model)
+     - 0.9 LSB
+     - 0.016
+     -
+     -
+     - 0.884 LSB
    * - model against transistors, eight servo levels (model and extracted)
      - 0.3 LSB
-     - 0.056
+     - 0.067
      -
      -
-     - 0.244 LSB
+     - 0.233 LSB
    * - 128-conversion ramp: missing codes, decreases, largest step (extracted)
      - 0, 0, 2
      - 0, 0, 1
@@ -129,16 +135,16 @@ Every figure comes from ``signoff run signoff/agamo.toml`` and ``signoff run sig
      - 1 code
    * - transistor thresholds: largest \|DNL\|, 5 samples (extracted)
      - 0.9 LSB
-     - 0.517
-     - 0.510
-     - 0.527
-     - 0.373 LSB
+     - 0.539
+     - 0.551
+     - 0.535
+     - 0.349 LSB
    * - transistor thresholds: largest end-point \|INL\|, 5 samples (extracted)
      - 1.0 LSB
-     - 0.651
-     - 0.629
-     - 0.711
-     - 0.289 LSB
+     - 0.475
+     - 0.488
+     - 0.497
+     - 0.503 LSB
    * - mid-scale shift under a 50 mV, 10 MHz square supply ripple (extracted)
      - 3.7 mV
      - 0.717
@@ -182,7 +188,7 @@ Every figure comes from ``signoff run signoff/agamo.toml`` and ``signoff run sig
      - 0
      - met
 
-Empty cells were not run: the specification holds active power at tt and power-down current at ff_hot, and the 3.125 MHz sine row is the project's own at tt. The model's near-Nyquist SNDR is a stretch row and is missed (below). The transistor sine near Nyquist is run outside CI by ``make model-compare``: 35.14, 36.63 and 35.01 dB at tt, ss_cold and ff_hot, 64 codes without mismatch, against 37.9 dB for an ideal 6-bit quantiser.
+Empty cells were not run: the specification holds active power at tt and power-down current at ff_hot, and the 3.125 MHz sine row and the model's DNL without mismatch are the project's own at tt. The model's near-Nyquist SNDR is a stretch row and is missed (below). The transistor sine near Nyquist is run outside CI by ``make model-compare``: 35.14, 36.63 and 35.01 dB at tt, ss_cold and ff_hot, 64 codes without mismatch, against 37.9 dB for an ideal 6-bit quantiser.
 
 .. image:: datasheet_transfer.png
    :width: 75%
@@ -217,11 +223,11 @@ Real-number model
 * The moving input drags the taps. While vin is above a tap, that pair's tail follows vin and its gate capacitance pulls the tap; the 5 pF tap capacitors and the 2 kohm line return the taps over about 70 ns. The model holds the ladder's first six modes, driven by the share of the input's motion that each pair passes on. The drag above and below a tap, the share's width and the tap capacitance are fitted at every corner and sample to the taps' response to a fast ramp of vin in the threshold sweep.
 * The 63 decisions go to the encoder RTL itself, so latency and bubble handling are those of the macro.
 
-Agreement with the transistors: the agreement bench at tt locates eight transition levels (codes 4 to 60) with the servo, 8 updates each, on the model and on the transistor converter with the extracted core. The largest difference is 0.056 LSB, at code 12.
+Agreement with the transistors: the agreement bench at tt locates eight transition levels (codes 4 to 60) with the servo, 8 updates each, on the model and on the transistor converter with the extracted core. The largest difference is 0.067 LSB, at code 28 (sign-off run of commit 56bdebe).
 
-The model's sine was compared code by code with the transistor sines of 64 codes at three corners (``make model-compare``, doc/model_compare.rst, outside CI, both without mismatch). The model's sampling instants are first shifted together by the shift that gives the fewest differing codes (-0.40 to -1.60 ns), which stands for the kit buffer on clk and the input's 50 ohm into the whole array, and the counts are after that shift. At 3.125 MHz none to two codes of 64 differ, by one, and the model's SNDR is within 0.52 dB of the transistors'. Near Nyquist 26 to 31 codes differ by one or two, and the model's SNDR over those 64 codes is 35.43 to 36.09 dB against 35.01 to 36.63 dB on the transistors. Without the shift, 22 to 40 codes differ at 3.125 MHz and 53 to 59 near Nyquist. The model therefore holds the static figures and the slow dynamic error of the taps' drag, and the near-Nyquist SNDR of 64 codes to within 0.95 dB, but not every fast error of the slices. The shift that fits best is 0.4 to 0.8 ns longer at 3.125 MHz than near Nyquist, which no delay fixed in time gives.
+The model's sine was compared code by code with the transistor sines of 64 codes at three corners (``make model-compare``, doc/model_compare.rst, outside CI, both without mismatch). The model's sampling instants are first shifted together by the shift that gives the fewest differing codes (-0.40 to -1.56 ns), which stands for the kit buffer on clk and the input's 50 ohm into the whole array, and the counts are after that shift. At 3.125 MHz one to three codes of 64 differ, by one, and the model's SNDR is within 0.12 dB of the transistors'. Near Nyquist 26 to 29 codes differ by one or two, and the model's SNDR over those 64 codes is 34.86 to 36.09 dB against 35.01 to 36.63 dB on the transistors. Without the shift, 22 to 39 codes differ at 3.125 MHz and 53 to 59 near Nyquist. The model therefore holds the static figures and the slow dynamic error of the taps' drag, and the near-Nyquist SNDR of 64 codes to within 0.95 dB, but not every fast error of the slices. The shift that fits best is 0.2 to 0.7 ns longer at 3.125 MHz than near Nyquist, which no delay fixed in time gives.
 
-The model's SNDR near Nyquist over five samples at three corners is 34.39 to 35.62 dB, under the specification's 35 dB stretch row in eight of 15 runs. The taps' drag by the moving input costs the model 1.7 to 2.0 dB there at three corners without mismatch (``make model-compare``, drags set to zero), and the transistor sines near Nyquist without mismatch reach only 35.0 to 36.6 dB.
+The model's SNDR near Nyquist over five samples at three corners is 34.11 to 35.49 dB, under the specification's 35 dB stretch row in nine of 15 runs (the sign-off run above). The taps' drag by the moving input costs the model 1.7 to 2.2 dB there at three corners without mismatch (``make model-compare``, drags set to zero), and the transistor sines near Nyquist without mismatch reach only 35.0 to 36.6 dB.
 
 Encoder
 -------

@@ -19,7 +19,7 @@ First review
      - A W 6 L 4 preamp pair at 15 uA a side sits in moderate inversion, with a gain of 3.2 to 3.9 into 20 kohm, so the StrongARM offset dominates and model_dnl fails.
      - serious
      - Four W 24 L 1 nfet_01v8_lvt fingers a side in weak inversion, res_high_po loads, and a StrongARM offset near 3 mV. The loads were first 28.9 kohm (W 1.41 L 124) and are now 19.3 kohm (W 1.41 L 82.6) with a 45 uA tail, since the drawn output wiring slowed the 28.9 kohm preamp at ss_cold (doc/failures.rst).
-     - ``benches/blocks/preamp_gain.sp`` at tt, ss_cold and ff_hot (gain 6.92 to 10.37 on the schematic, ``signoff sim benches/blocks/blocks.toml preamp_gain``, recorded in the README), and model_missing_codes and model_dnl over five samples at three corners (largest \|DNL\| 0.532 LSB, no missing code, clean-clone CI run of commit a3c05b0).
+     - ``benches/blocks/preamp_gain.sp`` at tt, ss_cold and ff_hot (gain 6.92 to 10.37 on the schematic, ``signoff sim benches/blocks/blocks.toml preamp_gain``, recorded in the README), and model_missing_codes and model_dnl over five samples at three corners (largest \|DNL\| 0.569 LSB, no missing code, clean-clone CI run of commit 56bdebe).
    * - R2
      - The 63 tails put 4 to 8 pF on nbias, which a beta multiplier charges only with its branch difference, so the restart takes 0.35 to 0.7 us.
      - serious
@@ -34,7 +34,7 @@ First review
      - Two latencies in the plan, and a servo that steers on the previous sample's code, end up to 0.86 LSB off.
      - serious
      - One latency (code loaded one period after its sample). The servo updates once per two periods on the code of its own sample and measures the latency with a step first, failing on any value but one.
-     - ``tests/servo`` on the 8-bit chain (latency 0 and 2 must fail), the servo's own latency check at the start of every servo run on the transistors (``benches/ripple.py``, ``benches/servo_levels.sp``, ``benches/agree.py``), and model_agreement at tt (0.056 LSB, clean-clone CI run of commit a3c05b0).
+     - ``tests/servo`` on the 8-bit chain (latency 0 and 2 must fail), the servo's own latency check at the start of every servo run on the transistors (``benches/ripple.py``, ``benches/servo_levels.sp``, ``benches/agree.py``), and model_agreement at tt (0.067 LSB, clean-clone CI run of commit 56bdebe).
    * - R5
      - One integrator under a 10 MHz ripple at 40 MS/s settles between the two supply states and reports a small shift, so the ripple row cannot fail.
      - serious
@@ -170,7 +170,7 @@ The converter as signed off with its drawn core and model was read again on its 
      - CI took 45 to 47 minutes of wall time and 143 to 150 CPU minutes, against the specification's 30 minutes, and the README did not say so.
      - moderate
      - The cheaper ladder fault now, and the configurations run at once with the costly runs made cheaper.
-     - Open, with the CI time cut: the cheaper fault is in this CI run, whose wall and CPU time the README states.
+     - Open, with the CI time cut. The clean-clone CI run of commit 56bdebe, with the cheaper fault, took 1861 s of wall time and 119.6 CPU minutes on 8 cores (README), 61 s over the aim.
    * - E7
      - The datasheet gives no input capacitance, reference current, dvdd range or current, clock-to-code delay, pd timing or macro area.
      - moderate
@@ -193,7 +193,7 @@ Review of the plan for the wake, the model's parameters and the drawn macro
      - The per-bench budgets, the whole macro's staircase and a ladder fault that reruns 15 model runs would take CI to 165 to 180 CPU minutes and about 65 minutes of wall time.
      - serious
      - The ladder fault fails a nominal model row at tt, one run, and the configurations run at once.
-     - The fault ``ladder_unit_narrow`` runs one model bench (its CPU time in the README). The configurations running at once are open, with the CI time cut.
+     - The fault ``ladder_unit_narrow`` runs one model bench, about 4.3 minutes of wall time against about 19 for the former ladder short (clean-clone CI run of commit 56bdebe, README). The configurations running at once are open, with the CI time cut.
    * - F2
      - The core's vssa and the encoder's dvss share one substrate, the flow's final netlist holds port and clock-tree buffers that the synthesis netlist lacks, and pins on 0.46 um tracks miss straight straps on a 19.2 um grid.
      - serious

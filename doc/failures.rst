@@ -295,7 +295,7 @@ The first fit of the taps' drag took its share width from 2 to 40 mV. At ff_hot 
 CI time at its budget
 ---------------------
 
-The whole of ``.ci/run`` on a fresh clone took 143.3 CPU minutes and 2685 s of wall time on 8 cores at commit a3c05b0, and 150.0 CPU minutes (8841 s user, 160 s system) and 2846 s at commit 288baeb, whose benches were the same (110.0 against 106.8 CPU minutes of benches), so the same work varies by about 5% with the machine's load. Both missed the specification's 30 minutes of wall time. The run before them (commit b37bf05) took 149.9 CPU minutes, so the latch bisection of the model bench was cut to four steps, the tap-drag ramp of its threshold sweep to fewer pieces, and the model's comparators sum the taps' drag only near their thresholds. The 18.125 MHz transistor sine left CI for ``make model-compare`` to save its CPU time, so no transistor sine near Nyquist runs in CI. The 37 minutes beyond the benches were the builds, the core's extraction in ``make reduced`` and in the sign-off run, the core's DRC, LVS and extraction checks, the four faults (the ladder short's layout rebuild, extraction and 15 model runs, about 19 minutes, the start-up injector's three runs, the encoder fault's logic bench, and the tap via's layout rebuild and LVS) and the unit tests.
+The whole of ``.ci/run`` on a fresh clone took 143.3 CPU minutes and 2685 s of wall time on 8 cores at commit a3c05b0, and 150.0 CPU minutes (8841 s user, 160 s system) and 2846 s at commit 288baeb, whose benches were the same (110.0 against 106.8 CPU minutes of benches), so the same work varies by about 5% with the machine's load. Both missed the specification's 30 minutes of wall time. The run before them (commit b37bf05) took 149.9 CPU minutes, so the latch bisection of the model bench was cut to four steps, the tap-drag ramp of its threshold sweep to fewer pieces, and the model's comparators sum the taps' drag only near their thresholds. The 18.125 MHz transistor sine left CI for ``make model-compare`` to save its CPU time, so no transistor sine near Nyquist runs in CI. The 37 minutes beyond the benches were the builds, the core's extraction in ``make reduced`` and in the sign-off run, the core's DRC, LVS and extraction checks, the four faults (the ladder short's layout rebuild, extraction and 15 model runs, about 19 minutes, the start-up injector's three runs, the encoder fault's logic bench, and the tap via's layout rebuild and LVS) and the unit tests. With the narrow ladder fault in place of the short, the run of commit 6fbd4da took 118.5 CPU minutes and 1889 s.
 
 Tap drag fit weighted by the simulator's steps
 ----------------------------------------------

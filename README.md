@@ -31,7 +31,7 @@ The transistor top cell is `agamo` (circuits/agamo.sp) with ports vdda vssa vin 
 
 ## Results
 
-The converter's figures below come from `signoff run signoff/agamo.toml` as `.ci/run` ran it on a fresh clone of commit a3c05b0. It simulates the drawn core extracted by Magic (capacitance only, key `extracted` of signoff/agamo.toml), reduced by `scripts/reduce_core.py` to one instance for each set of parallel fingers with the shorted dummies dropped, and the schematic of everything outside the core (bias, clock driver, wire estimates, kit buffers, the encoder's gate netlist in Icarus). Corners: tt is typical at 1.8 V and 27 C, ss_cold is slow at 1.62 V and -20 C with high resistance and capacitance, ff_hot is fast at 1.98 V and 85 C with low resistance and capacitance. doc/datasheet.rst gives the same figures with their margins.
+The converter's figures below come from `signoff run signoff/agamo.toml` as `.ci/run` ran it on a fresh clone of commit 56bdebe. It simulates the drawn core extracted by Magic (capacitance only, key `extracted` of signoff/agamo.toml), reduced by `scripts/reduce_core.py` to one instance for each set of parallel fingers with the shorted dummies dropped, and the schematic of everything outside the core (bias, clock driver, wire estimates, kit buffers, the encoder's gate netlist in Icarus). Corners: tt is typical at 1.8 V and 27 C, ss_cold is slow at 1.62 V and -20 C with high resistance and capacitance, ff_hot is fast at 1.98 V and 85 C with low resistance and capacitance. doc/datasheet.rst gives the same figures with their margins.
 
 | row | limit | tt | ss_cold | ff_hot | bench (netlist) |
 |---|---|---|---|---|---|
@@ -39,13 +39,14 @@ The converter's figures below come from `signoff run signoff/agamo.toml` as `.ci
 | ramp first and last code | 0, 63 | 0, 63 | 0, 63 | 0, 63 | ramp (extracted core) |
 | ramp decreases, largest step | 0, 2 | 0, 1 | 0, 1 | 0, 1 | ramp (extracted core) |
 | model missing codes, 5 samples | 0 | 0 | 0 | 0 | model (model, parameters from the extracted core) |
-| model largest \|DNL\|, 5 samples | 0.9 LSB | 0.5158 | 0.5097 | 0.5321 | model (model, parameters from the extracted core) |
-| model largest end-point \|INL\|, 5 samples | 1.0 LSB | 0.6421 | 0.6154 | 0.7222 | model (model, parameters from the extracted core) |
-| model SNDR near Nyquist, 5 samples (stretch) | 35 dB | 34.63 to 35.46 dB | 34.82 to 35.62 dB | 34.39 to 35.31 dB | model (model, parameters from the extracted core) |
-| model against transistors, eight servo levels | 0.3 LSB | 0.0563 LSB | | | agree (model, and transistors with the extracted core) |
+| model largest \|DNL\|, 5 samples | 0.9 LSB | 0.5596 | 0.5691 | 0.5257 | model (model, parameters from the extracted core) |
+| model largest end-point \|INL\|, 5 samples | 1.0 LSB | 0.4810 | 0.4902 | 0.4828 | model (model, parameters from the extracted core) |
+| model SNDR near Nyquist, 5 samples (stretch) | 35 dB | 34.66 to 35.05 dB | 35.16 to 35.49 dB | 34.11 to 34.55 dB | model (model, parameters from the extracted core) |
+| model largest \|DNL\| without mismatch (project's row, judges the ladder fault) | 0.9 LSB | 0.0155 | | | model (model, parameters from the extracted core) |
+| model against transistors, eight servo levels | 0.3 LSB | 0.0667 LSB | | | agree (model, and transistors with the extracted core) |
 | threshold missing codes, 5 samples | 0 | 0 | 0 | 0 | model (extracted core) |
-| threshold largest \|DNL\|, 5 samples | 0.9 LSB | 0.5168 | 0.5105 | 0.5267 | model (extracted core) |
-| threshold largest end-point \|INL\|, 5 samples | 1.0 LSB | 0.6512 | 0.6288 | 0.7110 | model (extracted core) |
+| threshold largest \|DNL\|, 5 samples | 0.9 LSB | 0.5394 | 0.5514 | 0.5355 | model (extracted core) |
+| threshold largest end-point \|INL\|, 5 samples | 1.0 LSB | 0.4750 | 0.4881 | 0.4966 | model (extracted core) |
 | supply-ripple shift of the mid-scale transition | 3.7 mV | 0.7170 mV | 0.7170 mV | 0.7705 mV | ripple (extracted core) |
 | wake settle | 500 ns | 379.9 ns | 454.9 ns | 329.9 ns | wake (extracted core) |
 | power-down current | 10 uA | | | 5.834 uA | powerdown (extracted core) |
@@ -58,7 +59,7 @@ The converter's figures below come from `signoff run signoff/agamo.toml` as `.ci
 | encoder routing and DRC violations | 0 | 0 | | | flow (routed encoder) |
 | staircase thermometer errors | 0 | 0 | 0 | 0 | staircase, `signoff run signoff/core.toml` (extracted core alone) |
 
-The specification holds ramp missing codes and active power at tt alone and power-down current at ff_hot alone; the ramp runs at every corner for its other rows, so its missing codes are shown there too, and the empty cells were not run. The three threshold rows and the 3.125 MHz sine row are the project's own. A full-scale sine through an ideal 6-bit quantiser gives about 37.9 dB (6.02 N + 1.76 dB, `tests/test_sndr.py` on a long record). The model's SNDR near Nyquist is a stretch row of the specification and is missed: it is printed, gates nothing, and stands in signoff/pending. The core's DRC, LVS and extraction pass in `signoff run signoff/core.toml` (SIGNOFF PASS), and the tap-via fault fails its LVS as it must.
+The specification holds ramp missing codes and active power at tt alone and power-down current at ff_hot alone; the ramp runs at every corner for its other rows, so its missing codes are shown there too, and the empty cells were not run. The three threshold rows, the model's DNL without mismatch and the 3.125 MHz sine row are the project's own. A full-scale sine through an ideal 6-bit quantiser gives about 37.9 dB (6.02 N + 1.76 dB, `tests/test_sndr.py` on a long record). The model's SNDR near Nyquist is a stretch row of the specification and is missed: it is printed, gates nothing, and stands in signoff/pending. The core's DRC, LVS and extraction pass in `signoff run signoff/core.toml` (SIGNOFF PASS), and the tap-via fault fails its LVS as it must.
 
 ### Comparator thresholds, mismatch
 
@@ -66,11 +67,11 @@ The specification holds ramp missing codes and active power at tt alone and powe
 
 | corner | input-referred offset sigma, per sample | pooled sigma | worst offset of any slice | latch offset sigma (at the latch) | lowest preamp gain |
 |---|---|---|---|---|---|
-| tt | 0.817 to 0.987 mV | 0.91 mV | 3.58 mV | 2.59 to 3.09 mV | 8.49 |
-| ss_cold | 0.819 to 0.975 mV | 0.89 mV | 3.54 mV | 2.50 to 3.02 mV | 9.84 |
-| ff_hot | 0.851 to 1.006 mV | 0.94 mV | 3.64 mV | 2.74 to 3.33 mV | 6.98 |
+| tt | 0.755 to 1.033 mV | 0.92 mV | 2.85 mV | 2.54 to 3.02 mV | 8.90 |
+| ss_cold | 0.769 to 1.052 mV | 0.93 mV | 2.90 mV | 2.54 to 3.04 mV | 8.00 |
+| ff_hot | 0.758 to 1.030 mV | 0.92 mV | 2.82 mV | 2.57 to 3.21 mV | 9.57 |
 
-The pooled sigma is the root mean square of the five samples' sigmas. The same bench then runs the model, and one run of it took 51 to 67 CPU seconds in the CI run.
+The pooled sigma is the root mean square of the five samples' sigmas. The same bench then runs the model, and one run of it took 80 to 90 CPU seconds in the CI run.
 
 ### Real-number model
 
@@ -78,15 +79,15 @@ model/agamo_model.sv models the converter for the records that are too long for 
 
 Parameters found by the model bench in the CI run, ranges over the five samples of each corner:
 
-| corner | resistance scale s, switch | delay rising / falling | hysteresis | drag above / below a tap | tap capacitance, share width (misfit) | best-straight-line INL | SFDR |
-|---|---|---|---|---|---|---|---|
-| tt | 1.005 to 1.013, 12.0 ohm | 1.21 to 1.30 / 1.29 to 1.39 ns | -0.09 to 0.01 mV | 0.040 to 0.041 / 0.010 | 5.2 pF, 30 to 35 mV (0.80 to 0.81 mV) | 0.28 to 0.44 LSB | 40.3 to 43.5 dB |
-| ss_cold | 1.117 to 1.126, 15.3 ohm | 1.24 to 1.33 / 1.33 to 1.43 ns | -0.20 to 0.23 mV | 0.034 to 0.035 / 0.011 to 0.012 | 5.5 to 5.6 pF, 25 mV (0.82 to 0.83 mV) | 0.27 to 0.43 LSB | 41.1 to 43.5 dB |
-| ff_hot | 0.922 to 0.930, 9.9 ohm | 1.12 to 1.21 / 1.18 to 1.28 ns | -0.21 to 0.15 mV | 0.044 to 0.045 / 0.011 | 4.7 pF, 35 mV (0.73 to 0.74 mV) | 0.30 to 0.47 LSB | 39.5 to 42.7 dB |
+| corner | resistance scale s, switch | slice delay rising / falling | spread of the 63 lags | delays tau_k | hysteresis | drag above / below a tap | tap capacitance, share width (misfit) | best-straight-line INL | SFDR |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.007 to 1.012, 12.0 ohm | 0.87 to 0.95 / 0.92 to 1.03 ns | 220 to 254 ps | 0.86 to 1.15 ns | 0.005 to 0.21 mV | 0.043 to 0.044 / 0.009 to 0.010 | 5.3 pF, 40 mV (0.72 to 0.74 mV) | 0.27 to 0.40 LSB | 41.7 to 42.3 dB |
+| ss_cold | 1.120 to 1.125, 15.3 ohm | 0.90 to 0.98 / 0.97 to 1.10 ns | 246 to 283 ps | 0.89 to 1.23 ns | 0.007 to 0.21 mV | 0.034 to 0.035 / 0.008 | 5.9 pF, 25 mV (0.65 to 0.68 mV) | 0.27 to 0.38 LSB | 42.8 to 44.1 dB |
+| ff_hot | 0.924 to 0.929, 9.9 ohm | 0.67 to 0.76 / 0.71 to 0.81 ns | 170 to 219 ps | 0.68 to 0.92 ns | 0.005 mV | 0.050 to 0.053 / 0.012 to 0.015 | 4.7 to 4.8 pF, 50 to 55 mV (0.78 to 0.79 mV) | 0.26 to 0.39 LSB | 40.2 to 41.3 dB |
 
-The hysteresis is within the slow ramp's step of 0.2 mV at every corner.
+The slice delay is counted from the clk pin's edge. The lags of slices 8 to 57 lie within about 60 ps of each other, and the end slices, whose preamps leave saturation as the fast ramps pass their taps, make up the rest of the spread. The hysteresis is at most about one step of the slice's slow ramp (0.2 mV) at every corner, so the ramp resolves none.
 
-The transistor sines were compared with the model code by code at three corners without mismatch (`make model-compare`, doc/model_compare.rst, outside CI). The counts below are after a common shift of the model's sampling instants, fitted at each corner and frequency (-0.40 to -1.60 ns), which stands for the kit buffer on clk and the input's 50 ohm into the whole array. At 3.125 MHz none to two of 64 codes differ, by one, and the model's SNDR is within 0.52 dB of the transistors' (35.43 to 37.22 against 35.43 to 36.70 dB). Near Nyquist 26 to 31 of 64 codes differ by one or two, and the model's 64-code SNDR is 35.43 to 36.09 dB against 35.01 to 36.63 dB on the transistors, so the model does not hold every dynamic error of the slices there. Without the shift, 22 to 40 codes differ at 3.125 MHz and 53 to 59 near Nyquist. The same run gives the model's 4096-code SNDR near Nyquist with both drags of the taps set to zero: 36.98, 37.31 and 36.56 dB at tt, ss_cold and ff_hot against 35.10, 35.64 and 34.60 dB with them, so the drag costs the model 1.7 to 2.0 dB there. Before the taps' drag was modelled, 11 to 17 codes differed at 3.125 MHz and the model's 64-code SNDR near Nyquist was 2.3 to 2.4 dB higher than the transistors' at tt and ff_hot (doc/failures.rst).
+The transistor sines were compared with the model code by code at three corners without mismatch (`make model-compare`, doc/model_compare.rst, outside CI). The counts below are after a common shift of the model's sampling instants, fitted at each corner and frequency (-0.40 to -1.56 ns), which stands for the kit buffer on clk and the input's 50 ohm into the whole array. At 3.125 MHz one to three of 64 codes differ, by one, and the model's SNDR is within 0.12 dB of the transistors'. Near Nyquist 26 to 29 of 64 codes differ by one or two, and the model's 64-code SNDR is 34.86 to 36.09 dB against 35.01 to 36.63 dB on the transistors, so the model does not hold every dynamic error of the slices there. Without the shift, 22 to 39 codes differ at 3.125 MHz and 53 to 59 near Nyquist. The same run gives the model's 4096-code SNDR near Nyquist with both drags of the taps set to zero: 36.99, 37.31 and 36.72 dB at tt, ss_cold and ff_hot against 35.10, 35.65 and 34.53 dB with them, so the drag costs the model 1.7 to 2.2 dB there. Before the taps' drag was modelled, 11 to 17 codes differed at 3.125 MHz and the model's 64-code SNDR near Nyquist was 2.3 to 2.4 dB higher than the transistors' at tt and ff_hot (doc/failures.rst).
 
 ### Encoder layout
 
@@ -174,27 +175,27 @@ Magic's extraction holds 2,193 transistor fingers, 318 of them shorted dummies. 
 
 ## CPU time
 
-Every transient states its maximum step (1 ns in the converter benches), and the converter decks keep ngspice's default trtol of 7, which the XSPICE bridges would lower to 1, with `set xtrtol=7`. `make step-check` compares the ramp codes and the servo's eight levels at tt with a 250 ps cap and trtol 1: the 128 codes were equal and the levels equal to 0.0001 LSB (doc/failures.rst). `make test` prints each bench's CPU time from its logs (`scripts/cpu_report.py`: ngspice's analysis time of a deck bench, the printed CPU of a command bench); `.ci/run` prints the CPU time of the whole CI.
+Every transient states its maximum step (1 ns in the converter benches, 50 ps in the model bench's slice runs, whose decisions lie near the latch's balance), and the converter decks keep ngspice's default trtol of 7, which the XSPICE bridges would lower to 1, with `set xtrtol=7`. `make step-check` compares the ramp codes and the servo's eight levels at tt with a 250 ps cap and trtol 1: the 128 codes were equal and the levels equal to 0.0001 LSB (doc/failures.rst). It has not been run at ss_cold, where a 1 ns cap let the slice bench decide near-balance inputs numerically. `make test` prints each bench's CPU time from its logs (`scripts/cpu_report.py`: ngspice's analysis time of a deck bench, the printed CPU of a command bench); `.ci/run` prints the CPU time of the whole CI.
 
-CPU time of each bench in `.ci/run` on a fresh clone of commit a3c05b0 (8 cores, every bench's runs at once as signoff schedules them), from `scripts/cpu_report.py`:
+CPU time of each bench in `.ci/run` on a fresh clone of commit 56bdebe (8 cores, every bench's runs at once as signoff schedules them), from `scripts/cpu_report.py`:
 
-| bench | runs | CPU minutes | planned (architecture) |
+| bench | runs | CPU minutes | budget |
 |---|---|---|---|
-| ramp | 3 corners | 25.1 (8.4 a corner) | 6 a corner |
-| ripple | 3 corners, 2 ngspice runs each | 28.4 (9.5 a corner) | 10 a corner |
-| model (block benches and model) | 3 corners x 5 samples | 14.5 (0.97 a run) | 2 a run |
-| agree | tt | 9.4 | |
-| sine_3mhz | tt | 4.2 | |
-| wake | 3 corners | 8.2 (2.7 a corner) | 3 a corner |
-| power | tt | 2.5 | |
-| powerdown | ff_hot | 0.7 | |
-| startup | 3 corners | 1.1 | |
-| flow | no corner | 2.0 | |
+| ramp | 3 corners | 21.2 (7.1 a corner) | 6 a corner |
+| ripple | 3 corners, 2 ngspice runs each | 24.3 (8.1 a corner) | 10 a corner |
+| model (block benches and model) | 3 corners x 5 samples, and tt without mismatch | 22.3 (1.4 a run) | 2 a run |
+| agree | tt | 8.8 | |
+| sine_3mhz | tt | 3.9 | |
+| wake | 3 corners | 7.6 (2.5 a corner) | 3 a corner |
+| power | tt | 2.3 | |
+| powerdown | ff_hot | 0.6 | |
+| startup | 3 corners | 0.8 | |
+| flow | no corner | 1.6 | |
 | logic | Icarus | not logged (seconds) | |
-| staircase (signoff/core.toml) | 3 corners | 10.6 (3.5 a corner) | 4 a corner |
-| all benches | | 106.8 | |
+| staircase (signoff/core.toml) | 3 corners | 8.4 (2.8 a corner) | 4 a corner |
+| all benches | | 101.8 | |
 
-The whole of `.ci/run` (commit a3c05b0) took 143.3 CPU minutes (8454 s user and 143 s system, from `/usr/bin/time` and the script's own `times` line) and 2685 s of wall time on 8 cores, against the budget of 150 CPU minutes. The last clean-clone run, of commit 288baeb, whose benches are the same, took 150.0 CPU minutes (8841 s user, 147.3 minutes, and 160 s system) and 2846 s of wall time, with the benches at 110.0 against 106.8: the same work varies by about 5% with the load of the machine, so the budget has no margin left, and the next bench must come with a cheaper one. The 37 minutes beyond the benches are the builds, the core's extraction in `make reduced` and in the sign-off run, the core's DRC, LVS and extraction checks, the four faults (the ladder short's layout rebuild, extraction and 15 model runs, about 19 minutes; the start-up injector's three runs; the encoder fault's logic bench; the tap via's layout rebuild and LVS) and the unit tests. The run before it (commit b37bf05) took 149.9, so the latch bisection of the model bench was cut to four steps and the tap-drag ramp of its threshold sweep to fewer pieces, and the model's comparators sum the tap drag only near their thresholds. The threshold sweep runs at 0.2 mV/ns, whose crossings were within 0.035 mV of those at 0.1 mV/ns at tt. The 18.125 MHz transistor sine left CI for `make model-compare`, because the model's SNDR row holds every corner and sample there. The ramp is over its planned 6 CPU minutes a corner: with the 5 pF tap capacitors and the extracted wiring, most of its time points fall on the 63 latches' decisions at every clock edge, and the settings that would have saved more (trtol 14, device bypass) moved codes or levels (doc/failures.rst). The CI total is within budget with it.
+The whole of `.ci/run` took 119.6 CPU minutes (7034 s user and 139 s system, from `/usr/bin/time`) and 1861 s of wall time on 8 cores, against the budget of 150 CPU minutes and the specification's aim of 30 minutes (1800 s) of wall time, which it misses by 61 s. The two configurations run one after another: the converter's rows took 1085 s and its faults 260 s, then the core's checks and staircase the rest with the builds and the unit tests. The ladder fault (unit 32 drawn narrow) rebuilds and extracts the core and runs the model bench once at tt without mismatch, about 4.3 minutes of wall time and 4 CPU minutes, where the former ladder short reran all 15 model runs, about 19 minutes. The ramp is over its budget of 6 CPU minutes a corner: with the 5 pF tap capacitors and the extracted wiring, most of its time points fall on the 63 latches' decisions at every clock edge, and the settings that would have saved more (trtol 14, device bypass) moved codes or levels (doc/failures.rst). The earlier runs' times are in doc/failures.rst.
 
 ## Use
 
