@@ -300,14 +300,16 @@ The whole of ``.ci/run`` on a fresh clone took 143.3 CPU minutes and 2685 s of w
 Tap drag fit weighted by the simulator's steps
 ----------------------------------------------
 
-When the threshold sweep gained its fast ramps for the slices' lags, given in pieces of 100 ps, the drag fit of the same tt run (``signoff sim signoff/agamo.toml model --corner tt --samples 0``) moved from about 5.2 pF to 3.6 pF of tap capacitance. The simulator took 852 of its 915 time points in the 19.2 ns ramp, and the fit weighed every point alike, so it fitted the ramp and hardly the ladder's recovery after it. The record is now read on evenly spaced points, 192 in the ramp and 192 in the 250 ns hold after it. On the same record, 48, 96, 192 and 384 points in the hold gave 4.8, 5.1, 5.3 and 5.4 pF, and one even grid of 0.5 ns over the whole window put the share width at the end of its grid.
+When the threshold sweep gained its fast ramps for the slices' lags, given in pieces of 100 ps, the drag fit of the same tt run (``signoff sim signoff/agamo.toml model --corner tt --samples 0``, extracted core) moved from about 5.2 pF to 3.6 pF of tap capacitance. The simulator took 852 of its 915 time points in the 19.2 ns ramp, and the fit weighed every point alike, so it fitted the ramp and hardly the ladder's recovery after it. The record is now read on evenly spaced points, 192 in the ramp and 192 in the 250 ns hold after it. On the same record, 48, 96, 192 and 384 points in the hold gave 4.8, 5.1, 5.3 and 5.4 pF, and one even grid of 0.5 ns over the whole window put the share width at the end of its grid.
 
 Lag of a saturated preamp read outside its window
 -------------------------------------------------
 
-With the fast ramps in 20 pieces, the lag of slice 1 on the ramp down could not be read (``signoff sim signoff/agamo.toml model --corner tt --samples 0``). Its preamp, held 490 mV above its tap before the ramp, left saturation and crossed zero more than 5 ns after the ramp's end, where the simulator's steps had grown to 2.6 ns. Each lag is now read over its ramp and the 10 ns after it, and the ramps and those 10 ns are given in 40 and 20 pieces. The sweep then took 13.6 to 20.7 s of analysis, against 45.1 s with pieces of 100 ps, and the lags of slices 8 to 57 were within 0.3 ps of those of the 100 ps run. The end slices differ by up to 70 ps, because their preamps leave saturation between sparse points in both runs. Their taps lie near or beyond the model sine's peaks, where the input moves at half its greatest slope or less.
+With the fast ramps in 20 pieces, the lag of slice 1 on the ramp down could not be read (``signoff sim signoff/agamo.toml model --corner tt --samples 0``, extracted core). Its preamp, held 490 mV above its tap before the ramp, left saturation and crossed zero more than 5 ns after the ramp's end, where the simulator's steps had grown to 2.6 ns. Each lag is now read over its ramp and the 10 ns after it, and the ramps and those 10 ns are given in 40 and 20 pieces. The sweep then took 13.6 to 20.7 s of analysis, against 45.1 s with pieces of 100 ps, and the lags of slices 8 to 57 were within 0.3 ps of those of the 100 ps run. The end slices differ by up to 70 ps, because their preamps leave saturation between sparse points in both runs. Their taps lie near or beyond the model sine's peaks, where the input moves at half its greatest slope or less.
+
+At ss_cold the same bench then stopped with "vin does not rise along its ramp" (``signoff sim signoff/agamo.toml model --corner tt,ss_cold,ff_hot --samples 0``, extracted core). Each lag window holds the 10 ns after its ramp, and there vin overshot the ramp's end by about 1 mV and settled back in steps of up to 21 uV, which the check, written to allow no fall at all beyond 1 uV, read as a turn. The check now allows vin to fall back by up to 1% of the ramp's span within its window, which a turn of the ramp would exceed many times over, and ``tests/test_lags.py`` holds such an overshoot.
 
 Slice hysteresis read from numerical decisions
 ----------------------------------------------
 
-With the slice biased from the bias block and clocked through the clock driver, the model bench read a hysteresis of -2.39 and -1.99 mV at ss_cold samples 1 and 4 (clean-clone CI run of commit 6fbd4da), against -0.37 to 0.03 mV in every other run. The slice's decisions along the slow ramp ran 0, 1, 0, 1 over 2.4 mV of input while its preamp output rose smoothly. The ramp run had a maximum step of 1 ns, and the simulator took steps of 250 to 330 ps through the StrongARM's regeneration, which decided the inputs near the latch's balance numerically. The same deck with a 50 ps maximum step switched once each way and read 0.007 mV. The ramp now has the 50 ps cap of the delay runs, which costs about 13 s of analysis a run. The latch offsets of the same sample with a 50 ps cap in place of 1 ns moved one latch of 63 by one bisection step (2 mV at the latch), so their 1 ns cap was kept. The converter benches keep their 1 ns cap. ``make step-check`` compares them with 250 ps at tt only, and has not been run at ss_cold.
+With the slice biased from the bias block and clocked through the clock driver, the model bench read a hysteresis of -2.39 and -1.99 mV at ss_cold samples 1 and 4 (clean-clone CI run of commit 6fbd4da), against -0.37 to 0.03 mV in every other run (extracted core). The slice's decisions along the slow ramp ran 0, 1, 0, 1 over 2.4 mV of input while its preamp output rose smoothly. The ramp run had a maximum step of 1 ns, and the simulator took steps of 250 to 330 ps through the StrongARM's regeneration, which decided the inputs near the latch's balance numerically. The same deck with a 50 ps maximum step switched once each way and read 0.007 mV. The ramp now has the 50 ps cap of the delay runs, which costs about 13 s of analysis a run. The latch offsets of the same sample with a 50 ps cap in place of 1 ns moved one latch of 63 by one bisection step (2 mV at the latch), so their 1 ns cap was kept. The converter benches keep their 1 ns cap. ``make step-check`` compares them with 250 ps at tt only, and has not been run at ss_cold.

@@ -19,6 +19,10 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from agamo_measure.netlist import NetlistError, spice_number  # noqa: E402
+
 JUNCTION = ("ad", "as", "pd", "ps")
 TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_")
 RESISTOR = re.compile(r"sky130_fd_pr__res_")
@@ -52,13 +56,10 @@ def parameters(words):
 
 
 def number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
-    if not match:
-        raise ReduceError(f"not a number: {text}")
-    value = float(match.group(1))
-    suffix = match.group(2).lower()
-    return value * scale[suffix[0]] if suffix and suffix[0] in scale else value
+    try:
+        return spice_number(text)
+    except NetlistError as error:
+        raise ReduceError(str(error)) from None
 
 
 def reduce_subcircuit(body):

@@ -87,7 +87,7 @@ Parameters found by the model bench in the CI run, ranges over the five samples 
 
 The slice delay is counted from the clk pin's edge. The lags of slices 8 to 57 lie within about 60 ps of each other, and the end slices, whose preamps leave saturation as the fast ramps pass their taps, make up the rest of the spread. The hysteresis is at most about one step of the slice's slow ramp (0.2 mV) at every corner, so the ramp resolves none.
 
-The transistor sines were compared with the model code by code at three corners without mismatch (`make model-compare`, doc/model_compare.rst, outside CI). The counts below are after a common shift of the model's sampling instants, fitted at each corner and frequency (-0.40 to -1.56 ns), which stands for the kit buffer on clk and the input's 50 ohm into the whole array. At 3.125 MHz one to three of 64 codes differ, by one, and the model's SNDR is within 0.12 dB of the transistors'. Near Nyquist 26 to 29 of 64 codes differ by one or two, and the model's 64-code SNDR is 34.86 to 36.09 dB against 35.01 to 36.63 dB on the transistors, so the model does not hold every dynamic error of the slices there. Without the shift, 22 to 39 codes differ at 3.125 MHz and 53 to 59 near Nyquist. The same run gives the model's 4096-code SNDR near Nyquist with both drags of the taps set to zero: 36.99, 37.31 and 36.72 dB at tt, ss_cold and ff_hot against 35.10, 35.65 and 34.53 dB with them, so the drag costs the model 1.7 to 2.2 dB there. Before the taps' drag was modelled, 11 to 17 codes differed at 3.125 MHz and the model's 64-code SNDR near Nyquist was 2.3 to 2.4 dB higher than the transistors' at tt and ff_hot (doc/failures.rst).
+The transistor sines on the extracted core were compared with the model, its parameters from the same extraction, code by code at three corners without mismatch (`make model-compare` on commit 56bdebe, doc/model_compare.rst, outside CI). The counts below are after a common shift of the model's sampling instants, fitted at each corner and frequency (-0.40 to -1.56 ns), which stands for the kit buffer on clk and the input's 50 ohm into the whole array. At 3.125 MHz one to three of 64 codes differ, by one, and the model's SNDR is within 0.12 dB of the transistors'. Near Nyquist 26 to 29 of 64 codes differ by one or two, and the model's 64-code SNDR is 34.86 to 36.09 dB against 35.01 to 36.63 dB on the transistors, so the model does not hold every dynamic error of the slices there. Without the shift, 22 to 39 codes differ at 3.125 MHz and 53 to 59 near Nyquist. The same run gives the model's 4096-code SNDR near Nyquist with both drags of the taps set to zero: 36.99, 37.31 and 36.72 dB at tt, ss_cold and ff_hot against 35.10, 35.65 and 34.53 dB with them, so the drag costs the model 1.7 to 2.2 dB there. Before the taps' drag was modelled, 11 to 17 codes differed at 3.125 MHz and the model's 64-code SNDR near Nyquist was 2.3 to 2.4 dB higher than the transistors' at tt and ff_hot (doc/failures.rst).
 
 ### Encoder layout
 
