@@ -170,7 +170,7 @@ The converter as signed off with its drawn core and model was read again on its 
      - CI took 45 to 47 minutes of wall time and 143 to 150 CPU minutes, against the specification's 30 minutes, and the README did not say so.
      - moderate
      - The cheaper ladder fault now, and the configurations run at once with the costly runs made cheaper.
-     - Open, with the CI time cut. The clean-clone CI run of commit 56bdebe, with the cheaper fault, took 1861 s of wall time and 119.6 CPU minutes on 8 cores (README), 61 s over the aim.
+     - Open, with the CI time cut. With the cheaper fault, the clean-clone CI runs of commits 56bdebe and 10c12aa took 1861 and 1743 s of wall time and 119.6 and 111.4 CPU minutes on 8 cores (README), so the 30 minutes are met in one run and missed in the other.
    * - E7
      - The datasheet gives no input capacitance, reference current, dvdd range or current, clock-to-code delay, pd timing or macro area.
      - moderate

@@ -31,7 +31,7 @@ The transistor top cell is `agamo` (circuits/agamo.sp) with ports vdda vssa vin 
 
 ## Results
 
-The converter's figures below come from `signoff run signoff/agamo.toml` as `.ci/run` ran it on a fresh clone of commit 56bdebe. It simulates the drawn core extracted by Magic (capacitance only, key `extracted` of signoff/agamo.toml), reduced by `scripts/reduce_core.py` to one instance for each set of parallel fingers with the shorted dummies dropped, and the schematic of everything outside the core (bias, clock driver, wire estimates, kit buffers, the encoder's gate netlist in Icarus). Corners: tt is typical at 1.8 V and 27 C, ss_cold is slow at 1.62 V and -20 C with high resistance and capacitance, ff_hot is fast at 1.98 V and 85 C with low resistance and capacitance. doc/datasheet.rst gives the same figures with their margins.
+The converter's figures below come from `signoff run signoff/agamo.toml` as `.ci/run` ran it on a fresh clone of commit 10c12aa (the run of commit 56bdebe gave the same figures). It simulates the drawn core extracted by Magic (capacitance only, key `extracted` of signoff/agamo.toml), reduced by `scripts/reduce_core.py` to one instance for each set of parallel fingers with the shorted dummies dropped, and the schematic of everything outside the core (bias, clock driver, wire estimates, kit buffers, the encoder's gate netlist in Icarus). Corners: tt is typical at 1.8 V and 27 C, ss_cold is slow at 1.62 V and -20 C with high resistance and capacitance, ff_hot is fast at 1.98 V and 85 C with low resistance and capacitance. doc/datasheet.rst gives the same figures with their margins.
 
 | row | limit | tt | ss_cold | ff_hot | bench (netlist) |
 |---|---|---|---|---|---|
@@ -71,7 +71,7 @@ The specification holds ramp missing codes and active power at tt alone and powe
 | ss_cold | 0.769 to 1.052 mV | 0.93 mV | 2.90 mV | 2.54 to 3.04 mV | 8.00 |
 | ff_hot | 0.758 to 1.030 mV | 0.92 mV | 2.82 mV | 2.57 to 3.21 mV | 9.57 |
 
-The pooled sigma is the root mean square of the five samples' sigmas. The same bench then runs the model, and one run of it took 80 to 90 CPU seconds in the CI run.
+The pooled sigma is the root mean square of the five samples' sigmas. The same bench then runs the model, and one run of it took 70 to 95 CPU seconds in the CI run.
 
 ### Real-number model
 
@@ -177,25 +177,25 @@ Magic's extraction holds 2,193 transistor fingers, 318 of them shorted dummies. 
 
 Every transient states its maximum step (1 ns in the converter benches, 50 ps in the model bench's slice runs, whose decisions lie near the latch's balance), and the converter decks keep ngspice's default trtol of 7, which the XSPICE bridges would lower to 1, with `set xtrtol=7`. `make step-check` compares the ramp codes and the servo's eight levels at tt with a 250 ps cap and trtol 1: the 128 codes were equal and the levels equal to 0.0001 LSB (doc/failures.rst). It has not been run at ss_cold, where a 1 ns cap let the slice bench decide near-balance inputs numerically. `make test` prints each bench's CPU time from its logs (`scripts/cpu_report.py`: ngspice's analysis time of a deck bench, the printed CPU of a command bench); `.ci/run` prints the CPU time of the whole CI.
 
-CPU time of each bench in `.ci/run` on a fresh clone of commit 56bdebe (8 cores, every bench's runs at once as signoff schedules them), from `scripts/cpu_report.py`:
+CPU time of each bench in `.ci/run` on a fresh clone of commit 10c12aa (8 cores, every bench's runs at once as signoff schedules them), from `scripts/cpu_report.py`:
 
 | bench | runs | CPU minutes | budget |
 |---|---|---|---|
-| ramp | 3 corners | 21.2 (7.1 a corner) | 6 a corner |
-| ripple | 3 corners, 2 ngspice runs each | 24.3 (8.1 a corner) | 10 a corner |
-| model (block benches and model) | 3 corners x 5 samples, and tt without mismatch | 22.3 (1.4 a run) | 2 a run |
-| agree | tt | 8.8 | |
-| sine_3mhz | tt | 3.9 | |
-| wake | 3 corners | 7.6 (2.5 a corner) | 3 a corner |
+| ramp | 3 corners | 19.1 (6.4 a corner) | 6 a corner |
+| ripple | 3 corners, 2 ngspice runs each | 23.0 (7.7 a corner) | 10 a corner |
+| model (block benches and model) | 3 corners x 5 samples, and tt without mismatch | 22.2 (1.4 a run) | 2 a run |
+| agree | tt | 8.3 | |
+| sine_3mhz | tt | 3.5 | |
+| wake | 3 corners | 7.0 (2.3 a corner) | 3 a corner |
 | power | tt | 2.3 | |
-| powerdown | ff_hot | 0.6 | |
+| powerdown | ff_hot | 0.5 | |
 | startup | 3 corners | 0.8 | |
 | flow | no corner | 1.6 | |
 | logic | Icarus | not logged (seconds) | |
-| staircase (signoff/core.toml) | 3 corners | 8.4 (2.8 a corner) | 4 a corner |
-| all benches | | 101.8 | |
+| staircase (signoff/core.toml) | 3 corners | 8.2 (2.7 a corner) | 4 a corner |
+| all benches | | 96.5 | |
 
-The whole of `.ci/run` took 119.6 CPU minutes (7034 s user and 139 s system, from `/usr/bin/time`) and 1861 s of wall time on 8 cores, against the budget of 150 CPU minutes and the specification's aim of 30 minutes (1800 s) of wall time, which it misses by 61 s. The two configurations run one after another: the converter's rows took 1085 s and its faults 260 s, then the core's checks and staircase the rest with the builds and the unit tests. The ladder fault (unit 32 drawn narrow) rebuilds and extracts the core and runs the model bench once at tt without mismatch, about 4.3 minutes of wall time and 4 CPU minutes, where the former ladder short reran all 15 model runs, about 19 minutes. The ramp is over its budget of 6 CPU minutes a corner: with the 5 pF tap capacitors and the extracted wiring, most of its time points fall on the 63 latches' decisions at every clock edge, and the settings that would have saved more (trtol 14, device bypass) moved codes or levels (doc/failures.rst). The earlier runs' times are in doc/failures.rst.
+The whole of `.ci/run` took 111.4 CPU minutes (6540 s user and 143 s system, from `/usr/bin/time`) and 1743 s of wall time on 8 cores, against the budget of 150 CPU minutes and the specification's aim of 30 minutes (1800 s) of wall time. That meets the aim by 57 s, but the run of commit 56bdebe, with the same benches, took 1861 s and 119.6 CPU minutes, so the aim is not yet met with a margin. The two configurations run one after another: the converter's rows took 1021 s and its faults 229 s, then the core's checks and staircase the rest with the builds and the unit tests. The ladder fault (unit 32 drawn narrow) rebuilds and extracts the core and runs the model bench once at tt without mismatch, 3.8 minutes of wall time in this run (4.3 in that of commit 56bdebe) and about 4 CPU minutes, where the former ladder short reran all 15 model runs, about 19 minutes. The ramp is over its budget of 6 CPU minutes a corner: with the 5 pF tap capacitors and the extracted wiring, most of its time points fall on the 63 latches' decisions at every clock edge, and the settings that would have saved more (trtol 14, device bypass) moved codes or levels (doc/failures.rst). The earlier runs' times are in doc/failures.rst.
 
 ## Use
 
