@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_RUNS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all netlists check-netlists test unit-test signoff ramp clean
+.PHONY: all netlists check-netlists test unit-test startup-test signoff ramp python-packages clean
 
 all: netlists encoder servo-cosim servo-cosim-ripple servo-cosim-agree
 
@@ -17,10 +17,20 @@ netlists:
 check-netlists:
 	$(PYTHON) scripts/netlists.py --check
 
-unit-test: check-netlists encoder-test servo-test measure-test
+unit-test: check-netlists encoder-test servo-test measure-test startup-test
+
+# python packages that the benches, scripts and tests import
+python-packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+
+servo-test measure-test layout-test startup-test signoff: python-packages
+
+# compares the deck's tail-line load with build/reduced/core.spice, which make all writes
+startup-test:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_startup.py
 
 # the project's test command, as CI runs it
-test: all unit-test signoff
+test: python-packages all unit-test signoff
 
 signoff: all
 	@status=0; \
@@ -34,7 +44,7 @@ signoff: all
 	exit $$status
 
 # main job: the converter's 128-conversion ramp at the typical corner
-ramp: all
+ramp: python-packages all
 	signoff sim signoff/agamo.toml ramp --corner tt
 
 clean:

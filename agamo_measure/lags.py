@@ -1,14 +1,8 @@
-"""Each slice's lag behind its input, from fast ramps of vin up and down across the array.
-
-A preamp's differential output passes through zero some time after vin passes the tap, and that time
-is the slice's lag. The tap is read at the same instant, so that a tap dragged by the moving input
-counts as a moved tap (the model's tap modes hold it) and not as lag. A static offset moves the
-crossing later on one ramp and earlier on the other by the same time, so the mean of the two is the
-lag alone.
-"""
-
 import numpy as np
 
+
+# each crossing is timed against its own tap at the instant, so a tap dragged by the moving input
+# reads as a moved tap, which the model's tap modes hold, and not as lag
 
 def crossing_time(times, values, rising):
     """Time at which values pass through zero, once, in the given direction."""
@@ -37,8 +31,23 @@ def ramp_lags(times, vin, taps, differentials, rising):
     return np.array(lags)
 
 
+def comparator_delays(delay, lags, reference=32):
+    """Each comparator's delay: the timed slice's delay moved by its lag from slice reference's.
+
+    The end slices' preamps saturate before a fast ramp reaches them, so the mean lag of all 63
+    would move every delay; the timed slice stands at the middle of the ladder like slice 32.
+    """
+    lags = np.asarray(lags, dtype=float)
+    if lags.ndim != 1 or not 1 <= reference <= len(lags) or not np.all(np.isfinite(lags)):
+        raise ValueError(f"{lags.shape} lags with slice {reference} as the reference")
+    if not np.isfinite(delay):
+        raise ValueError(f"slice delay {delay}")
+    return delay + lags - lags[reference - 1]
+
+
 def slice_lags(times, vin, taps, differentials, up, down):
-    """Lag of every slice: the mean over a ramp up and a ramp down (index arrays into times).
+    """Lag of every slice: the mean over a ramp up and a ramp down (index arrays into times), which
+    cancels the static offset.
 
     taps and differentials hold one column a slice: each tap's voltage and its preamp's outp - outn.
     Returns the lags and, for the record, those of each ramp.

@@ -37,10 +37,11 @@ servo-levels: all $(SERVO_BUILD)/agamo_servo_cosim.vvp
 	test -s $(SERVO_BUILD)/levels_tt.txt
 	cat $(SERVO_BUILD)/levels_tt.txt
 
-# ramp codes and servo levels at tt with the benches' maximum step against 250 ps
+# ramp codes and servo levels with the benches' maximum step against 250 ps, at STEP_CORNER
+STEP_CORNER ?= tt
 .PHONY: step-check
 step-check: all $(SERVO_BUILD)/agamo_servo_cosim.vvp
-	$(PYTHON) scripts/step_check.py
+	$(PYTHON) scripts/step_check.py --corner $(STEP_CORNER)
 
 # the model's sine against the transistor sine benches, code by code at three corners, outside CI
 # (about 35 CPU minutes); writes doc/model_compare.rst

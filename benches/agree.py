@@ -69,7 +69,8 @@ def main():
     wanted = [int(word) for word in TARGETS.read_text().split()]
     cpu = {}
     try:
-        figures = model_parameters(folder, header, netlist, supply, cpu)
+        # the transistors are silent in transient, so the model runs without its noise here
+        figures = model_parameters(folder, header, netlist, supply, cpu, noise=False)
         (folder / "servo_targets.txt").write_text("".join(f"{code}\n" for code in wanted))
         cpu["model_servo"] = icarus(folder, "model_servo", [*MODEL_SOURCES, *SERVO_SOURCES], "model_servo",
                                     [("UPDATES", UPDATES)])

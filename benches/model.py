@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from agamo_measure.codefile import CodeFileError  # noqa: E402
 from agamo_measure.ladder_drag import fit_drag  # noqa: E402
-from agamo_measure.lags import slice_lags  # noqa: E402
+from agamo_measure.lags import comparator_delays, slice_lags  # noqa: E402
 from agamo_measure.linearity import file_linearity  # noqa: E402
 from agamo_measure.netlist import (NetlistError, find_core, flatten, net_capacitance, preamp_load,  # noqa: E402
                                   subcircuits)
@@ -40,6 +40,10 @@ SWEEP_HOLD = 100e-9
 # 0.2 mV/ns, so a 40 ns step moves vin 8 mV; the crossings were within 0.035 mV of those at 0.1 mV/ns (tt)
 SWEEP_RAMP = 2.6e-6
 SWEEP_MAX_STEP = 40e-9
+# input capacitance from an ac run at the ends and the middle of the input range; the model takes
+# the middle's
+INPUT_LEVELS = (0.812, 1.05, 1.288)
+INPUT_FREQUENCY = 10e6
 # then full-scale ramps up and down at the slope of the near-nyquist sine: the taps of these slices,
 # recorded as the ladder pulls them back after the ramp up, give the drag, and every slice's preamp
 # crossing against its own tap gives its lag
@@ -73,6 +77,11 @@ TIMING_HALF = 60 * PERIOD
 # flipped them at ss_cold and read as 2 mV of negative hysteresis, so the ramp is capped like the delay runs
 TIMING_RAMP_MAX_STEP = 50e-12
 TIMING_WINDOW = 4e-9
+# the delay again at the slope of the 3.125 MHz sine, timed at a later edge so that the sine's
+# quarter period before the crossing fits after time zero
+TIMING_FREQUENCY_LOW = 5 / 64 / 25e-9
+# 31 ps there move the input 0.15 mV
+TIMING_STEPS_LOW = 7
 TIMING_STEPS = 10
 TIMING_MAX_STEP = 50e-12
 TIMING_OUTPUT_LOAD = "15f"
@@ -97,6 +106,10 @@ class RunFailed(Exception):
 
 def bench_node(port):
     return "0" if port == "vssa" else port
+
+
+def local(node, prefix="xcore."):
+    return node[len(prefix):] if node.startswith(prefix) else node
 
 
 def defined(path):
@@ -216,9 +229,16 @@ def sweep_thresholds(folder, core, ports, wires, cells, header, netlist):
               "wires": " ".join(bench_node(port) for port in wires), "piece": f"{DRAG_RAMP / DRAG_PIECES:g}",
               "low": SWEEP_LOW, "high": SWEEP_HIGH, "ramp": f"{SWEEP_RAMP:g}", "hold": f"{SWEEP_HOLD:g}",
               "fast_points": fast_points, "step": f"{SWEEP_MAX_STEP / 2:g}", "stop": f"{stop:g}",
-              "max_step": f"{SWEEP_MAX_STEP:g}"}
+              "max_step": f"{SWEEP_MAX_STEP:g}", "ac_count": len(INPUT_LEVELS),
+              "ac_levels": " ".join(f"{level:g}" for level in INPUT_LEVELS), "ac_frequency": f"{INPUT_FREQUENCY:g}",
+              "source_ohm": f"{REFERENCE_OHM:g}"}
     deck = write_deck(folder, "threshold_sweep", SWEEP_DECK, values, cells, header, netlist)
     cpu = simulate(deck)
+
+    levels, farads = read_printed(folder / "input.txt", ["levels", "farads"], len(INPUT_LEVELS))
+    if not np.allclose(levels, INPUT_LEVELS) or not np.all((farads > 0.1e-12) & (farads < 100e-12)):
+        raise RunFailed(f"input capacitance {farads.tolist()} F at {levels.tolist()} V")
+    input_farads = dict(zip(INPUT_LEVELS, farads))
 
     columns = read_columns(folder / "sweep.txt", ["time", "v(vin)", *ladder_nodes, *outputs, *taps])
     times, vin = columns[0], columns[1]
@@ -263,7 +283,7 @@ def sweep_thresholds(folder, core, ports, wires, cells, header, netlist):
         fast_lags, _, _ = slice_lags(times, vin, voltages, differentials, up, down)
     except ValueError as error:
         raise RunFailed(f"sweep: slice lags: {error}") from None
-    return ladder, crossings, float(np.mean(lags)), drag, fast_lags, cpu
+    return ladder, crossings, float(np.mean(lags)), drag, fast_lags, input_farads, cpu
 
 
 def latch_instances(common, load):
@@ -290,13 +310,13 @@ def wire_nodes(ports):
     return " ".join(port if port == "ck" or re.fullmatch(r"t\d+", port) else "0" for port in ports)
 
 
-def latch_offsets(folder, crossings, load, wires, cells, header, netlist):
+def latch_offsets(folder, crossings, load, wires, ck_wiring, cells, header, netlist):
     common = np.array([crossing.common_mode for crossing in crossings])
     level = float(np.mean(common))
     count = len(crossings)
     values = {
         "latches": latch_instances(common - level, load), "common": f"{level:.9g}",
-        "wires": wire_nodes(wires),
+        "wires": wire_nodes(wires), "ck_wiring": f"{ck_wiring:.6g}",
         "count": count, "indices": " ".join(str(k) for k in range(1, count + 1)),
         "range": f"{LATCH_RANGE:g}", "steps": LATCH_STEPS, "max_step": f"{LATCH_MAX_STEP:g}",
     }
@@ -344,15 +364,17 @@ def clock_crossing(times, clock, near):
     return float(nearest)
 
 
-def slice_timing(folder, cells, wires, ck_wiring, header, netlist, supply):
+def slice_timing(folder, cells, wires, ck_wiring, output_wiring, header, netlist, supply):
     values = {
         "wires": " ".join(port if port in ("vin", "ck", "nbias") else "0" for port in wires),
-        "ck_wiring": f"{ck_wiring:.6g}",
+        "ck_wiring": f"{ck_wiring:.6g}", "output_wiring": f"{output_wiring:.6g}",
         "first_edge": f"{TIMING_FIRST_EDGE:g}", "frequency": f"{SINE_CYCLES / SINE_SAMPLES * CLOCK:.9g}",
         "output_load": TIMING_OUTPUT_LOAD, "span": f"{TIMING_SPAN:g}", "half": f"{TIMING_HALF:g}",
         "ramp_stop": f"{TIMING_FIRST_EDGE - PERIOD / 2 + 2 * TIMING_HALF + PERIOD:g}",
         "ramp_max_step": f"{TIMING_RAMP_MAX_STEP:g}", "amplitude": f"{SINE_AMPLITUDE:g}",
         "window": f"{TIMING_WINDOW:g}", "steps": TIMING_STEPS, "delay_max_step": f"{TIMING_MAX_STEP:g}",
+        "frequency_low": f"{TIMING_FREQUENCY_LOW:.9g}", "edge_low": f"{low_edge():.9g}",
+        "steps_low": TIMING_STEPS_LOW,
         "half_supply": f"{supply / 2:g}",
     }
     deck = write_deck(folder, "slice_timing", TIMING_DECK, values, cells, header, netlist)
@@ -362,17 +384,33 @@ def slice_timing(folder, cells, wires, ck_wiring, header, netlist, supply):
     turn = TIMING_FIRST_EDGE - PERIOD / 2 + TIMING_HALF
     up = ramp_switching(times, vin, clock, output, True, supply, turn)
     down = ramp_switching(times, vin, clock, output, False, supply, turn)
-    rising, falling = read_printed_scalars(folder / "delay.txt", ["rising", "falling"])
-    resolution = TIMING_WINDOW / 2 ** TIMING_STEPS
-    for name, value in (("rising", rising), ("falling", falling)):
+    names = ["rising", "falling", "rising_low", "falling_low"]
+    rising, falling, rising_low, falling_low = read_printed_scalars(folder / "delay.txt", names)
+    for name, value, steps in zip(names, (rising, falling, rising_low, falling_low), (TIMING_STEPS, TIMING_STEPS,
+                                                                                   TIMING_STEPS_LOW, TIMING_STEPS_LOW)):
+        resolution = TIMING_WINDOW / 2 ** steps
         if not -1e-9 + 2 * resolution < value < TIMING_WINDOW - 1e-9 - 2 * resolution:
             raise RunFailed(f"slice delay {name} {value * 1e9:.3f} ns lies at the end of its bisection window")
 
-    # the bisection times the source edge, the model the clk pin's
+    # the bisection times the source edge, the model the clk pin's, behind the kit buffer
     edge = TIMING_FIRST_EDGE + PERIOD
     shift = clock_crossing(times, pin, edge) - edge
     return {"hysteresis": up - down, "threshold": (up + down) / 2, "delay_rising": rising + shift,
-            "delay_falling": falling + shift, "clk_pin_ps": shift * 1e12}, cpu
+            "delay_falling": falling + shift, "delay_low": (rising_low + falling_low) / 2 + shift,
+            "clk_pin_ps": shift * 1e12}, cpu
+
+
+def low_edge():
+    """The first clock edge whose bisection window starts a quarter period of the slow sine after zero."""
+    quarter = 0.25 / TIMING_FREQUENCY_LOW
+    periods = np.ceil((quarter + TIMING_WINDOW - 1e-9 - TIMING_FIRST_EDGE) / PERIOD)
+    return TIMING_FIRST_EDGE + max(periods, 1) * PERIOD
+
+
+def slopes():
+    """The input's slope in V/ns at the crossing of the timing slice's fast and slow sines."""
+    fast = 2 * np.pi * SINE_CYCLES / SINE_SAMPLES * CLOCK * SINE_AMPLITUDE * 1e-9
+    return fast, 2 * np.pi * TIMING_FREQUENCY_LOW * SINE_AMPLITUDE * 1e-9
 
 
 def read_printed_scalars(path, names):
@@ -393,11 +431,14 @@ def read_printed_scalars(path, names):
     return [found[name] for name in names]
 
 
-def write_parameters(path, ladder, drag, offsets, hysteresis, delays):
+def write_parameters(path, ladder, drag, input_farad, noise, seed, slow_delay, offsets, hysteresis, delays):
     if np.any(~(np.asarray(delays) > 0)):
         raise RunFailed(f"slice delays {np.round(np.asarray(delays) * 1e9, 3).tolist()} ns hold one not positive")
+    fast, slow = slopes()
     lines = [f"scale {ladder.scale:.9g}", f"switch_ohm {ladder.switch_ohm:.9g}", f"drag_above {drag.above:.9g}",
-             f"drag_below {drag.below:.9g}", f"tap_farad {drag.farad:.9g}", f"share_width {drag.width:.9g}"]
+             f"drag_below {drag.below:.9g}", f"tap_farad {drag.farad:.9g}", f"share_width {drag.width:.9g}",
+             f"input_farad {input_farad:.9g}", f"noise_v {noise:.9g}", f"noise_seed {seed}",
+             f"slope_fast {fast:.9g}", f"slope_slow {slow:.9g}", f"delay_slow_ns {slow_delay * 1e9:.9g}"]
     lines += [f"{k} {offset:.9g} {hysteresis:.9g} {delay * 1e9:.9g}"
               for k, (offset, delay) in enumerate(zip(offsets, delays), start=1)]
     path.write_text("\n".join(lines + ["end", ""]))
@@ -454,9 +495,10 @@ def read_cells(netlist):
     return cells, "core" in given, core_lines, latch_lines
 
 
-def model_parameters(folder, header, netlist, supply, cpu):
+def model_parameters(folder, header, netlist, supply, cpu, noise=True):
     """Runs the block benches of one corner and sample, writes the model's parameter file and
-    returns the figures of the transistor thresholds and the slice."""
+    returns the figures of the transistor thresholds and the slice. Without noise the model's
+    decisions are as silent as the transistors' in transient."""
     # the core is the sign-off netlist's own once drawn, and the project's schematic until then
     try:
         cells, drawn, core_lines, latch_lines = read_cells(netlist)
@@ -464,15 +506,18 @@ def model_parameters(folder, header, netlist, supply, cpu):
         core = find_core(flatten(cells, "core", ports, "xcore"))
         load = preamp_load(cells)
         ck_wiring = net_capacitance(cells, "core", "ck")
+        middle = core.slices[len(core.slices) // 2]
+        output_wiring = max(net_capacitance(cells, "core", local(node)) for node in (middle.outp, middle.outn))
     except NetlistError as error:
         raise RunFailed(f"core netlist: {error}") from None
 
     # the same start-up settings as the sign-off decks, and one thread
     (folder / ".spiceinit").write_text(SPICE_INIT)
-    ladder, crossings, lag, drag, lags, cpu["sweep"] = sweep_thresholds(folder, core, ports, cells["wires"][0],
-                                                                     core_lines, header, netlist)
-    latch, unresolved, cpu["latch"] = latch_offsets(folder, crossings, load, cells["wires"][0], latch_lines,
-                                                   header, netlist)
+    ladder, crossings, lag, drag, lags, input_farads, cpu["sweep"] = sweep_thresholds(
+        folder, core, ports, cells["wires"][0], core_lines, header, netlist)
+    input_farad = input_farads[INPUT_LEVELS[1]]
+    latch, unresolved, cpu["latch"] = latch_offsets(folder, crossings, load, cells["wires"][0], ck_wiring,
+                                                   latch_lines, header, netlist)
     gains = np.array([crossing.gain for crossing in crossings])
     thresholds = refer([crossing.vin for crossing in crossings], gains, latch)
     ideal = ladder.taps(SLICES)
@@ -491,6 +536,7 @@ def model_parameters(folder, header, netlist, supply, cpu):
         "tap_pf": drag.farad * 1e12,
         "drag_width_mv": drag.width * 1e3,
         "drag_misfit_mv": drag.misfit * 1e3,
+        **{f"input_pf_{level * 1e3:.0f}mv": farad * 1e12 for level, farad in input_farads.items()},
     })
     with open(folder / "thresholds.txt", "w") as table:
         table.write("slice ideal_v crossing_v gain common_mode_v latch_mv threshold_v lag_ps\n")
@@ -499,20 +545,34 @@ def model_parameters(folder, header, netlist, supply, cpu):
                         f"{latch[k] * 1e3:.5f} {thresholds[k]:.9f} {lags[k] * 1e12:.2f}\n")
 
     # each comparator's offset against the model's own tap, so ladder errors reach the model, the one
-    # slice's hysteresis for every comparator, and its mean delay moved by each slice's lag from the mean
-    timing, cpu["slice"] = slice_timing(folder, latch_lines, cells["wires"][0], ck_wiring, header, netlist,
-                                        supply)
+    # slice's hysteresis for every comparator, and its delay moved by each slice's lag from slice 32's
+    timing, cpu["slice"] = slice_timing(folder, latch_lines, cells["wires"][0], ck_wiring, output_wiring, header,
+                                        netlist, supply)
     delay = (timing["delay_rising"] + timing["delay_falling"]) / 2
-    delays = delay + lags - np.mean(lags)
-    write_parameters(folder / "model_parameters.txt", ladder, drag, offsets(thresholds, ideal), timing["hysteresis"],
-                     delays)
+    try:
+        delays = comparator_delays(delay, lags)
+    except ValueError as error:
+        raise RunFailed(f"comparator delays: {error}") from None
+    sigma = 0.0
+    if noise:
+        from noise import comparator_noise
+        noise_figures, sigma, cpu["noise"] = comparator_noise(folder, header, netlist, supply)
+        figures.update({f"noise_{name}" if not name.startswith("noise") else name: value
+                        for name, value in noise_figures.items()})
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0) + 1
+    write_parameters(folder / "model_parameters.txt", ladder, drag, input_farad, sigma, seed,
+                     timing["delay_low"] - delay, offsets(thresholds, ideal), timing["hysteresis"], delays)
     figures.update({
         "slice_hysteresis_mv": timing["hysteresis"] * 1e3,
         "slice_delay_rising_ns": timing["delay_rising"] * 1e9,
         "slice_delay_falling_ns": timing["delay_falling"] * 1e9,
+        "slice_delay_slow_ns": timing["delay_low"] * 1e9,
         "clk_pin_ps": timing["clk_pin_ps"],
         "ck_wiring_pf": ck_wiring * 1e12,
+        "output_wiring_ff": output_wiring * 1e15,
+        "model_noise_mv": sigma * 1e3,
         "slice_lag_mean_ps": float(np.mean(lags)) * 1e12,
+        "slice_lag_reference_ps": float(lags[31]) * 1e12,
         "slice_lag_spread_ps": float(np.max(lags) - np.min(lags)) * 1e12,
         "delay_min_ns": float(np.min(delays)) * 1e9,
         "delay_max_ns": float(np.max(delays)) * 1e9,

@@ -14,8 +14,7 @@ vvin vin_source 0 sin(1.05 0.238 1meg 150n)
 .option klu
 .control
 save vdda refp_source refn_source vvdda#branch vrefp#branch vrefn#branch
-* the XSPICE bridges would lower trtol to 1; ngspice's default of 7 is kept (make step-check
-* compares the ramp codes and servo levels with trtol 1 and a 250 ps cap)
+* the bridges would lower trtol to 1
 set xtrtol=7
 tran 250p 1150n 0 1n
 let delivered = -(v(vdda) * i(vvdda) + v(refp_source) * i(vrefp) + v(refn_source) * i(vrefn))

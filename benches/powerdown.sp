@@ -14,8 +14,7 @@ vpd pd_source 0 pwl(0 0 100n 0 100.1n {dvdd})
 .option klu
 .control
 save vvdda#branch
-* the XSPICE bridges would lower trtol to 1; ngspice's default of 7 is kept (make step-check
-* compares the ramp codes and servo levels with trtol 1 and a 250 ps cap)
+* the bridges would lower trtol to 1
 set xtrtol=7
 tran 250p 400n 0 1n
 meas tran vdda_current avg i(vvdda) from=300n to=400n

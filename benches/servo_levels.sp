@@ -18,8 +18,7 @@ vpd pd_source 0 0
 shell cp $ROOT/tests/cases/levels_targets.txt servo_targets.txt
 save code0 code1 code2 code3 code4 code5 done
 * latency check ends on falling edge 10, then 8 levels of 20 periods, and 2 periods to spare
-* the XSPICE bridges would lower trtol to 1; ngspice's default of 7 is kept (make step-check
-* compares the ramp codes and servo levels with trtol 1 and a 250 ps cap)
+* the bridges would lower trtol to 1
 set xtrtol=7
 tran 250p 4470n 0 1n
 rusage time

@@ -14,8 +14,7 @@ vvin vin_source 0 sin(1.05 0.238 3.125meg 0)
 .option klu
 .control
 save code0 code1 code2 code3 code4 code5
-* the XSPICE bridges would lower trtol to 1; ngspice's default of 7 is kept (make step-check
-* compares the ramp codes and servo levels with trtol 1 and a 250 ps cap)
+* the bridges would lower trtol to 1
 set xtrtol=7
 tran 250p 1800n 0 1n
 set wr_singlescale

@@ -35,8 +35,10 @@ xrow vpre 0 vin nbias tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 t
 + tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52
 + tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 preamp_row
 
-* tail-line wire
-cnbias nbias 0 100f
+* tail-line wiring as extracted: the capacitors on nbias in the reduced core netlist, and the
+* estimate of circuits/wires.sp from the bias block to the core
+cnbias nbias 0 489f
+cnbiaswire nbias 0 20f
 
 .control
 set wr_singlescale

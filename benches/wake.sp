@@ -16,8 +16,7 @@ vpd pd_source 0 pwl(0 0 420n 0 420.1n {dvdd} 620n {dvdd} 620.1n 0)
 .option klu
 .control
 save code0 code1 code2 code3 code4 code5
-* the XSPICE bridges would lower trtol to 1; ngspice's default of 7 is kept (make step-check
-* compares the ramp codes and servo levels with trtol 1 and a 250 ps cap)
+* the bridges would lower trtol to 1
 set xtrtol=7
 tran 250p 1320n 0 1n
 set wr_singlescale

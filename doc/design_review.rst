@@ -154,8 +154,8 @@ The converter as signed off with its drawn core and model was read again on its 
    * - E3
      - One delay and one hysteresis from a standalone slice stood for all 63 comparators, so the model lacked the spread of the slices' delays.
      - serious
-     - Comparator k's delay is the slice's measured delay plus the difference of slice k's lag from the mean, with the lags from fast ramps of vin up and down across the extracted core at 27 mV/ns (``agamo_measure/lags.py``). The hysteresis stays common, from one slice.
-     - ``tests/test_lags.py`` (unequal lags recovered through static offsets), the lag spread printed by the model bench, and the model's SNDR row at three corners.
+     - Comparator k's delay is the slice's measured delay plus the difference of slice k's lag from slice 32's (``comparator_delays`` in ``agamo_measure/lags.py``), with the lags from fast ramps of vin up and down across the extracted core at 27 mV/ns. The hysteresis stays common, from one slice.
+     - ``tests/test_model.py::test_sine_codes_take_each_comparators_own_delay``, which fails on a copy of the model whose comparators all take delay[1], and ``tests/test_lags.py`` (unequal lags recovered through static offsets, and each comparator's delay from unequal lags in both orders).
    * - E4
      - A shorted ladder unit gives code 31 the width of the two slices' offset difference, so model_dnl caught it in about 43% of draws, two of 15 runs in one CI run, and its tests set the difference to zero.
      - serious

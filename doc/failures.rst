@@ -6,7 +6,7 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 Ladder switch too resistive
 ---------------------------
 
-The first power-down switch (pfet_01v8, W 200 L 0.15) measured 29 ohm at tt and 37 ohm at ss, -20 C in ``benches/blocks/ladder_dc.sp``, against the 16 ohm aimed for. The plan's width had been estimated from square-law numbers. The switch is now W 480 L 0.15 in 48 fingers, which measured 15.3 ohm at ss, -20 C.
+The first power-down switch (pfet_01v8, W 200 L 0.15) measured 29 ohm at tt and 37 ohm at ss, -20 C in ``benches/blocks/ladder_dc.sp``, against the 16 ohm aimed for. Its width had been estimated from square-law numbers. The switch is now W 480 L 0.15 in 48 fingers, which measured 15.3 ohm at ss, -20 C.
 
 Preamp gain short at ff_hot
 ---------------------------
@@ -26,13 +26,7 @@ The NAND input that is about to switch loaded its StrongARM output more than its
 Overload recovery at ss_cold in half a period
 ---------------------------------------------
 
-After vin at 1.32 V against the 0.812 V tap, a -1 mV input that arrives 12.5 ns before the decision is decided high at ss_cold (``late_step_errors = 1`` in ``benches/blocks/slice_tran.sp``). The preamp time constant is about 2.3 ns there and the overload is not recovered in half a period. With 20 ns it passes. No converter bench steps the input by full scale half a period before a sample (the servo moves the input by at most one LSB at a time), so this is kept as a listed case of the block bench and has no fix yet.
-
-With the 5 pF tap capacitor (below) the same case also fails at tt (``late_step_errors = 1``, ``signoff sim benches/blocks/blocks.toml slice_tran --corner tt``). The bench feeds the tap through a 500 ohm source, so the tap and its capacitor recover with a 2.7 ns time constant, which is slower than tap 1 of the real ladder beside refn. It stays a listed miss of the block bench.
-
-With the faster preamp of the drawn core (loads of 19.3 kohm and a 45 uA tail, below) the case passes at
-every corner: ``signoff sim benches/blocks/blocks.toml slice_tran --corner tt,ss_cold,ff_hot`` gave
-``late_step_errors = 0`` at tt, ss_cold and ff_hot (schematic), so it is no longer a listed miss.
+After vin at 1.32 V against the 0.812 V tap, a -1 mV input that arrived 12.5 ns before the decision was decided high at ss_cold (``late_step_errors = 1`` in ``benches/blocks/slice_tran.sp``). The first preamp, with 28.9 kohm loads, had a time constant of about 2.3 ns there and did not recover from the overload in half a period. With the 5 pF tap capacitor (below) the case failed at tt too, because the bench's 500 ohm tap source and the capacitor recover with 2.7 ns. The preamp of the drawn core (19.3 kohm loads and a 45 uA tail, below) recovers in time: ``signoff sim benches/blocks/blocks.toml slice_tran --corner tt,ss_cold,ff_hot`` gives ``late_step_errors = 0`` at every corner (schematic). No converter bench steps the input by full scale half a period before a sample, since the servo moves the input by at most one LSB at a time.
 
 Input step during the decision
 ------------------------------
@@ -82,7 +76,7 @@ The first wake bench raised pd at the clock edge that loads the tenth code, so t
 Ripple searches in one transient
 --------------------------------
 
-The ripple bench was planned as one transient with code 32 repeated in the targets file. The servo fails a repeated target at time zero, and one ngspice process can run d_cosim only once, so the six searches (one without ripple and five supply-edge leads) are six ngspice runs of the command bench ``benches/ripple.py``. Each run pays its own start-up and latency check, so the bench took 29 to 34 CPU minutes a corner against the 8 planned (``signoff sim signoff/agamo.toml ripple``, schematic).
+The ripple bench was first written as one transient with code 32 repeated in the targets file. The servo fails a repeated target at time zero, and one ngspice process can run d_cosim only once, so the six searches (one without ripple and five supply-edge leads) are six ngspice runs of the command bench ``benches/ripple.py``. Each run pays its own start-up and latency check, so the bench took 29 to 34 CPU minutes a corner against a budget of 8 (``signoff sim signoff/agamo.toml ripple``, schematic).
 
 A 1 ns maximum step alone saved little, because most time points lie within a nanosecond of the clock edges. The searches were then shortened. Each run holds the input low for 4 periods before its latency step, not 8. Each rippled search starts at the level located without ripple, with a quarter-LSB step and six updates (0.019 LSB, reach 0.6 LSB), where it had started at the ideal transition with 1 LSB and ten updates. A rippled run now takes 32 periods against 52. At tt the bench took 21.7 CPU minutes on a machine loaded with seven other runs, against 30 for the old searches on the same loaded machine. The shift read 0.71 mV. The CPU time of the whole bench in CI is in the README.
 
@@ -258,7 +252,7 @@ servo levels 10.62 against 25.84, on a machine loaded with eight runs.
 Latch offset bisection too costly for the model's budget
 --------------------------------------------------------
 
-With the slice bench and the real-number model added, one run of the model bench took 66 CPU seconds at tt, of which the bisection of the 63 latch offsets (eight steps over 20 mV either way) took 37 s. Each step is an operating point of the 63 latches (about 1.9 s, with gmin stepping) and an 8 ns transient (about 2.9 s, 289 Newton iterations of 7,260 equations for 54 time points). The bisection now takes six steps over 16 mV either way (0.5 mV at the latch, about 0.06 mV at the preamp input), which ran in 25.8 s. One transient that stops after each conversion, alters the inputs and resumes took 33.7 s against 35.5 s for eight separate runs and moved offsets by up to 0.47 mV, because each SR latch then carries its last decision into the next one, so it was not taken. Measured on copies of the tt sample 1 deck, one ngspice thread. The first clean-clone CI run with the model and its ladder fault took 149.9 CPU minutes, at the 150-minute budget, so the bisection was cut again to four steps over the same range (2 mV at the latch, 0.2 to 0.3 mV at the preamp input), and the threshold sweep's fast ramp keeps fewer pieces. The agreement bench's servo was also tried searching two codes at a time on alternate conversions, as the plan allows, which halves its run. Each conversion then follows a jump of 8 LSB from the other code's level, and the taps' drag from that jump moved the located levels by up to 1.9 mV on the transistors and less on the model, so the agreement read 0.229 LSB against 0.056 LSB searching one code at a time (``signoff sim signoff/agamo.toml agree --corner tt``). The levels were then no longer the converter's static ones, so the bench searches one code at a time.
+With the slice bench and the real-number model added, one run of the model bench took 66 CPU seconds at tt, of which the bisection of the 63 latch offsets (eight steps over 20 mV either way) took 37 s. Each step is an operating point of the 63 latches (about 1.9 s, with gmin stepping) and an 8 ns transient (about 2.9 s, 289 Newton iterations of 7,260 equations for 54 time points). The bisection now takes six steps over 16 mV either way (0.5 mV at the latch, about 0.06 mV at the preamp input), which ran in 25.8 s. One transient that stops after each conversion, alters the inputs and resumes took 33.7 s against 35.5 s for eight separate runs and moved offsets by up to 0.47 mV, because each SR latch then carries its last decision into the next one, so it was not taken. Measured on copies of the tt sample 1 deck, one ngspice thread. The first clean-clone CI run with the model and its ladder fault took 149.9 CPU minutes, at the 150-minute budget, so the bisection was cut again to four steps over the same range (2 mV at the latch, 0.2 to 0.3 mV at the preamp input), and the threshold sweep's fast ramp keeps fewer pieces. The agreement bench's servo was also tried searching two codes at a time on alternate conversions, which halves its run. Each conversion then follows a jump of 8 LSB from the other code's level, and the taps' drag from that jump moved the located levels by up to 1.9 mV on the transistors and less on the model, so the agreement read 0.229 LSB against 0.056 LSB searching one code at a time (``signoff sim signoff/agamo.toml agree --corner tt``). The levels were then no longer the converter's static ones, so the bench searches one code at a time.
 
 Slice ramp read by the direction of the input
 ---------------------------------------------
@@ -313,3 +307,28 @@ Slice hysteresis read from numerical decisions
 ----------------------------------------------
 
 With the slice biased from the bias block and clocked through the clock driver, the model bench read a hysteresis of -2.39 and -1.99 mV at ss_cold samples 1 and 4 (clean-clone CI run of commit 6fbd4da), against -0.37 to 0.03 mV in every other run (extracted core). The slice's decisions along the slow ramp ran 0, 1, 0, 1 over 2.4 mV of input while its preamp output rose smoothly. The ramp run had a maximum step of 1 ns, and the simulator took steps of 250 to 330 ps through the StrongARM's regeneration, which decided the inputs near the latch's balance numerically. The same deck with a 50 ps maximum step switched once each way and read 0.007 mV. The ramp now has the 50 ps cap of the delay runs, which costs about 13 s of analysis a run. The latch offsets of the same sample with a 50 ps cap in place of 1 ns moved one latch of 63 by one bisection step (2 mV at the latch), so their 1 ns cap was kept. The converter benches keep their 1 ns cap. ``make step-check`` compares them with 250 ps at tt only, and has not been run at ss_cold.
+
+Slice delay timed against its source
+------------------------------------
+
+The slice timing bisected the crossing time of its 1.05 V source, while the slice's own pair dragged its 500 ohm, 5 pF tap by 1 to 3 mV in the crossing, and its preamp outputs carried none of the extracted core's wiring. It read 0.87 to 0.95 ns rising and 0.92 to 1.03 ns falling at tt (clean-clone CI run of commit 10c12aa), the difference being mostly the drag. Each bisection run now times the instant at which v(vin) passes v(vref), the preamp outputs carry the wiring of slice 32's outputs in the extraction (38.3 fF each), and the clock reaches the clk pin through the kit buffer as in the converter benches. The delay then reads 1.40 ns rising and 1.43 ns falling at tt (``signoff sim signoff/agamo.toml model --corner tt --samples 0``, extracted core).
+
+Model without the input's source resistance
+-------------------------------------------
+
+The model saw the input as the source gave it, while the converter's vin pin sits behind 50 ohm and the whole array. An ac run of the extracted core with every comparator in reset gives 21.6, 21.3 and 16.3 pF at 0.812, 1.05 and 1.288 V (tt), so the pin lags the source by about 1.06 ns at mid-scale, and the threshold sweep's fast ramp shows a lag of 0.96 to 1.14 ns along its way. Before this and the delay above were mended, the model needed a common shift of -1.56 ns at 3.125 MHz and -0.84 ns near Nyquist to meet the transistor sines at tt (doc/model_compare.rst of commit 56bdebe). The model's input now passes 50 ohm into the mid-scale capacitance of its own bench's ac run.
+
+Slice delay that depends on the input's slope
+---------------------------------------------
+
+With the input's RC and the delay above, the model still needed its clock 0.40 ns later at 3.125 MHz and 0.68 ns later near Nyquist at tt (``scripts/model_compare.py`` on that model bench), so the error still moved with frequency. The slice timing rerun at other slopes gave 1.60, 1.41 and 1.24 ns from the clk pin at 4.7, 27 and 59 mV/ns (sines of 3.125, 18.13 and 40 MHz, tt, schematic slice): a preamp that leaves saturation closer to the crossing decides earlier. The slice bench now bisects its delay at the 3.125 MHz sine's slope too, and the model moves each comparator's delay along the line through the two points by the input's slope at the sampling instant. Both frequencies then need the same shift, 0.60 ns at tt.
+
+Model clock 0.6 ns early
+------------------------
+
+The common shift that remains is not found. ``benches/aperture.sp`` bisects slice 32's own decision on the extracted converter: at tt it decided on the vin pin as it was 1.16 ns before the clk pin's edge at 18.125 MHz and 1.32 ns at 3.125 MHz, against 1.41 and 1.60 ns for the standalone timing slice, whose preamp lag in a fast ramp (2.08 ns) is within 0.07 ns of slice 32's in the core (2.01 ns). The pin lagged the source by 1.17 ns there, against the model's 1.06 ns. Slice 32 alone would need a shift of about 0.14 ns, so the rest of the 0.60 ns comes from the other comparators or the taps' drag. The three attempts were the input's RC with the delay timed against its own tap, the slope's delay, and the bisection of slice 32 on the converter; the figures that remain are in doc/model_compare.rst.
+
+StrongARM integration time at ss_cold
+-------------------------------------
+
+The noise bench takes the StrongARM's integration time as the time from ck's rise until its outputs have fallen by a pfet threshold. At ss_cold the balanced outputs settle at 0.645 V of 1.62 V and never fall by the threshold of 1.02 V, so the first run stopped (``signoff sim signoff/agamo.toml noise --corner ss_cold``). The fall is now the smaller of the threshold and half the supply. The StrongARM adds 3 to 4% to the comparator's noise, so the choice moves the total little.

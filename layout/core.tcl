@@ -646,7 +646,6 @@ proc draw_unit {cell is_dummy} {
 
 set spine_width_half [expr {$spine_width / 2.0}]
 draw_unit unit 0
-set core_height $unit_height
 draw_unit unit_dummy 1
 
 # refp end: the 64th ladder unit and the power-down switch
@@ -782,5 +781,9 @@ for {set k 1} {$k <= $units} {incr k} {
 
 save core
 gds write core.gds
-puts "core: [format %.1f $row_end] um x [format %.1f $core_height] um"
+
+# outline as magic has it after drawing
+select top cell
+lassign [box values] left bottom right top
+puts "core: [format %.2f [magic::i2u [expr {$right - $left}]]] um x [format %.2f [magic::i2u [expr {$top - $bottom}]]] um"
 quit -noprompt

@@ -1,10 +1,12 @@
 `timescale 1ns / 1fs
 
 // The input is piecewise linear: vin and vin_slope (V/ns) hold from the time of their last change,
-// so a bench gives a step with a zero slope and a sine as short chords.
+// so a bench gives a step with a zero slope and a sine as short chords. vin is the source's open
+// voltage, which reaches the comparators through INPUT_OHM into the array's input capacitance.
 module agamo_model #(
     parameter PARAMETERS = "model_parameters.txt",
-    parameter TAPS = "model_taps.txt"
+    parameter TAPS = "model_taps.txt",
+    parameter real INPUT_OHM = 50.0
 ) (
     input  logic       clk,
     input  logic       pd,
@@ -39,6 +41,13 @@ module agamo_model #(
     real drag_below;
     real tap_farad;
     real share_width;
+    real input_farad;
+    real input_tau;
+    real noise_v;
+    integer noise_state;
+    real slope_fast;
+    real slope_slow;
+    real delay_slow;
     real tau [MODES];
     real shape [1:SLICES][MODES];
     real pull [TABLE_POINTS][MODES];
@@ -47,11 +56,14 @@ module agamo_model #(
     real breakpoint_level [HISTORY];
     real breakpoint_slope [HISTORY];
     real breakpoint_mode [HISTORY][MODES];
+    real breakpoint_lag [HISTORY];
     real last_step;
     real step_decay [MODES];
     real step_gain [MODES];
     real cached_moment;
     real cached_level;
+    real cached_node;
+    real cached_slope;
     real cached_reach;
     real cached_mode [MODES];
     int head;
@@ -78,6 +90,18 @@ module agamo_model #(
             $fatal(1, "model: %0s: no tap capacitance on line 5", PARAMETERS);
         if ($fscanf(file, "%s %f", word, share_width) != 2 || word != "share_width" || !(share_width > 1e-4 && share_width < 0.5))
             $fatal(1, "model: %0s: no share width on line 6", PARAMETERS);
+        if ($fscanf(file, "%s %f", word, input_farad) != 2 || word != "input_farad" || !(input_farad >= 0.0 && input_farad < 1e-10))
+            $fatal(1, "model: %0s: no input capacitance on line 7", PARAMETERS);
+        if ($fscanf(file, "%s %f", word, noise_v) != 2 || word != "noise_v" || !(noise_v >= 0.0 && noise_v < 0.01))
+            $fatal(1, "model: %0s: no comparator noise on line 8", PARAMETERS);
+        if ($fscanf(file, "%s %d", word, noise_state) != 2 || word != "noise_seed")
+            $fatal(1, "model: %0s: no noise seed on line 9", PARAMETERS);
+        if ($fscanf(file, "%s %f", word, slope_fast) != 2 || word != "slope_fast" || !(slope_fast > 0.0 && slope_fast < 1.0))
+            $fatal(1, "model: %0s: no fast slope on line 10", PARAMETERS);
+        if ($fscanf(file, "%s %f", word, slope_slow) != 2 || word != "slope_slow" || !(slope_slow > 0.0 && slope_slow < slope_fast))
+            $fatal(1, "model: %0s: no slow slope on line 11", PARAMETERS);
+        if ($fscanf(file, "%s %f", word, delay_slow) != 2 || word != "delay_slow_ns" || !(delay_slow > -2.0 && delay_slow < 2.0))
+            $fatal(1, "model: %0s: no delay at the slow slope on line 12", PARAMETERS);
         for (int k = 1; k <= SLICES; k++) begin
             count = $fscanf(file, "%d %f %f %f", slice, offset_value, hysteresis_value, delay_value);
             if (count != 4 || slice != k)
@@ -92,6 +116,8 @@ module agamo_model #(
         if ($fscanf(file, "%s", word) != 1 || word != "end")
             $fatal(1, "model: %0s: no closing line after %0d slices", PARAMETERS, SLICES);
         $fclose(file);
+
+        input_tau = INPUT_OHM * input_farad * 1e9;
 
         // ladder between the two 50 ohm sources, switch at the refp end
         current = (REFP - REFN) / (UNITS * scale * UNIT_OHM + 2 * SOURCE_OHM + switch_ohm);
@@ -144,6 +170,7 @@ module agamo_model #(
         breakpoint_slope[0] = vin_slope;
         for (int m = 0; m < MODES; m++)
             breakpoint_mode[0][m] = 0.0;
+        breakpoint_lag[0] = 0.0;
         last_step = -1.0;
         cached_moment = -1.0;
     end
@@ -195,12 +222,21 @@ module agamo_model #(
             for (int m = 0; m < MODES; m++)
                 breakpoint_mode[head][m] += (pull[jump_row][m] + jump_share * (pull[jump_row + 1][m] - pull[jump_row][m])) * jump;
         end
+        breakpoint_lag[head] = node_lag(breakpoint_lag[previous], breakpoint_slope[previous], step) - jump;
         breakpoint_time[head] = $realtime;
         breakpoint_level[head] = vin;
         breakpoint_slope[head] = vin_slope;
         if (stored < HISTORY)
             stored++;
     end
+
+    // the input node less the source along one piece: it starts at lag and relaxes with input_tau
+    // towards -slope * input_tau
+    function automatic real node_lag(real lag, real slope, real since);
+        if (input_tau <= 0.0)
+            return 0.0;
+        return -slope * input_tau + (lag + slope * input_tau) * $exp(-since / input_tau);
+    endfunction
 
     // input and mode amplitudes at a moment since the oldest breakpoint kept
     function automatic int breakpoint_before(real moment);
@@ -222,6 +258,8 @@ module agamo_model #(
             index = breakpoint_before(moment);
             since = moment - breakpoint_time[index];
             cached_level = breakpoint_level[index] + breakpoint_slope[index] * since;
+            cached_node = cached_level + node_lag(breakpoint_lag[index], breakpoint_slope[index], since);
+            cached_slope = breakpoint_slope[index];
             row = table_row((breakpoint_level[index] + cached_level) / 2);
             share = table_share((breakpoint_level[index] + cached_level) / 2, row);
             for (int m = 0; m < MODES; m++) begin
@@ -229,27 +267,45 @@ module agamo_model #(
                 rate = (pull[row][m] + share * (pull[row + 1][m] - pull[row][m])) * breakpoint_slope[index];
                 cached_mode[m] = breakpoint_mode[index][m] * decay + rate * tau[m] * (1.0 - decay);
             end
+            cached_reach = 0.0;
+            for (int m = 0; m < MODES; m++)
+                cached_reach += cached_mode[m] < 0.0 ? -cached_mode[m] : cached_mode[m];
             cached_moment = moment;
         end
     endtask
+
+    // share of the slow slope's extra delay at an input slope: none at the fast slope and above,
+    // all of it at the slow slope, and on along the same line to a still input
+    function automatic real slow_share(real slope);
+        real magnitude;
+        magnitude = slope < 0.0 ? -slope : slope;
+        if (magnitude >= slope_fast)
+            return 0.0;
+        return (slope_fast - magnitude) / (slope_fast - slope_slow);
+    endfunction
 
     // comparators at the rising edge, all 63 decisions given to the encoder at once. No tap moves
     // by more than the sum of the mode amplitudes, because every mode shape lies within +-1, so the
     // drag is summed only for comparators whose input is closer to their threshold than that.
     always @(posedge clk or posedge pd) begin
         logic [SLICES:1] next;
-        real margin, reach, pulled;
+        real margin, reach, pulled, moment;
         if (pd)
             decision <= '0;
         else begin
             for (int k = 1; k <= SLICES; k++) begin
-                if ($realtime - delay[k] != cached_moment) begin
-                    settle($realtime - delay[k]);
-                    cached_reach = 0.0;
-                    for (int m = 0; m < MODES; m++)
-                        cached_reach += cached_mode[m] < 0.0 ? -cached_mode[m] : cached_mode[m];
+                moment = $realtime - delay[k];
+                if (delay_slow != 0.0) begin
+                    settle(moment);
+                    moment -= delay_slow * slow_share(cached_slope);
                 end
-                margin = cached_level - tap[k] - offset[k] + hysteresis[k] * (decision[k] - 0.5);
+                settle(moment);
+                margin = cached_node - tap[k] - offset[k] + hysteresis[k] * (decision[k] - 0.5);
+
+                // a comparator further from its threshold than the drag's reach and ten sigma of
+                // noise decides alike with any draw, so it takes none
+                if (noise_v > 0.0 && (margin < 0.0 ? -margin : margin) < cached_reach + 10.0 * noise_v)
+                    margin += noise_v * $dist_normal(noise_state, 0, 1000000) / 1.0e6;
                 if (margin > cached_reach)
                     next[k] = 1'b1;
                 else if (margin < -cached_reach)

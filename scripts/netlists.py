@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the regular netlists: the ladder, the drawn core, the wire-load estimate, the top cell and the bench preamp row."""
+"""Types out the regular netlists of circuits/ and the bench preamp row."""
 
 import sys
 from pathlib import Path

@@ -1,20 +1,5 @@
 #!/usr/bin/env python3
-"""Reduce the core's extraction for simulation: drop shorted dummies and merge parallel fingers.
-
-Reads the flat netlist that `signoff extract` writes from the drawn core (capacitance only) and writes
-the netlist that the converter benches simulate. Both changes leave the circuit as it was:
-
-- a dummy transistor with drain, gate and source on one rail, and a dummy resistor with both ends on
-  one net, carry no current; their wiring capacitance stays, as it is in separate capacitors;
-- transistor fingers that share model, width, length, gate, bulk and both channel ends are one device
-  with m = N. Each finger's junction areas and perimeters are read from its own drain and source
-  (an extraction may name either end the drain) and the merged device gets their mean, so the sums stay.
-  mult = N goes with m, because the kit scales each device's mismatch by 1/sqrt(l w mult), so that
-  one merged device draws the mismatch of N fingers.
-
-Every capacitor, resistor segment and net is kept, so the reduced netlist holds all of Magic's
-capacitance. Usage: reduce_core.py EXTRACTED OUTPUT
-"""
+"""The core's extraction with its shorted dummies dropped and its parallel fingers merged."""
 import re
 import sys
 from pathlib import Path
@@ -106,6 +91,8 @@ def reduce_subcircuit(body):
         words += [f"{k}={v}" for k, v in rest]
         words += [f"{k}={value:.6g}" for k, value in zip(JUNCTION, mean)]
         if count > 1:
+            # the kit scales a device's mismatch by 1/sqrt(l w mult), so mult goes with m for the
+            # merged device to draw the mismatch of its fingers
             words += [f"m={count}", f"mult={count}"]
         merged.append(" ".join(words))
     fingers = sum(len(groups[key][3]) for key in order)

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
-"""Runs the ramp and the servo levels at tt as the benches run them (1 ns maximum step, ngspice's default
-trtol of 7 kept by 'set xtrtol=7') and with a 250 ps cap and the trtol of 1 that the XSPICE bridges
-would otherwise set, and compares."""
+"""Ramp codes and servo levels with the benches' step control against a 250 ps cap and trtol 1."""
 
-import concurrent.futures
+import argparse
 import re
 import subprocess
 import sys
@@ -14,7 +12,6 @@ sys.path.insert(0, str(ROOT))
 
 from agamo_measure.codefile import CodeFileError, read_code_file  # noqa: E402
 
-WORK = ROOT / "build/step_check"
 CONFIG = ROOT / "signoff/agamo.toml"
 BENCHES = {"ramp": "benches/ramp.sp", "servo_levels": "benches/servo_levels.sp"}
 FINE_STEP = "250p"
@@ -22,7 +19,7 @@ LEVEL_TOLERANCE_LSB = 0.02
 VLSB = 7.4375e-3
 
 
-def fine_deck(relative):
+def fine_deck(relative, work):
     deck = ROOT / relative
     lines = []
     for line in deck.read_text().split("\n"):
@@ -41,56 +38,63 @@ def fine_deck(relative):
         sys.exit(f"{relative}: no 'set xtrtol=7' line to take out")
     if any(re.search(r"(?i)xtrtol", line) for line in lines):
         sys.exit(f"{relative}: xtrtol left in the fine deck")
-    target = WORK / deck.name
+    target = work / deck.name
     target.write_text("\n".join(lines))
     return target.relative_to(ROOT)
 
 
-def simulate(config, out):
-    result = subprocess.run(["signoff", "sim", str(config), *BENCHES, "--corner", "tt", "--out", str(out), "-j", "2"],
+def simulate(config, out, corner):
+    result = subprocess.run(["signoff", "sim", str(config), *BENCHES, "--corner", corner, "--out", str(out), "-j", "2"],
                             cwd=ROOT, capture_output=True, text=True)
     (out.parent / f"{out.name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         sys.exit(f"signoff sim {config} failed, see {out}.log")
 
 
-def levels(out):
+def levels(out, corner):
     try:
-        found = read_code_file(out / "spec/servo_levels/tt/servo_codes.txt")
+        found = read_code_file(out / f"spec/servo_levels/{corner}/servo_codes.txt")
     except CodeFileError as error:
         sys.exit(str(error))
     return {code: found.levels[(code, 0)] for code in found.codes}
 
 
-def ramp_codes(out):
-    path = out / "spec/ramp/tt/ramp_codes.txt"
+def ramp_codes(out, corner):
+    path = out / f"spec/ramp/{corner}/ramp_codes.txt"
     if not path.exists():
         sys.exit(f"{path} is missing")
     return path.read_text().split()
 
 
 def main():
-    WORK.mkdir(parents=True, exist_ok=True)
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    corner = parser.parse_args().corner
+    if not re.fullmatch(r"\w+", corner):
+        sys.exit(f"one corner is compared at a time, not '{corner}'")
+
+    work = ROOT / "build/step_check" / corner
+    work.mkdir(parents=True, exist_ok=True)
     text = CONFIG.read_text()
     for bench, deck in BENCHES.items():
-        text = text.replace(f'deck = "{deck}"', f'deck = "{fine_deck(deck)}"')
-    fine_config = WORK / "agamo_fine.toml"
+        if text.count(f'deck = "{deck}"') != 1:
+            sys.exit(f"{CONFIG}: no single 'deck = \"{deck}\"' line for the fine run")
+        text = text.replace(f'deck = "{deck}"', f'deck = "{fine_deck(deck, work)}"')
+    fine_config = work / "agamo_fine.toml"
     fine_config.write_text(text)
 
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        runs = [pool.submit(simulate, CONFIG.relative_to(ROOT), WORK / "coarse"),
-                pool.submit(simulate, fine_config.relative_to(ROOT), WORK / "fine")]
-        for run in runs:
-            run.result()
+    # one configuration after the other, so that no more than two ngspice runs share the machine
+    simulate(CONFIG.relative_to(ROOT), work / "coarse", corner)
+    simulate(fine_config.relative_to(ROOT), work / "fine", corner)
 
-    same_codes = ramp_codes(WORK / "coarse") == ramp_codes(WORK / "fine")
-    coarse_levels, fine_levels = levels(WORK / "coarse"), levels(WORK / "fine")
+    same_codes = ramp_codes(work / "coarse", corner) == ramp_codes(work / "fine", corner)
+    coarse_levels, fine_levels = levels(work / "coarse", corner), levels(work / "fine", corner)
     differences = {code: (coarse_levels[code] - fine_levels[code]) / VLSB for code in coarse_levels}
     for code, difference in sorted(differences.items()):
         print(f"level_c{code}_difference_lsb = {difference:.4f}")
     for run in ("coarse", "fine"):
         for bench in BENCHES:
-            log = (WORK / run / f"spec/{bench}/tt/run.log").read_text(errors="replace")
+            log = (work / run / f"spec/{bench}/{corner}/run.log").read_text(errors="replace")
             seconds = re.findall(r"Total analysis time \(seconds\) = (\S+)", log)
             if not seconds:
                 sys.exit(f"{run} {bench}: no analysis time in its run.log")

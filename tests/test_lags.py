@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from agamo_measure.lags import slice_lags  # noqa: E402
+from agamo_measure.lags import comparator_delays, slice_lags  # noqa: E402
 
 STEP = 50e-12
 TIMES = np.arange(0, 100e-9, STEP)
@@ -94,3 +94,37 @@ def test_garbled_records_fail():
 
     with pytest.raises(ValueError, match="shapes"):
         slice_lags(TIMES, VIN, taps[:, :62], differentials, UP, DOWN)
+
+
+# each comparator's delay from the timed slice's and the lags
+
+@pytest.mark.parametrize("lag_10, lag_50", [(1.6e-9, 2.9e-9), (2.9e-9, 1.6e-9)])
+def test_comparator_delays_follow_each_lag_from_the_reference(lag_10, lag_50):
+    lags = np.full(63, 2.0e-9)
+    lags[31] = 2.2e-9
+    lags[9], lags[49] = lag_10, lag_50
+    # saturated end slices, which must not move the others
+    lags[0] = lags[62] = 5e-9
+    delays = comparator_delays(1.1e-9, lags)
+    assert delays[31] == pytest.approx(1.1e-9, abs=1e-15)
+    assert delays[9] == pytest.approx(1.1e-9 + lag_10 - 2.2e-9, abs=1e-15)
+    assert delays[49] == pytest.approx(1.1e-9 + lag_50 - 2.2e-9, abs=1e-15)
+    assert delays[5] == pytest.approx(0.9e-9, abs=1e-15)
+    assert (delays[49] > delays[9]) == (lag_50 > lag_10)
+
+
+def test_comparator_delays_are_referred_to_slice_32():
+    lags = np.linspace(1e-9, 3e-9, 63)
+    delays = comparator_delays(0.9e-9, lags)
+    assert delays[31] == pytest.approx(0.9e-9, abs=1e-15)
+    assert delays[0] == pytest.approx(0.9e-9 + lags[0] - lags[31], abs=1e-15)
+    assert delays[0] < delays[31] < delays[62]
+
+
+def test_comparator_delays_garbled():
+    with pytest.raises(ValueError, match="lags"):
+        comparator_delays(1e-9, np.full(10, 1e-9))
+    with pytest.raises(ValueError, match="lags"):
+        comparator_delays(1e-9, np.where(np.arange(63) == 4, np.nan, 1e-9))
+    with pytest.raises(ValueError, match="slice delay"):
+        comparator_delays(float("nan"), np.full(63, 1e-9))

@@ -19,13 +19,17 @@ SERVO = [ROOT / "model/model_servo.sv", ROOT / "servo/servo.sv"]
 SINE = [ROOT / "model/model_sine.sv"]
 
 
-def parameters(scale=1.0, switch_ohm=12.0, offsets=None, hysteresis=0.0, delay_ns=1.3, drag=(0.0, 0.0, 5e-12, 0.02)):
+def parameters(scale=1.0, switch_ohm=12.0, offsets=None, hysteresis=0.0, delay_ns=1.3, drag=(0.0, 0.0, 5e-12, 0.02),
+               input_farad=0.0, noise_v=0.0, noise_seed=1, slopes=(0.0271, 0.00467), delay_slow_ns=0.0):
     offsets = np.zeros(63) if offsets is None else offsets
     hysteresis = np.broadcast_to(hysteresis, np.shape(offsets))
+    delays = np.broadcast_to(delay_ns, np.shape(offsets))
     above, below, farad, width = drag
     lines = [f"scale {scale}", f"switch_ohm {switch_ohm}", f"drag_above {above}", f"drag_below {below}",
-             f"tap_farad {farad}", f"share_width {width}"]
-    lines += [f"{k} {offsets[k - 1]:.9g} {hysteresis[k - 1]:.9g} {delay_ns:.9g}" for k in range(1, len(offsets) + 1)]
+             f"tap_farad {farad}", f"share_width {width}", f"input_farad {input_farad}", f"noise_v {noise_v}",
+             f"noise_seed {noise_seed}", f"slope_fast {slopes[0]}", f"slope_slow {slopes[1]}",
+             f"delay_slow_ns {delay_slow_ns}"]
+    lines += [f"{k} {offsets[k - 1]:.9g} {hysteresis[k - 1]:.9g} {delays[k - 1]:.9g}" for k in range(1, len(offsets) + 1)]
     return "\n".join(lines + ["end", ""])
 
 
@@ -176,6 +180,156 @@ def test_sine_codes_with_tap_drag_follow_the_ladder_equations(tmp_path):
     assert np.sum(codes != still) > 40
 
 
+def encoded(decisions):
+    """Codes of rows of 63 decisions through the encoder's three-input majority and one-hot OR tree."""
+    codes = []
+    for row in np.asarray(decisions, dtype=bool):
+        level = np.concatenate([[True], row, [False]])
+        clean = np.concatenate([[True], (level[:-2] & level[1:-1]) | (level[1:-1] & level[2:]) | (level[:-2] & level[2:]),
+                                [False]])
+        code = 0
+        for index in np.flatnonzero(clean[:-1] & ~clean[1:]):
+            code |= int(index)
+        codes.append(code)
+    return np.array(codes)
+
+
+def chord_input(cycles, samples, moments):
+    """The sine bench's input at given moments, from its chords of 0.5 ns."""
+    omega = 2 * math.pi * cycles / samples / 25.0
+    start = np.floor(moments / 0.5) * 0.5
+    level = 1.05 + 0.238 * np.sin(omega * start)
+    slope = (1.05 + 0.238 * np.sin(omega * (start + 0.5)) - level) / 0.5
+    return level + slope * (moments - start)
+
+
+def test_encoder_rule_in_python():
+    taps = np.arange(63)
+    assert list(encoded([taps < 0, taps < 32, taps < 63])) == [0, 32, 63]
+    # a lone bubble is suppressed either way
+    bubble = taps < 40
+    bubble[20] = False
+    lone = taps < 10
+    lone[30] = True
+    assert list(encoded([bubble, lone])) == [40, 10]
+
+
+def test_sine_codes_take_each_comparators_own_delay(tmp_path):
+    """Slice 10 at 0.3 ns and slice 32 at 3.3 ns among delays of 1.3 ns: every code as the per-slice
+    equation gives it through the encoder's majority rule."""
+    samples, cycles = 256, 115
+    delays = np.full(63, 1.3)
+    delays[9], delays[31] = 0.3, 3.3
+    done = run(tmp_path, MODEL + SINE, "model_sine", parameters(delay_ns=delays),
+               [f"SAMPLES={samples}", f"CYCLES={cycles}"])
+    assert done.returncode == 0, done.stdout
+    codes = np.array([int(line) for line in (tmp_path / "model_sine_codes.txt").read_text().split()])
+
+    edges = 150.0 + 25.0 * np.arange(samples)
+    taps = Ladder(1.0, 12.0).taps()
+    seen = chord_input(cycles, samples, edges[:, None] - delays[None, :])
+    expected = encoded(seen > taps[None, :])
+    assert list(codes) == list(expected)
+
+    # one delay for all would give other codes at several samples
+    common = encoded(chord_input(cycles, samples, edges[:, None] - 1.3) > taps[None, :])
+    assert np.sum(common != expected) >= 3
+
+
+def test_delay_grows_as_the_slope_falls(tmp_path):
+    """0.8 ns more at 4 mV/ns than at 24 mV/ns: each comparator samples a chord's slope, and its
+    delay moves along the line through those two points."""
+    samples, cycles, slopes, extra = 256, 115, (0.024, 0.004), 0.8
+    done = run(tmp_path, MODEL + SINE, "model_sine", parameters(slopes=slopes, delay_slow_ns=extra),
+               [f"SAMPLES={samples}", f"CYCLES={cycles}"])
+    assert done.returncode == 0, done.stdout
+    codes = np.array([int(line) for line in (tmp_path / "model_sine_codes.txt").read_text().split()])
+
+    omega = 2 * math.pi * cycles / samples / 25.0
+    edges = 150.0 + 25.0 * np.arange(samples)
+    first = edges - 1.3
+    start = np.floor(first / 0.5) * 0.5
+    slope = (np.sin(omega * (start + 0.5)) - np.sin(omega * start)) * 0.238 / 0.5
+    share = np.clip((slopes[0] - np.abs(slope)) / (slopes[0] - slopes[1]), 0.0, None)
+    seen = chord_input(cycles, samples, first - extra * share)
+    expected = np.sum(seen[:, None] > Ladder(1.0, 12.0).taps()[None, :], axis=1)
+    assert list(codes) == list(expected)
+    # the peaks' low slopes move codes that a fixed delay keeps
+    fixed = np.sum(chord_input(cycles, samples, first)[:, None] > Ladder(1.0, 12.0).taps()[None, :], axis=1)
+    assert np.sum(fixed != expected) > 20
+    # past the fast slope the delay stays
+    assert np.max(np.abs(slope)) > slopes[0]
+
+
+def node_voltage(cycles, samples, moments, tau):
+    """The input node behind INPUT_OHM and the array's capacitance, driven by the bench's chords."""
+    omega = 2 * math.pi * cycles / samples / 25.0
+    chords = np.arange(0.0, np.max(moments) + 0.5, 0.5)
+    level = 1.05 + 0.238 * np.sin(omega * chords)
+    node = np.empty_like(level)
+    node[0] = level[0]
+    for index in range(1, len(chords)):
+        slope = (level[index] - level[index - 1]) / 0.5
+        lag = node[index - 1] - level[index - 1]
+        node[index] = level[index] - slope * tau + (lag + slope * tau) * math.exp(-0.5 / tau)
+    start = np.floor(moments / 0.5).astype(int)
+    since = moments - chords[start]
+    slope = (level[start + 1] - level[start]) / 0.5
+    lag = node[start] - level[start]
+    return level[start] + slope * since - slope * tau + (lag + slope * tau) * np.exp(-since / tau)
+
+
+def test_sine_codes_see_the_input_through_its_source_resistance(tmp_path):
+    """12 pF behind 50 ohm (0.6 ns): each comparator sees the input node, which lags the source."""
+    samples, cycles, farad = 256, 115, 12e-12
+    done = run(tmp_path, MODEL + SINE, "model_sine", parameters(input_farad=farad),
+               [f"SAMPLES={samples}", f"CYCLES={cycles}"])
+    assert done.returncode == 0, done.stdout
+    codes = np.array([int(line) for line in (tmp_path / "model_sine_codes.txt").read_text().split()])
+
+    moments = 150.0 + 25.0 * np.arange(samples) - 1.3
+    taps = Ladder(1.0, 12.0).taps()
+    tau = 50.0 * farad * 1e9
+    expected = np.sum(node_voltage(cycles, samples, moments, tau)[:, None] > taps[None, :], axis=1)
+    assert list(codes) == list(expected)
+    # near nyquist the node lags the source by about tau, so the codes differ from the source's
+    source = np.sum(chord_input(cycles, samples, moments)[:, None] > taps[None, :], axis=1)
+    assert np.sum(source != expected) > 60
+    # and by about tau alone: the source seen tau later gives nearly the same codes
+    later = np.sum(chord_input(cycles, samples, moments - tau)[:, None] > taps[None, :], axis=1)
+    assert np.sum(later != expected) < 10
+
+
+@pytest.mark.parametrize("sigma", [0.5e-3, 1e-3])
+def test_noise_spreads_decisions_by_its_sigma(tmp_path, sigma):
+    """A still input 0.5 mV above tap 32: the share of decisions above follows the normal law."""
+    samples = 2000
+    tap = Ladder(1.0, 12.0).taps()[31]
+    share = {}
+    for seed in (3, 3, 4):
+        done = run(tmp_path, MODEL + SINE, "model_sine", parameters(noise_v=sigma, noise_seed=seed),
+                   [f"SAMPLES={samples}", "CYCLES=1", "AMPLITUDE=0.0", f"MIDDLE={tap + 0.5e-3}"])
+        assert done.returncode == 0, done.stdout
+        codes = np.array([int(line) for line in (tmp_path / "model_sine_codes.txt").read_text().split()])
+        assert set(codes) <= {31, 32}
+        share.setdefault(seed, []).append(codes)
+    above = np.mean(share[3][0] == 32)
+    expected = 0.5 * (1 + math.erf(0.5e-3 / sigma / math.sqrt(2)))
+    # 2000 draws give a standard error of about 0.011; twice or half the sigma moves the share by 0.07 or more
+    assert above == pytest.approx(expected, abs=0.035)
+    # a seed repeats its draws, and another seed draws others
+    assert list(share[3][0]) == list(share[3][1])
+    assert list(share[3][0]) != list(share[4][0])
+
+
+def test_noiseless_model_decides_alike_each_time(tmp_path):
+    tap = Ladder(1.0, 12.0).taps()[31]
+    done = run(tmp_path, MODEL + SINE, "model_sine", parameters(),
+               [f"SAMPLES=200", "CYCLES=1", "AMPLITUDE=0.0", f"MIDDLE={tap + 0.05e-3}"])
+    assert done.returncode == 0, done.stdout
+    assert set(int(line) for line in (tmp_path / "model_sine_codes.txt").read_text().split()) == {32}
+
+
 # parameter files that must stop the model
 
 @pytest.mark.parametrize("damage, message", [
@@ -183,6 +337,11 @@ def test_sine_codes_with_tap_drag_follow_the_ladder_equations(tmp_path):
     (lambda text: text.replace("switch_ohm 12.0\n", ""), "no switch resistance"),
     (lambda text: text.replace("drag_above 0.0", "drag_above 0.7"), "no drag above the tap"),
     (lambda text: text.replace("tap_farad 5e-12\n", ""), "no tap capacitance"),
+    (lambda text: text.replace("input_farad 0.0\n", ""), "no input capacitance"),
+    (lambda text: text.replace("noise_v 0.0", "noise_v -1e-3"), "no comparator noise"),
+    (lambda text: text.replace("noise_seed 1\n", ""), "no noise seed"),
+    (lambda text: text.replace("slope_slow 0.00467", "slope_slow 0.03"), "no slow slope"),
+    (lambda text: text.replace("delay_slow_ns 0.0", "delay_slow_ns x"), "no delay at the slow slope"),
     (lambda text: text.replace("\n32 ", "\n33 "), "slice 32 unreadable"),
     (lambda text: text.replace("\nend\n", "\n"), "no closing line"),
     (lambda text: "\n".join(text.split("\n")[:40]), "unreadable"),

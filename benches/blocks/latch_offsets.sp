@@ -9,8 +9,9 @@ rclk clk_source clk 100
 vpd pd 0 0
 xclkdrv vdda 0 clk pd ck clkdrv
 
-* estimated wire loads of ck and of each latch output to the encoder
+* estimated wire loads of ck and of each latch output to the encoder, and the core's ck wiring
 xwires @wires@ wires
+cckwiring ck 0 @ck_wiring@
 
 * each latch behind a stand-in for its preamp: a load of the same geometry and the drain capacitance,
 * at the preamp's own output common mode

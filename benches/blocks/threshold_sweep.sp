@@ -21,7 +21,7 @@ rrefn refn_source refn 50
 * fast ramps up and down that drag the taps and time each slice's lag. The fast ramps are given in
 * pieces of about @piece@ s, which bound the time step there, since every piece ends on a time point.
 .param low=@low@ high=@high@ ramp=@ramp@ hold=@hold@
-vvin vin_source 0 pwl(0 {low} {hold} {low} {hold+ramp} {high} {2*hold+ramp} {high} {2*hold+2*ramp} {low}
+vvin vin_source 0 ac 1 pwl(0 {low} {hold} {low} {hold+ramp} {high} {2*hold+ramp} {high} {2*hold+2*ramp} {low}
 + @fast_points@)
 rvin vin_source vin 50
 
@@ -32,6 +32,25 @@ xcore @ports@ core
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* input capacitance at the ends and the middle of the range, every comparator in reset
+let levels = vector(@ac_count@)
+let farads = vector(@ac_count@)
+let index = 0
+foreach level @ac_levels@
+  alterparam low = $level
+  reset
+  ac lin 1 @ac_frequency@ @ac_frequency@
+  let admittance = (v(vin_source) - v(vin)) / @source_ohm@ / v(vin)
+  let levels[index] = $level
+  let farads[index] = imag(admittance) / (2 * pi * @ac_frequency@)
+  destroy all
+  let index = index + 1
+end
+print levels farads > input.txt
+alterparam low = @low@
+reset
+
 save v(vin) v(refp) v(@top@) v(refn) @outputs@ @taps@
 tran @step@ @stop@ 0 @max_step@
 wrdata sweep.txt v(vin) v(refp) v(@top@) v(refn) @outputs@ @taps@
