@@ -32,11 +32,18 @@ startup-test:
 # the project's test command, as CI runs it
 test: python-packages all unit-test signoff
 
+# the configurations run at once, each into a log of its own, which is printed when both have ended
 signoff: all
-	@status=0; \
+	@status=0; mkdir -p build/runs; rm -f build/runs/*.status build/runs/*.log; \
 	for config in $(SIGNOFF_RUNS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config > build/runs/$$name.log 2>&1; echo $$? > build/runs/$$name.status; } & \
+	done; \
+	wait; \
+	for config in $(SIGNOFF_RUNS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; cat build/runs/$$name.log; \
+	  test "$$(cat build/runs/$$name.status 2>/dev/null)" = 0 || { echo "signoff run $$config failed"; status=1; }; \
 	done; \
 	echo "CPU time of each bench, from its logs:"; \
 	$(PYTHON) scripts/cpu_report.py $(patsubst signoff/%.toml,build/signoff/%,$(SIGNOFF_RUNS)) || status=1; \

@@ -555,10 +555,9 @@ def model_parameters(folder, header, netlist, supply, cpu, noise=True):
         raise RunFailed(f"comparator delays: {error}") from None
     sigma = 0.0
     if noise:
+        # benches/noise.py uses this module's deck helpers, so it is imported where it is needed
         from noise import comparator_noise
-        noise_figures, sigma, cpu["noise"] = comparator_noise(folder, header, netlist, supply)
-        figures.update({f"noise_{name}" if not name.startswith("noise") else name: value
-                        for name, value in noise_figures.items()})
+        _, sigma, cpu["noise"] = comparator_noise(folder, header, netlist, supply)
     seed = int(os.environ.get("SIGNOFF_SEED") or 0) + 1
     write_parameters(folder / "model_parameters.txt", ladder, drag, input_farad, sigma, seed,
                      timing["delay_low"] - delay, offsets(thresholds, ideal), timing["hysteresis"], delays)

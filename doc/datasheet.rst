@@ -5,6 +5,8 @@ Agamo is a 6-bit, 40 MS/s flash analog-to-digital converter, delivered as a hard
 
 The input is compared with the 63 taps of a resistor ladder at once. Each tap feeds a slice of a resistor-loaded preamplifier with a common-centroid nfet_01v8_lvt pair in weak inversion, a StrongARM latch and a NAND SR latch. A bubble-suppressing fat-tree encoder, synthesised to sky130_fd_sc_hd, turns the 63-line thermometer code into the output code. A beta-multiplier reference with a start-up circuit biases the preamplifier tails through a tail line of its own. One pin powers the ladder, the preamplifiers, the bias and the comparator clock down.
 
+Only the core (the ladder and the 63 slices) is drawn so far. The bias block and the clock driver are hand-written schematics placed beside the drawn core in every bench, and the macro, the core with those two blocks and the routed encoder in one GDS and LEF, is not assembled yet (Open items, below).
+
 Block diagram
 -------------
 
@@ -18,7 +20,7 @@ Block diagram
     clk --> clock driver (gated by pd)                       bias: beta multiplier, pd-gated start-up
     t[63:1] --> encoder: falling-edge register, bubble suppression, fat tree, rising-edge register --> code[5:0]
 
-The ladder and the 63 slices form the drawn core (``layout/core.tcl``). The bias block and the clock driver are hand-written SPICE placed beside it, and the encoder is SystemVerilog taken through the kit's stock OpenROAD flow.
+The ladder and the 63 slices form the drawn core (``layout/core.tcl``). The encoder is SystemVerilog taken through the kit's stock OpenROAD flow.
 
 Pins
 ----
@@ -80,7 +82,7 @@ The StrongARM latches decide on rising clk edge n. The SR latches hold the decis
 Results
 -------
 
-Every figure comes from ``signoff run signoff/agamo.toml`` and ``signoff run signoff/core.toml`` as ``.ci/run`` ran them on a fresh clone of commit 10c12aa (the run of commit 56bdebe gave the same figures). The transistor benches simulate the drawn core's extraction (capacitance only) with the bias block, the clock driver, the estimated wiring outside the core and the kit buffers as schematics, and the encoder's gate netlist in Icarus. The model's rows run the real-number model with parameters from block benches on the same extraction. Rows marked with samples hold over five fixed-seed mismatch samples at each corner; the worst is shown.
+Every figure comes from ``signoff run signoff/agamo.toml`` and ``signoff run signoff/core.toml`` as ``.ci/run`` ran them on a fresh clone of commit 951776d, unless it names another run. The transistor benches simulate the drawn core's extraction (capacitance only) with the bias block, the clock driver, the estimated wiring outside the core and the kit buffers as schematics, and the encoder's gate netlist in Icarus. The model's rows run the real-number model with parameters from block benches on the same extraction. Rows marked with samples hold over five fixed-seed mismatch samples at each corner; the worst is shown.
 
 .. list-table::
    :header-rows: 1
@@ -99,29 +101,29 @@ Every figure comes from ``signoff run signoff/agamo.toml`` and ``signoff run sig
      - met
    * - largest \|DNL\|, 5 samples (model)
      - 0.9 LSB
-     - 0.560
-     - 0.569
-     - 0.526
-     - 0.331 LSB
+     - 0.559
+     - 0.536
+     - 0.539
+     - 0.341 LSB
    * - largest end-point \|INL\|, 5 samples (model)
      - 1.0 LSB
-     - 0.481
-     - 0.490
-     - 0.483
-     - 0.510 LSB
+     - 0.482
+     - 0.469
+     - 0.485
+     - 0.515 LSB
    * - SNDR of a 18.13 MHz full-scale sine, 4096 codes, 5 samples (model, stretch)
      - 35 dB
-     - 34.66
-     - 35.16
+     - 34.12
      - 34.11
-     - missed by 0.89 dB
+     - 33.86
+     - missed by 1.14 dB
    * - largest \|DNL\| without mismatch, the ladder fault's row (model)
      - 0.9 LSB
-     - 0.016
+     - 0.033
      -
      -
-     - 0.884 LSB
-   * - model against transistors, eight servo levels (model and extracted)
+     - 0.867 LSB
+   * - model against transistors, eight servo levels (model without noise, and extracted)
      - 0.3 LSB
      - 0.067
      -
@@ -137,31 +139,37 @@ Every figure comes from ``signoff run signoff/agamo.toml`` and ``signoff run sig
      - 0.9 LSB
      - 0.539
      - 0.551
-     - 0.535
+     - 0.536
      - 0.349 LSB
    * - transistor thresholds: largest end-point \|INL\|, 5 samples (extracted)
      - 1.0 LSB
      - 0.475
      - 0.488
-     - 0.497
-     - 0.503 LSB
+     - 0.499
+     - 0.501 LSB
+   * - comparator noise, rms, an estimate from .noise (schematic slice, extracted wiring)
+     - 0.4 mV
+     - 0.116
+     - 0.103
+     - 0.133
+     - 0.267 mV
    * - mid-scale shift under a 50 mV, 10 MHz square supply ripple (extracted)
      - 3.7 mV
      - 0.717
      - 0.717
      - 0.771
      - 2.93 mV
-   * - wake-up after pd release (extracted)
+   * - wake-up after pd release, from a power-down of 200 ns (extracted; open, see below)
      - 500 ns
      - 379.9
      - 454.9
      - 329.9
-     - 45.1 ns
-   * - bias start-up (schematic)
+     - 45.1 ns from 200 ns; missed from a settled power-down
+   * - bias start-up, tail line loaded as extracted (schematic)
      - 500 ns
-     - 89.6
-     - 119.7
-     - 73.3
+     - 90.0
+     - 120.3
+     - 73.7
      - 380 ns
    * - active power at 40 MS/s, ladder included (extracted)
      - 10 mW
@@ -188,7 +196,9 @@ Every figure comes from ``signoff run signoff/agamo.toml`` and ``signoff run sig
      - 0
      - met
 
-Empty cells were not run: the specification holds active power at tt and power-down current at ff_hot, and the 3.125 MHz sine row and the model's DNL without mismatch are the project's own at tt. The model's near-Nyquist SNDR is a stretch row and is missed (below). The transistor sine near Nyquist is run outside CI by ``make model-compare``: 35.14, 36.63 and 35.01 dB at tt, ss_cold and ff_hot, 64 codes without mismatch, against 37.9 dB for an ideal 6-bit quantiser.
+Empty cells were not run: the specification holds active power at tt and power-down current at ff_hot, and the 3.125 MHz sine row and the model's DNL without mismatch are the project's own at tt, as is the comparator noise row. The model's near-Nyquist SNDR is a stretch row and is missed (below). The transistor figures are noiseless, because ngspice's devices are silent in a transient, and the model's rows hold the comparator's noise as an estimate from .noise (Comparator noise, below). The transistor sine near Nyquist is run outside CI by ``make model-compare``: 35.14, 36.63 and 35.01 dB at tt, ss_cold and ff_hot, 64 codes without mismatch, against 37.9 dB for an ideal 6-bit quantiser.
+
+The wake-up row starts from a power-down of 200 ns, shorter than the macro ever has between frames, in which the taps with their 5 pF have not yet fallen to refn. From a settled power-down of 2 us the same deck on the extracted core gave 405, 480 and 355 ns at tt, ss_cold and ff_hot with the input at the centre of code 32, 555 ns at ss_cold with the bench's input of 1.054 V, and 480 to 555 ns at ss_cold with mismatch seeds 21 to 24 (the wake deck of commit 72841bf with pd held 2 us). The row is therefore not met from the macro's real starting state, and stands open (Open items).
 
 .. image:: datasheet_transfer.png
    :width: 75%
@@ -208,8 +218,7 @@ Spectra of a full-scale sine near Nyquist: the model (4096 codes, tt, mismatch s
 Power and wake-up
 -----------------
 
-The converter draws 6.865 mW at 40 MS/s at tt and 1.8 V with a full-scale 1 MHz sine, the references' share of the ladder included. Most of it is the 63 preamplifier tails. With pd high and clk running, the analog supply draws 5.83 uA at ff_hot, 85 C. After pd falls, the beta multiplier and the tail line settle within 120 ns, and every code equals its settled value within 455 ns at ss_cold, the slowest corner, where the ladder's tap capacitors recharge last.
-
+The converter draws 6.865 mW at 40 MS/s at tt and 1.8 V with a full-scale 1 MHz sine, the references' share of the ladder included. Most of it is the 63 preamplifier tails. With pd high and clk running, the analog supply draws 5.83 uA at ff_hot, 85 C. After pd falls, the beta multiplier and the tail line settle within 120 ns at ss_cold, with the tail line loaded as extracted. The ladder's tap capacitors recharge last, and from a settled power-down that takes longer than the specification's 500 ns at ss_cold (Results, above).
 
 Real-number model
 -----------------
@@ -217,17 +226,417 @@ Real-number model
 ``model/agamo_model.sv`` models the converter for records too long for the transistors. Its parameters come from block simulations of the same corner and mismatch sample, run by the model bench (``benches/model.py``) in every sign-off run:
 
 * The ladder is 64 units of s x 31.3 ohm between the two 50 ohm sources, with the switch resistance r_sw at the refp end. s and r_sw come from the operating point of the core's ladder, and tap k sits at 0.8 V + i (50 ohm + k s 31.3 ohm) with i = 0.5 V / (64 s 31.3 ohm + 100 ohm + r_sw).
-* Comparator k decides on vin(t - tau_k) - tap_k(t) - os_k + h (d_k[n-1] - 1/2) > 0. Its offset os_k is its threshold on the extracted core (the preamp's zero crossing in a slow sweep of vin, plus the latch offset over the preamp gain) less the model's own tap_k, so ladder errors reach the model. The latch offsets come from 63 StrongARM and SR latch cells in a deck of their own, each behind a stand-in for its preamp. They share the sample's seed but not the devices of the core's latches, so latch k's offset is a draw of the same statistics, not the offset of the core's latch k.
-* The hysteresis h comes from one slice, from a slow ramp up and down, and is the same for every comparator. The delay tau_k is that slice's delay plus the difference of slice k's lag from the mean lag. The slice's delay is a bisection of the crossing time of a full-scale 18.13 MHz sine (27 mV/ns), the mean of rising and falling, counted from the clk pin's edge. The lags come from fast ramps of vin up and down across the extracted core at 27 mV/ns. Each preamp's zero crossing is timed against its own tap's voltage at that instant, so the tap's drag, which the model holds on its own, is not counted as lag, and the mean of the two ramps cancels static offsets.
-* The threshold sweep and the slice bench bias the tails from the bias block and clock through the clock driver, as in the converter. The slice's ck also carries the other 62 StrongARMs' clocked gates and the extracted core's ck wiring.
-* The moving input drags the taps. While vin is above a tap, that pair's tail follows vin and its gate capacitance pulls the tap; the 5 pF tap capacitors and the 2 kohm line return the taps over about 70 ns. The model holds the ladder's first six modes, driven by the share of the input's motion that each pair passes on. The drag above and below a tap, the share's width and the tap capacitance are fitted at every corner and sample to the taps' response to a fast ramp of vin in the threshold sweep.
+* The input reaches the comparators through the source's 50 ohm into the array's input capacitance C_in at mid-scale, from an ac run of the extracted core with every comparator in reset.
+* Comparator k decides at rising clk edge n on v_in(t_n - tau_k) - tap_k(t_n - tau_k) - os_k + h (d_k[n-1] - 1/2) + e_k[n] > 0, where v_in is the vin pin and tap_k(t) holds the taps' drag (below). Its offset os_k is its threshold on the extracted core (the preamp's zero crossing in a slow sweep of vin, plus the latch offset over the preamp gain) less the model's own tap_k, so ladder errors reach the model. The latch offsets come from 63 StrongARM and SR latch cells in a deck of their own, each behind a stand-in for its preamp, with the core's ck wiring. They share the sample's seed but not the devices of the core's latches, so latch k's offset is a draw of the same statistics, not the offset of the core's latch k.
+* The hysteresis h comes from one slice, from a slow ramp up and down, and is the same for every comparator.
+* The delay tau_k is the slice's delay plus the difference of slice k's lag from slice 32's. The slice's delay is a bisection of the decision on a full-scale sine, timed from the instant at which vin passes the slice's own tap to the clk pin's edge, the mean of rising and falling. It is bisected at the 27 mV/ns of the 18.13 MHz sine and again at the 4.7 mV/ns of the 3.125 MHz sine, and each comparator's delay moves along the line through those two points with the input's slope at its sampling instant, since a preamp that leaves saturation closer to the crossing decides earlier. The timed slice carries the extracted wiring of slice 32's preamp outputs, its ck the other 62 StrongARMs' clocked gates and the core's ck wiring, and its clock passes the kit buffer of the converter benches. The lags come from fast ramps of vin up and down across the extracted core at 27 mV/ns. Each preamp's zero crossing is timed against its own tap's voltage at that instant, so the tap's drag, which the model holds on its own, is not counted as lag, and the mean of the two ramps cancels static offsets. Slice 32 is the reference because the end slices' preamps are saturated when a fast ramp reaches them.
+* e_k[n] is a seeded Gaussian draw of the comparator's noise sigma_n (Comparator noise, below), drawn for every decision near its threshold. The agreement bench runs the model without it, since the transistors are silent in transient.
+* The moving input drags the taps. While vin is above a tap, that pair's tail follows vin and its gate capacitance pulls the tap. The 5 pF tap capacitors and the 2 kohm line return the taps over about 70 ns. The model holds the ladder's first six modes, driven by the share of the input's motion that each pair passes on. The drag above and below a tap, the share's width and the tap capacitance are fitted at every corner and sample to the taps' response to a fast ramp of vin in the threshold sweep.
+* The threshold sweep, the latch offsets, the slice timing and the noise bench bias the tails from the bias block and clock through the clock driver, as in the converter.
 * The 63 decisions go to the encoder RTL itself, so latency and bubble handling are those of the macro.
 
-Agreement with the transistors: the agreement bench at tt locates eight transition levels (codes 4 to 60) with the servo, 8 updates each, on the model and on the transistor converter with the extracted core. The largest difference is 0.067 LSB, at code 28 (sign-off run of commit 56bdebe).
+Agreement with the transistors: the agreement bench at tt locates eight transition levels (codes 4 to 60) with the servo, 8 updates each, on the model without its noise and on the transistor converter with the extracted core. The largest difference is 0.067 LSB, at code 28 (run above).
 
-The model's sine was compared code by code with the transistor sines of 64 codes at three corners (``make model-compare``, doc/model_compare.rst, outside CI, both without mismatch). The model's sampling instants are first shifted together by the shift that gives the fewest differing codes (-0.40 to -1.56 ns), which stands for the kit buffer on clk and the input's 50 ohm into the whole array, and the counts are after that shift. At 3.125 MHz one to three codes of 64 differ, by one, and the model's SNDR is within 0.12 dB of the transistors'. Near Nyquist 26 to 29 codes differ by one or two, and the model's SNDR over those 64 codes is 34.86 to 36.09 dB against 35.01 to 36.63 dB on the transistors. Without the shift, 22 to 39 codes differ at 3.125 MHz and 53 to 59 near Nyquist. The model therefore holds the static figures and the slow dynamic error of the taps' drag, and the near-Nyquist SNDR of 64 codes to within 0.95 dB, but not every fast error of the slices. The shift that fits best is 0.2 to 0.7 ns longer at 3.125 MHz than near Nyquist, which no delay fixed in time gives.
+The model's sine was compared code by code with the transistor sines of 64 codes at three corners, both without mismatch and the model without its noise (``make model-compare``, doc/model_compare.rst, outside CI). The model's clock rises at the clk pin's edge, behind the kit buffer of the transistor benches, and its input passes 50 ohm into the array's input capacitance, so no shift is fitted:
 
-The model's SNDR near Nyquist over five samples at three corners is 34.11 to 35.49 dB, under the specification's 35 dB stretch row in nine of 15 runs (the sign-off run above). The taps' drag by the moving input costs the model 1.7 to 2.2 dB there at three corners without mismatch (``make model-compare``, drags set to zero), and the transistor sines near Nyquist without mismatch reach only 35.0 to 36.6 dB.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sine
+     - codes differing (largest difference)
+     - transistor SNDR
+     - model SNDR
+     - shift of the model's clock with the fewest differing codes
+   * - tt
+     - 3.125 MHz
+     - 4 of 64 (1)
+     - 36.70 dB
+     - 37.07 dB
+     - 0.56 ns (3 of 64)
+   * - tt
+     - 18.125 MHz
+     - 54 of 64 (3)
+     - 35.14 dB
+     - 34.86 dB
+     - 0.60 ns (23 of 64)
+   * - ss_cold
+     - 3.125 MHz
+     - 23 of 64 (1)
+     - 36.64 dB
+     - 37.40 dB
+     - 0.76 ns (2 of 64)
+   * - ss_cold
+     - 18.125 MHz
+     - 58 of 64 (4)
+     - 36.63 dB
+     - 34.86 dB
+     - 1.00 ns (18 of 64)
+   * - ff_hot
+     - 3.125 MHz
+     - 3 of 64 (1)
+     - 35.43 dB
+     - 35.79 dB
+     - 0.28 ns (1 of 64)
+   * - ff_hot
+     - 18.125 MHz
+     - 54 of 64 (2)
+     - 35.01 dB
+     - 34.85 dB
+     - 0.60 ns (23 of 64)
+
+The model's SNDR over those 64 codes is within 0.8 dB of the transistors' at 3.125 MHz and within 1.8 dB near Nyquist. Near Nyquist the model still decides 0.6 to 1.0 ns too early: its clock must be moved that much later for its codes to meet the transistors'. Bisected on the converter itself (``signoff sim signoff/agamo.toml aperture --corner tt``), slice 32 decides on the vin pin as it was 1.13 ns before the clk pin's edge at 18.125 MHz and 1.36 ns at 3.125 MHz, against 1.41 and 1.60 ns for the model's timed slice, and the pin lags the source by 1.17 ns there against the model's 1.06 ns. The rest of the shift is not found (doc/failures.rst).
+
+Aperture delay, from the clk pin's edge to the instant at which the transistors sample the vin pin, taken as slice 32's sampling instant in the model at the shift with the fewest differing codes (negative: before the edge):
+
+.. list-table::
+   :header-rows: 1
+
+   * - sine
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 3.125 MHz
+     - -1.04 ns
+     - -1.02 ns
+     - -1.01 ns
+   * - 18.125 MHz
+     - -0.81 ns
+     - -0.49 ns
+     - -0.55 ns
+
+The model's SNDR near Nyquist over five samples at three corners is 33.86 to 34.45 dB, under the specification's 35 dB stretch row in every run (the run above). The taps' drag by the moving input costs the model 2.5 to 3.1 dB there at three corners without mismatch (``make model-compare``, drags set to zero: 37.33, 36.90 and 37.31 dB against 34.50, 34.42 and 34.18 dB with them), and the transistor sines near Nyquist without mismatch reach only 35.0 to 36.6 dB.
+
+Comparator noise
+----------------
+
+ngspice's devices are silent in a transient, so every transistor figure above (ramp, ripple, wake, the 3.125 MHz sine and the transistor thresholds) is noiseless. The comparator's noise is an estimate from .noise (``benches/noise.py`` with ``benches/blocks/slice_noise.sp``, row comparator_noise). The preamp of slice 32 sits on tap 32 of the schematic ladder with all 63 tap capacitors, biased by the bias block, with the extracted wiring on its outputs and its StrongARM in reset as the load. Its output noise is referred to the input by its gain and integrated from 10 kHz up, since slower noise stays still over a record of 4096 conversions. The StrongARM's share is estimated from .noise at the start of its evaluation (ck high, outputs and pair drains at vdda): its input density, integrated up to 1/(2 t_int), the noise bandwidth of an integration over t_int, where t_int runs from ck's rise until an output has fallen by a pfet threshold (at most half the supply) in a short transient of the same latch, and divided by the preamp's gain. The 50 ohm input and reference resistors are the bench's and are left out of the sum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sigma_n (rms)
+     - preamp
+     - StrongARM
+     - preamp gain, noise bandwidth
+     - density at the pair
+     - pair, loads, ladder, tail (rms)
+   * - tt
+     - 0.116 mV
+     - 0.112 mV
+     - 0.027 mV
+     - 9.33, 131 MHz
+     - 9.8 nV/sqrt(Hz)
+     - 0.108, 0.028, 0.011, 0.003 mV
+   * - ss_cold
+     - 0.103 mV
+     - 0.100 mV
+     - 0.025 mV
+     - 8.55, 112 MHz
+     - 9.5 nV/sqrt(Hz)
+     - 0.096, 0.027, 0.010, 0.002 mV
+   * - ff_hot
+     - 0.133 mV
+     - 0.128 mV
+     - 0.035 mV
+     - 9.89, 155 MHz
+     - 10.3 nV/sqrt(Hz)
+     - 0.124, 0.029, 0.013, 0.003 mV
+
+The pair runs 24 uA a side at tt with a gm of 0.54 mS, in moderate inversion, and the kit's channel-noise model gives each finger about 1.7 times 2qI, which together give its 9.5 to 10.3 nV/sqrt(Hz). sigma_n is 0.014 to 0.018 LSB. The real-number model draws it in every decision near a threshold, so the model's rows (missing codes, DNL, INL and SNDR) hold it; the agreement bench runs the model without it.
+
+Characterisation
+----------------
+
+Comparator thresholds
+~~~~~~~~~~~~~~~~~~~~~
+
+The model bench (``benches/model.py``) finds the 63 thresholds of one mismatch sample on the extracted core, biased by the bias block with the clock driver holding every comparator in reset. A slow transient ramp of vin up and down across the ladder (0.2 mV/ns) gives each preamp's crossing, and a bisection of short transients of 63 StrongARM and SR latch cells (four steps over 16 mV either way) gives each latch's offset, referred to the input by that preamp's gain. Offsets are measured against the taps that the ladder's resistance scale and switch resistance give. Five fixed-seed samples at each corner (rows thresholds_missing_codes, thresholds_dnl and thresholds_inl of the run above):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - input-referred offset sigma, per sample
+     - pooled sigma
+     - worst offset of any slice
+     - latch offset sigma (at the latch)
+     - lowest preamp gain
+   * - tt
+     - 0.752 to 1.033 mV
+     - 0.92 mV
+     - 2.85 mV
+     - 2.58 to 3.00 mV
+     - 8.90
+   * - ss_cold
+     - 0.765 to 1.051 mV
+     - 0.93 mV
+     - 2.90 mV
+     - 2.52 to 2.98 mV
+     - 8.00
+   * - ff_hot
+     - 0.756 to 1.023 mV
+     - 0.92 mV
+     - 2.82 mV
+     - 2.59 to 3.17 mV
+     - 9.57
+
+The pooled sigma is the root mean square of the five samples' sigmas.
+
+Model parameters
+~~~~~~~~~~~~~~~~
+
+Parameters found by the model bench in the run above, ranges over the five samples of each corner. Delays are counted from the clk pin's edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - resistance scale s, switch
+     - slice delay at 27 mV/ns, rising / falling
+     - slice delay at 4.7 mV/ns
+     - spread of the 63 lags
+     - delays tau_k at 27 mV/ns
+     - hysteresis
+     - drag above / below a tap
+     - tap capacitance, share width (misfit)
+     - input capacitance at 1.05 V
+     - best-straight-line INL
+     - SFDR
+   * - tt
+     - 1.007 to 1.012, 12.0 ohm
+     - 1.39 to 1.43 / 1.39 to 1.46 ns
+     - 1.59 to 1.63 ns
+     - 220 to 254 ps
+     - 1.34 to 1.62 ns
+     - 0.006 to 0.21 mV
+     - 0.043 to 0.044 / 0.009 to 0.010
+     - 5.3 pF, 40 mV (0.72 to 0.74 mV)
+     - 21.0 to 21.5 pF
+     - 0.25 to 0.40 LSB
+     - 39.0 to 39.7 dB
+   * - ss_cold
+     - 1.120 to 1.125, 15.3 ohm
+     - 1.46 to 1.51 / 1.48 to 1.55 ns
+     - 1.76 to 1.81 ns
+     - 246 to 283 ps
+     - 1.41 to 1.72 ns
+     - 0.009 to 0.010 mV
+     - 0.034 to 0.035 / 0.008
+     - 5.9 pF, 25 mV (0.65 to 0.68 mV)
+     - 20.1 to 20.5 pF
+     - 0.27 to 0.39 LSB
+     - 38.7 to 39.4 dB
+   * - ff_hot
+     - 0.924 to 0.929, 9.9 ohm
+     - 1.14 to 1.18 / 1.13 to 1.19 ns
+     - 1.27 to 1.29 ns
+     - 170 to 219 ps
+     - 1.11 to 1.34 ns
+     - 0.006 to 0.21 mV
+     - 0.050 to 0.053 / 0.012 to 0.015
+     - 4.7 to 4.8 pF, 50 to 55 mV (0.78 to 0.79 mV)
+     - 22.2 to 22.6 pF
+     - 0.27 to 0.41 LSB
+     - 38.5 to 39.3 dB
+
+The clk pin's edge lags the clock source by the kit buffer's 96 to 105 ps at tt, 141 to 156 ps at ss_cold and 75 to 81 ps at ff_hot. The lags of slices 8 to 57 lie within 45 to 54 ps of each other (sample 1 at each corner), and the end slices, whose preamps leave saturation as the fast ramps pass their taps, make up the rest of the spread. The hysteresis is at most about one step of the slice's slow ramp (0.2 mV) at every corner, so the ramp resolves none. The input capacitance is 20.3 to 23.2 pF at 0.812 V and 13.0 to 29.2 pF at 1.288 V, where it follows the offsets of the slices whose taps lie near the input.
+
+Supply ripple
+~~~~~~~~~~~~~
+
+The ripple figure is the largest distance of the four phase levels from the level located without ripple, over supply edges 0.5, 1, 2, 4 and 12 ns ahead of a sampling edge at the clk pin (``signoff sim signoff/agamo.toml ripple --corner tt,ss_cold,ff_hot``, extracted core; each search's levels move last by 0.032 LSB, 0.24 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 0.5 ns
+     - 1 ns
+     - 2 ns
+     - 4 ns
+     - 12 ns
+     - CPU, reference and rippled runs
+   * - tt
+     - 0.568 mV
+     - 0.717 mV
+     - 0.717 mV
+     - 0.235 mV
+     - 0.086 mV
+     - 1.91 + 7.50 min
+   * - ss_cold
+     - 0.568 mV
+     - 0.717 mV
+     - 0.235 mV
+     - 0.235 mV
+     - 0.086 mV
+     - 1.95 + 7.56 min
+   * - ff_hot
+     - 0.717 mV
+     - 0.770 mV
+     - 0.717 mV
+     - 0.235 mV
+     - 0.235 mV
+     - 1.91 + 7.51 min
+
+Transition levels on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Eight levels located by the servo at tt on the extracted core (``signoff sim signoff/agamo.toml servo_levels --corner tt``, the bench of ``make servo-levels``). The end-point LSB between codes 4 and 60 is 7.400 mV and the largest end-point INL of the eight is +0.016 LSB at code 36. The run took 11.05 CPU minutes; it is outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - 4
+     - 12
+     - 20
+     - 28
+     - 36
+     - 44
+     - 52
+     - 60
+   * - level (V)
+     - 0.84148
+     - 0.90068
+     - 0.95992
+     - 1.01914
+     - 1.07839
+     - 1.13747
+     - 1.19670
+     - 1.25587
+
+Preamplifier gain and bandwidth
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``signoff sim benches/blocks/blocks.toml preamp_gain --corner tt,ss_cold,ff_hot`` (benches/blocks/preamp_gain.sp, schematic), with the StrongARM as load and the tail mirrored from a bench 100 uA into the W 40 L 1 diode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain at tap 0.812 / 1.05 / 1.288 V
+     - -3 dB bandwidth
+     - tail current
+   * - tt
+     - 8.49 / 8.73 / 8.90
+     - 125 MHz
+     - 42.9 uA
+   * - ss_cold
+     - 9.92 / 10.20 / 10.37
+     - 104 MHz
+     - 42.1 uA
+   * - ff_hot
+     - 6.92 / 7.12 / 7.28
+     - 158 MHz
+     - 43.5 uA
+
+Slice
+~~~~~
+
+From ``signoff sim benches/blocks/blocks.toml slice_tran slice_threshold slice_delay --corner tt,ss_cold,ff_hot`` (schematic). The delay is from the clock edge to the SR latch output at small and large overdrive (slice_tran), and from the input's crossing of the tap to the output's change for a sine of 27 mV/ns (slice_delay).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - decision errors, late-step errors
+     - clock to output, small / large overdrive
+     - threshold offset, hysteresis
+     - delay at 27 mV/ns rising / falling
+     - slice power
+   * - tt
+     - 0, 0
+     - 1.13 / 1.02 ns
+     - 0.025 mV, 0
+     - 1.27 / 1.33 ns
+     - 89 uW
+   * - ss_cold
+     - 0, 0
+     - 1.63 / 1.47 ns
+     - -0.025 mV, 0
+     - 1.29 / 1.38 ns
+     - 77 uW
+   * - ff_hot
+     - 0, 0
+     - 0.92 / 0.80 ns
+     - 0.025 mV, 0
+     - 1.17 / 1.23 ns
+     - 101 uW
+
+The block configuration's mismatch rows, eight fixed-seed samples (``signoff sim benches/blocks/blocks.toml slice_offset strongarm_offset --corner tt,ss_cold,ff_hot --samples 8``, schematic): input-referred slice offset sigma 1.07, 1.08 and 1.17 mV against the row's own 1.1 mV line, and StrongARM with SR latch offset sigma 3.04, 3.09 and 2.89 mV against its own 3 mV line, at tt, ss_cold and ff_hot. Both misses are listed in signoff/pending (see doc/failures.rst); the converter's threshold rows above hold.
+
+Ladder
+~~~~~~
+
+From ``signoff sim benches/blocks/blocks.toml ladder_dc --corner tt,ss_cold,ff_hot`` (schematic, operating point).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - switch resistance
+     - unit
+     - LSB
+     - span
+     - ladder power
+     - current with pd high
+   * - tt
+     - 12.0 ohm
+     - 31.6 ohm
+     - 7.403 mV
+     - 0.8117 to 1.2855 V
+     - 0.117 mW
+     - 0.0005 nA
+   * - ss_cold
+     - 15.3 ohm
+     - 35.2 ohm
+     - 7.432 mV
+     - 0.8106 to 1.2862 V
+     - 0.106 mW
+     - 0.0005 nA
+   * - ff_hot
+     - 9.9 ohm
+     - 29.0 ohm
+     - 7.376 mV
+     - 0.8127 to 1.2848 V
+     - 0.127 mW
+     - 0.017 nA
+
+doc/crossings.rst gives the blocks at three more corners that the specification's ranges allow (fast and hot at 1.62 V, and the passives against the transistors).
+
+Drawn core
+~~~~~~~~~~
+
+The core's extraction holds 29,652 fF of wiring capacitance (figure core.wiring_fF of ``signoff run signoff/core.toml``). Summed from the capacitors of Magic's extraction (build/extracted/core.spice), against the estimates that circuits/wires.sp held before the core was drawn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - extracted
+     - former estimate
+   * - vin
+     - 2338 fF
+     - 100 fF
+   * - ck
+     - 858 fF
+     - 120 fF
+   * - nbias
+     - 489 fF
+     - 100 fF
+   * - each ladder tap (besides its 5 pF capacitor)
+     - 272 to 277 fF
+     - none
+   * - each preamp output
+     - 37 to 38 fF
+     - none
+   * - each t[k] inside the core
+     - 12.1 fF
+     - 15 fF (now for the wire to the encoder alone)
+
+Magic's extraction holds 2,193 transistor fingers, 318 of them shorted dummies, and 18 shorted dummy resistors. ``scripts/reduce_core.py`` merges the parallel fingers into one instance each (``m`` and ``mult``, so the kit's mismatch scales as for the fingers) and drops the shorted dummies, which leaves 1,387 transistors and every capacitor and net. The schematic has 1,765 transistors, because it gives each of the pair's four fingers a side an instance of its own; with those fingers merged too it has the same 1,387. signoff matches the reduced netlist with the schematic and holds its capacitance to Magic's. The ramp took 881 against 1,245 s of analysis at tt with it, with the same codes (doc/failures.rst).
 
 Encoder
 -------
@@ -256,7 +665,7 @@ The same RTL runs inside the model, and its gate netlist runs in every transisto
 Layout
 ------
 
-The core (the ladder and the 63 slices) is drawn by ``layout/core.tcl`` in Magic from the kit's device generators as one row of 63 units, each a slice with the ladder unit of its tap, with a dummy unit at each end. It measures 1285.0 x 292.8 um (3.7551e5 um2). The vin spine (metal4, 8 um) and the ck spine (metal5, 6 um) are fed at the middle of the row, 3.6 and 3.0 ohm typical to the farthest slice. The t[k] outputs leave at one long edge at the 19.2 um unit pitch. The core passes the kit's DRC and matches its schematic in LVS (``signoff run signoff/core.toml``), and every converter figure above comes from its extraction (capacitance only).
+The core (the ladder and the 63 slices) is drawn by ``layout/core.tcl`` in Magic from the kit's device generators as one row of 63 units, each a slice with the ladder unit of its tap, with a dummy unit at each end. Its bounding box is 1285.04 x 292.22 um (3.7551e5 um2, figure core.area_um2). The vin spine (metal4, 8 um) and the ck spine (metal5, 6 um) are fed at the middle of the row, 3.6 and 3.0 ohm typical to the farthest slice. The t[k] outputs leave at one long edge at the 19.2 um unit pitch. The core passes the kit's DRC and matches its schematic in LVS (``signoff run signoff/core.toml``), and every converter figure above comes from its extraction (capacitance only).
 
 .. image:: core_layout.png
    :width: 100%
@@ -271,12 +680,18 @@ The refn end of the row: the dummy unit and the first four units.
 Verification
 ------------
 
-``signoff run signoff/agamo.toml`` and ``signoff run signoff/core.toml`` are the sign-off; ``.ci/run`` calls them through ``make test`` on every landing. Only a run whose last line is SIGNOFF PASS is signed off. Planted faults check that the rows can fail: a start-up injector left unconnected (bias_startup), ladder unit 32 drawn at a third of its width in the layout and the schematic (model_dnl_nominal, one model run at tt without mismatch; code 31 spans three units), a bubble filter that repeats its lower pair of taps (encoder_bench) and a tap via left out of the layout (the core's LVS).
+``signoff run signoff/agamo.toml`` and ``signoff run signoff/core.toml`` are the sign-off; ``.ci/run`` calls them through ``make test`` on every landing. Only a run whose last line is SIGNOFF PASS is signed off. Planted faults check that the rows can fail: a start-up injector left unconnected (bias_startup), ladder unit 32 drawn at a third of its width in the layout and the schematic (model_dnl_nominal, one model run at tt without mismatch; code 31 spans three units), a bubble filter that repeats its lower pair of taps (encoder_bench) and a tap via left out of the layout (the core's LVS). The model's own terms each have a unit test that fails on a copy of the model without the term (``tests/test_model.py`` and ``tests/test_hysteresis.py``).
 
 Open items
 ----------
 
-``signoff/pending`` lists what is not met:
+``signoff/pending`` lists every row and part that is not met or not built yet:
 
-* The model's SNDR near Nyquist, a stretch row, is missed at 34.39 dB (ff_hot, mismatch sample 5). No design change has been tried yet; a larger tap capacitor would lower the drag but slow the wake-up, which has 45 ns to spare at ss_cold.
-* Two rows of the project's block configuration (``benches/blocks/blocks.toml``, outside CI, schematic) are listed misses: the slice offset sigma of 1.17 mV at ff_hot against its own 1.1 mV line, and the StrongARM offset sigma of 3.04 and 3.09 mV at tt and ss_cold against its own 3 mV line. The converter's threshold and model rows above hold with them.
+* The wake-up row is met only from a power-down of 200 ns. From a settled power-down of 2 us the extracted core settled 480 ns after release at ss_cold with the input at the centre of code 32 and up to 555 ns under mismatch, over the 500 ns limit. The ladder's rest at mid-scale in power-down, which should mend it, is not built yet (wake_settled_powerdown).
+* The model's SNDR near Nyquist, a stretch row, is missed in every run: 33.86 dB at worst (ff_hot sample 4), over 15 runs from 33.86 to 34.45 dB. The taps' drag costs the model 2.5 to 3.1 dB there, and no design change has been tried yet (model_sndr_stretch).
+* CI's wall time: ``.ci/run`` took 1870 s on 8 cores on a fresh clone of commit 951776d, 70 s over the specification's aim of 30 minutes, with the two configurations run one after another (ci_wall_time).
+* The bias block is not drawn, so its configuration with the locked row bias_alone_startup is not built, and every bench simulates its schematic (bias_layout).
+* The clock driver is not drawn, so its configuration with the locked row clkdrv_gating is not built, and every bench simulates its schematic (clkdrv_layout).
+* The macro is not assembled: no GDS or LEF holds the core, the bias block, the clock driver and the routed encoder together, and its configuration with the locked row macro_codes is not built (macro).
+* The datasheet has no integration section yet: input capacitance over the range, reference current, dvdd range and current, clock-to-code delay, pd timing and the macro's area (integration).
+* Two rows of the project's block configuration (benches/blocks/blocks.toml, outside CI, schematic) are listed misses: the slice offset sigma of 1.17 mV at ff_hot against its own 1.1 mV line, and the StrongARM offset sigma of 3.04 and 3.09 mV at tt and ss_cold against its own 3 mV line (agamo_blocks:spec:slice_offset_sigma, agamo_blocks:spec:strongarm_offset_sigma). The converter's threshold and model rows hold with them.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before design work by reviewers who had only the requirements and the plan, and a second reading of the plan and the specification followed later. Each finding is listed with its severity, the fix that the design carries, and the test or run that covers it. A case marked open has no covering run yet and stands in ``signoff/pending``.
+The plan was read before design work by reviewers who had only the requirements and the plan, and the plan and the design as built were read again at each stage since. Each finding is listed with its severity, the fix that the design carries, and the test or run that covers it. A case marked open has no covering run yet and stands in ``signoff/pending``.
 
 First review
 ------------
@@ -209,3 +209,48 @@ Review of the plan for the wake, the model's parameters and the drawn macro
      - moderate
      - Each slice's crossing is timed against its own tap's voltage at that instant.
      - ``tests/test_lags.py`` (a dragged tap is not counted as lag, where timing against a static tap is over 100 ps off).
+
+Review of the model's parameters at the converter's operating point
+--------------------------------------------------------------------
+
+The model biased by the bias block and clocked by the clock driver, with a delay per slice, the narrow ladder unit and their tests were read again on the model and its measurements and on the documents, and the model was run against transistor sines at two frequencies that the project does not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - A copy of the model in which every comparator takes delay[1] passed every model test, and the line that formed each comparator's delay from the lags was tested by nothing.
+     - serious
+     - The delay formula is ``comparator_delays`` in ``agamo_measure/lags.py``, and the model's tests write a delay for each comparator.
+     - ``tests/test_model.py::test_sine_codes_take_each_comparators_own_delay`` (slice 10 at 0.3 ns and slice 32 at 3.3 ns among delays of 1.3 ns, 256 samples of 115 cycles checked code by code against the per-slice equation through the encoder's majority rule) fails on a copy of the model whose comparators all take delay[1]. ``tests/test_lags.py`` (unequal lags in both orders) fails with the lag's sign flipped and with the mean lag as the reference. Each mutation was run once on a copy outside the project.
+   * - G2
+     - The slice's common delay was bisected against the 1.05 V source while its pair dragged its tap by 1 to 3 mV, the lags were referred to the mean of all 63, whose end slices saturate, and the latch offset bench lacked the core's ck wiring.
+     - moderate
+     - The slice timing (``benches/blocks/slice_timing.sp``) counts its delay from the instant at which v(vin) passes v(vref) in each bisection run, carries the extracted wiring of slice 32's preamp outputs and clocks through the kit buffer as the converter benches do. Each comparator's delay is the slice's delay plus its lag less slice 32's. The latch offset bench carries the core's ck wiring.
+     - The model rows at three corners over five samples in ``signoff run signoff/agamo.toml``. The rising and falling delays are printed: 1.39 to 1.43 ns rising and 1.39 to 1.46 ns falling at tt, 1.46 to 1.51 and 1.48 to 1.55 ns at ss_cold, 1.14 to 1.18 and 1.13 to 1.19 ns at ff_hot over five samples (clean-clone CI run of commit 951776d), where the former bench's rising and falling delays differed by up to 0.1 ns.
+   * - G3
+     - No bench gave the comparator's noise, and no document said that every SNDR, DNL and INL figure comes from a noiseless transient.
+     - serious
+     - A .noise bench of one slice (``benches/noise.py``, ``benches/blocks/slice_noise.sp``): the preamp on tap 32 of the ladder, biased by the bias block and loaded by its StrongARM, with every resistor's share, and the StrongARM's share estimated at the start of its evaluation. The model adds a seeded Gaussian draw of that sigma to each decision, and the agreement bench runs it without.
+     - The project's row comparator_noise at three corners (0.116, 0.103 and 0.133 mV at tt, ss_cold and ff_hot against its 0.4 mV line, clean-clone CI run of commit 951776d), the model rows, which now hold the noise, and ``tests/test_noise.py`` and ``tests/test_model.py::test_noise_spreads_decisions_by_its_sigma`` (fails with the noise doubled in a copy of the model).
+   * - G4
+     - The datasheet gave the wake row with 45 ns of margin from a 200 ns power-down, and the README's and the datasheet's open items named three of the nine pending rows.
+     - serious
+     - The wake row says beside it how it was run and what a settled power-down gives, and both documents list every row of ``signoff/pending``, including the parts not drawn yet. The start-up bench takes its design current from the circuit files and loads the tail line as extracted.
+     - The open items of README.md and doc/datasheet.rst against ``signoff/pending``, ``tests/test_startup.py``, and bias_startup at three corners (90.0, 120.3 and 73.7 ns, clean-clone CI run of commit 951776d).
+   * - G5
+     - The slice bench decided near-balance inputs numerically at ss_cold with a 1 ns cap, and the step check had run at tt only.
+     - moderate
+     - The step check takes a corner.
+     - ``make step-check STEP_CORNER=ss_cold`` (extracted core): the 128 ramp codes equal and the eight servo levels within 0.0022 LSB of the 250 ps, trtol 1 run, so the converter benches keep the 1 ns cap.
+   * - G6
+     - Against the transistor sines, the model's codes differed in 22 to 59 of 64 without a fitted common shift of its sampling instants, and the shift moved with frequency.
+     - moderate
+     - The model's input passes 50 ohm into the array's input capacitance from an ac run of the extracted core, its clock rises at the clk pin's edge behind the bench's kit buffer, and each delay grows as the input's slope falls, from a second bisection of the slice at the slope of the 3.125 MHz sine.
+     - ``make model-compare`` (unshifted, 4, 23 and 3 of 64 codes differ at 3.125 MHz and 54, 58 and 54 near Nyquist at tt, ss_cold and ff_hot, where 39, 22 and 37 and 56, 53 and 59 differed before. The shift with the fewest differing codes is 0.56 and 0.60 ns at tt, 0.76 and 1.00 ns at ss_cold and 0.28 and 0.60 ns at ff_hot, at 3.125 MHz and near Nyquist, where it was -1.56 and -0.84 ns, -0.96 and -0.40 ns and -1.20 and -0.96 ns), and ``tests/test_model.py`` (the input's RC and the slope's delay each checked code by code, each failing on a copy of the model without it). The common offset that remains is recorded in ``doc/failures.rst``.

@@ -326,7 +326,7 @@ With the input's RC and the delay above, the model still needed its clock 0.40 n
 Model clock 0.6 ns early
 ------------------------
 
-The common shift that remains is not found. ``benches/aperture.sp`` bisects slice 32's own decision on the extracted converter: at tt it decided on the vin pin as it was 1.16 ns before the clk pin's edge at 18.125 MHz and 1.32 ns at 3.125 MHz, against 1.41 and 1.60 ns for the standalone timing slice, whose preamp lag in a fast ramp (2.08 ns) is within 0.07 ns of slice 32's in the core (2.01 ns). The pin lagged the source by 1.17 ns there, against the model's 1.06 ns. Slice 32 alone would need a shift of about 0.14 ns, so the rest of the 0.60 ns comes from the other comparators or the taps' drag. The three attempts were the input's RC with the delay timed against its own tap, the slope's delay, and the bisection of slice 32 on the converter; the figures that remain are in doc/model_compare.rst.
+The common shift that remains is not found. ``benches/aperture.sp`` bisects slice 32's own decision on the extracted converter (``signoff sim signoff/agamo.toml aperture --corner tt``): it decided on the vin pin as it was 1.13 ns before the clk pin's edge at 18.125 MHz and 1.36 ns at 3.125 MHz, against 1.41 and 1.60 ns for the standalone timing slice, whose preamp lag in a fast ramp (2.08 ns) is within 0.07 ns of slice 32's in the core (2.01 ns). The pin lagged the source by 1.17 and 1.18 ns there, against the model's 1.06 ns. Slice 32 alone would need a shift of 0.12 to 0.17 ns, so the rest of the 0.60 ns at tt comes from the other comparators or from the taps' drag. The three attempts were the input's RC with the delay timed against its own tap, the slope's delay, and the bisection of slice 32 on the converter; the counts that remain are in doc/model_compare.rst.
 
 StrongARM integration time at ss_cold
 -------------------------------------
