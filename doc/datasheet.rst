@@ -665,7 +665,7 @@ The same RTL runs inside the model, and its gate netlist runs in every transisto
 Layout
 ------
 
-The core (the ladder and the 63 slices) is drawn by ``layout/core.tcl`` in Magic from the kit's device generators as one row of 63 units, each a slice with the ladder unit of its tap, with a dummy unit at each end. Its bounding box is 1285.04 x 292.22 um (3.7551e5 um2, figure core.area_um2). The vin spine (metal4, 8 um) and the ck spine (metal5, 6 um) are fed at the middle of the row, 3.6 and 3.0 ohm typical to the farthest slice. The t[k] outputs leave at one long edge at the 19.2 um unit pitch. The core passes the kit's DRC and matches its schematic in LVS (``signoff run signoff/core.toml``), and every converter figure above comes from its extraction (capacitance only).
+The core (the ladder and the 63 slices) is drawn by ``layout/core.tcl`` in Magic from the kit's device generators as one row of 63 units, each a slice with the ladder unit of its tap, with a dummy unit at each end. Its bounding box is 1285.04 x 292.22 um (3.7551e5 um2, figure core.area_um2). The vin spine (metal4, 8 um) and the ck spine (metal5, 6 um) are fed at the middle of the row, 3.6 and 3.0 ohm typical to the farthest slice. The t[k] outputs leave at one long edge at the 19.2 um unit pitch. The core passes the kit's DRC and matches its schematic in LVS (``signoff run signoff/core.toml``), and every transistor figure above comes from its extraction (capacitance only), except the bias start-up, which runs the schematic ladder and preamps with the tail line loaded as extracted.
 
 .. image:: core_layout.png
    :width: 100%
@@ -689,7 +689,6 @@ Open items
 
 * The wake-up row is met only from a power-down of 200 ns. From a settled power-down of 2 us the extracted core settled 480 ns after release at ss_cold with the input at the centre of code 32 and up to 555 ns under mismatch, over the 500 ns limit. The ladder's rest at mid-scale in power-down, which should mend it, is not built yet (wake_settled_powerdown).
 * The model's SNDR near Nyquist, a stretch row, is missed in every run: 33.86 dB at worst (ff_hot sample 4), over 15 runs from 33.86 to 34.45 dB. The taps' drag costs the model 2.5 to 3.1 dB there, and no design change has been tried yet (model_sndr_stretch).
-* CI's wall time: ``.ci/run`` took 1870 s on 8 cores on a fresh clone of commit 951776d, 70 s over the specification's aim of 30 minutes, with the two configurations run one after another (ci_wall_time).
 * The bias block is not drawn, so its configuration with the locked row bias_alone_startup is not built, and every bench simulates its schematic (bias_layout).
 * The clock driver is not drawn, so its configuration with the locked row clkdrv_gating is not built, and every bench simulates its schematic (clkdrv_layout).
 * The macro is not assembled: no GDS or LEF holds the core, the bias block, the clock driver and the routed encoder together, and its configuration with the locked row macro_codes is not built (macro).

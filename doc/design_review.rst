@@ -170,7 +170,7 @@ The converter as signed off with its drawn core and model was read again on its 
      - CI took 45 to 47 minutes of wall time and 143 to 150 CPU minutes, against the specification's 30 minutes, and the README did not say so.
      - moderate
      - The cheaper ladder fault now, and the configurations run at once with the costly runs made cheaper.
-     - Open, with the CI time cut. With the cheaper fault, the clean-clone CI runs of commits 56bdebe and 10c12aa took 1861 and 1743 s of wall time and 119.6 and 111.4 CPU minutes on 8 cores (README), so the 30 minutes are met in one run and missed in the other.
+     - CI's wall and CPU time in the README. The clean-clone CI run of commit 76e8c16, with the configurations at once, took 1566 s of wall time and 121.4 CPU minutes on 8 cores, against 1870 s and 119.9 minutes one after another at commit 951776d. The ramp and the model bench are over their per-run budgets (README).
    * - E7
      - The datasheet gives no input capacitance, reference current, dvdd range or current, clock-to-code delay, pd timing or macro area.
      - moderate
@@ -193,7 +193,7 @@ Review of the plan for the wake, the model's parameters and the drawn macro
      - The per-bench budgets, the whole macro's staircase and a ladder fault that reruns 15 model runs would take CI to 165 to 180 CPU minutes and about 65 minutes of wall time.
      - serious
      - The ladder fault fails a nominal model row at tt, one run, and the configurations run at once.
-     - The fault ``ladder_unit_narrow`` runs one model bench, about 4.3 minutes of wall time against about 19 for the former ladder short (clean-clone CI run of commit 56bdebe, README). The configurations running at once are open, with the CI time cut.
+     - The fault ``ladder_unit_narrow`` runs one model bench, about 4.3 minutes of wall time against about 19 for the former ladder short (clean-clone CI run of commit 56bdebe, README). The configurations run at once since commit 76e8c16 (README).
    * - F2
      - The core's vssa and the encoder's dvss share one substrate, the flow's final netlist holds port and clock-tree buffers that the synthesis netlist lacks, and pins on 0.46 um tracks miss straight straps on a 19.2 um grid.
      - serious

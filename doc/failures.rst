@@ -331,4 +331,4 @@ The common shift that remains is not found. ``benches/aperture.sp`` bisects slic
 StrongARM integration time at ss_cold
 -------------------------------------
 
-The noise bench takes the StrongARM's integration time as the time from ck's rise until its outputs have fallen by a pfet threshold. At ss_cold the balanced outputs settle at 0.645 V of 1.62 V and never fall by the threshold of 1.02 V, so the first run stopped (``signoff sim signoff/agamo.toml noise --corner ss_cold``). The fall is now the smaller of the threshold and half the supply. The StrongARM adds 3 to 4% to the comparator's noise, so the choice moves the total little.
+The noise bench takes the StrongARM's integration time as the time from ck's rise until its outputs have fallen by a pfet threshold. At ss_cold the balanced outputs settle at 0.645 V of 1.62 V and never fall by the threshold of 1.02 V, so the first run stopped (``signoff sim signoff/agamo.toml noise --corner ss_cold``). The fall is now the smaller of the threshold and half the supply. The StrongARM adds 3 to 4% to the comparator's noise, so the choice moves the total little. The time was then read from the mean of the two outputs, and under a mismatch draw the StrongARM decides: one output falls to ground and the other recovers to the supply, so the mean stopped at half the supply and the model bench failed at tt samples 3 and 5 (``make test`` on the working tree before commit 951776d). The time is now read from the lower output, which falls with the mean while the latch integrates.

@@ -72,7 +72,6 @@ signoff/pending holds every row and part that is not met or not built yet, and e
 
 - The wake-up row is met only from a power-down of 200 ns. From a settled power-down of 2 us the extracted core settled 480 ns after release at ss_cold with the input at the centre of code 32 and up to 555 ns under mismatch, over the 500 ns limit. The ladder's rest at mid-scale in power-down, which should mend it, is not built yet (wake_settled_powerdown).
 - The model's SNDR near Nyquist, a stretch row, is missed in every run: 33.86 dB at worst (ff_hot sample 4), over 15 runs from 33.86 to 34.45 dB. The taps' drag costs the model 2.5 to 3.1 dB there, and no design change has been tried yet (model_sndr_stretch).
-- CI's wall time: `.ci/run` took 1870 s on 8 cores on a fresh clone of commit 951776d, 70 s over the specification's aim of 30 minutes, with the two configurations run one after another (ci_wall_time).
 - The bias block is not drawn, so its configuration with the locked row bias_alone_startup is not built, and every bench simulates its schematic (bias_layout).
 - The clock driver is not drawn, so its configuration with the locked row clkdrv_gating is not built, and every bench simulates its schematic (clkdrv_layout).
 - The macro is not assembled: no GDS or LEF holds the core, the bias block, the clock driver and the routed encoder together, and its configuration with the locked row macro_codes is not built (macro).
@@ -107,26 +106,26 @@ Other targets, outside CI:
 
 Every transient states its maximum step: 1 ns in the converter benches and 50 ps in the model bench's slice runs, whose decisions lie near the latch's balance. The converter decks keep ngspice's default trtol of 7, which the XSPICE bridges would lower to 1, with `set xtrtol=7`. `make step-check` compares that with a 250 ps cap and trtol 1: at tt the 128 ramp codes were equal and the eight servo levels within 0.0001 LSB, and at ss_cold the codes were equal and the levels within 0.0022 LSB (`make step-check STEP_CORNER=ss_cold`, extracted core, 7.3 and 10.1 CPU minutes for the benches' runs against 14.5 and 18.4 for the fine ones), so the 1 ns cap stands at both corners.
 
-`make test` prints each bench's CPU time from its logs (`scripts/cpu_report.py`: ngspice's analysis time of a deck bench, the printed CPU of a command bench), and `.ci/run` prints the CPU time of the whole CI. CPU time of each bench in `.ci/run` on a fresh clone of commit 951776d (8 cores, every bench's runs at once as signoff schedules them):
+`make test` prints each bench's CPU time from its logs (`scripts/cpu_report.py`: ngspice's analysis time of a deck bench, the printed CPU of a command bench), and `.ci/run` prints the CPU time of the whole CI. CPU time of each bench in `.ci/run` on a fresh clone of commit 76e8c16 (8 cores, both configurations at once, every bench's runs at once as signoff schedules them):
 
 | bench | runs | CPU minutes | budget |
 |---|---|---|---|
-| ramp | 3 corners | 17.9 (6.0 a corner) | 6 a corner |
-| ripple | 3 corners, 2 ngspice runs each | 19.4 (6.5 a corner) | 10 a corner |
-| model (block benches, noise and model) | 3 corners x 5 samples, and tt without mismatch | 34.8 (2.2 a run) | 2 a run |
-| agree | tt | 7.4 | |
+| ramp | 3 corners | 21.8 (7.3 a corner) | 6 a corner |
+| ripple | 3 corners, 2 ngspice runs each | 19.1 (6.4 a corner) | 10 a corner |
+| model (block benches, noise and model) | 3 corners x 5 samples, and tt without mismatch | 36.5 (2.3 a run) | 2 a run |
+| agree | tt | 7.3 | |
 | sine_3mhz | tt | 2.9 | |
-| wake | 3 corners | 6.9 (2.3 a corner) | 3 a corner |
+| wake | 3 corners | 6.3 (2.1 a corner) | 3 a corner |
 | power | tt | 2.0 | |
 | powerdown | ff_hot | 0.5 | |
 | startup | 3 corners | 1.1 | |
 | noise | 3 corners | 0.1 | |
-| flow | no corner | 1.8 | |
+| flow | no corner | 1.9 | |
 | logic | Icarus | not logged (seconds) | |
-| staircase (signoff/core.toml) | 3 corners | 6.7 (2.2 a corner) | 4 a corner |
-| all benches | | 101.5 | |
+| staircase (signoff/core.toml) | 3 corners | 10.9 (3.6 a corner) | 4 a corner |
+| all benches | | 110.4 | |
 
-The whole of `.ci/run` took 119.9 CPU minutes (7093 s user and 103 s system, from `/usr/bin/time`) and 1870 s of wall time on 8 cores, against the budget of 150 CPU minutes and the specification's aim of 30 minutes (1800 s) of wall time, which it missed by 70 s. In that run the two configurations ran one after another: the converter's rows took 1045 s and its faults 305 s, then the core's checks and staircase about 10 minutes. `make test` now starts both configurations at once. The model bench is over its budget of 2 CPU minutes a run: the slice's second bisection at the slow slope, the ac runs of the input capacitance and the noise draws added about 0.8 minutes a run.
+The whole of `.ci/run` took 121.4 CPU minutes (7185 s user and 101 s system, from `/usr/bin/time`) and 1566 s of wall time on 8 cores, so it meets the budget of 150 CPU minutes and the specification's aim of 30 minutes (1800 s) of wall time, by 234 s. `make test` starts the two configurations at once: the converter's rows took 1120 s and its faults 314 s, and the core's checks and staircase ran beside them. The run of commit 951776d, with the same benches and the configurations one after another, took 1870 s and 119.9 CPU minutes. The ramp and the model bench are over their budgets. With the 5 pF tap capacitors and the extracted wiring, most of the ramp's time points fall on the 63 latches' decisions at every clock edge, and the settings that would have saved more (trtol 14, device bypass) moved codes or levels (doc/failures.rst). The model bench's second bisection of the slice at the slow slope, its ac runs of the input capacitance and its noise draws added about 0.8 minutes a run. The CPU times of a run depend on the machine's load: the ramp took 17.9 CPU minutes and the staircase 6.7 in the run of commit 951776d.
 
 ## Layout of the repository
 
