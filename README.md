@@ -70,7 +70,7 @@ doc/datasheet.rst gives the margins, the comparator thresholds, the model's para
 
 signoff/pending holds every row and part that is not met or not built yet, and every run prints it:
 
-- The wake-up row is met only from a power-down of 200 ns. From a settled power-down of 2 us the extracted core settled 480 ns after release at ss_cold with the input at the centre of code 32 and up to 555 ns under mismatch, over the 500 ns limit. The ladder's rest at mid-scale in power-down, which should mend it, is not built yet (wake_settled_powerdown).
+- The wake-up row is met only from a power-down of 200 ns. From a settled power-down of 2 us the extracted core settled 480 ns after release at ss_cold with the input at the centre of code 32 and up to 555 ns under mismatch seeds 21 to 24, over the 500 ns limit (the wake deck of commit 72841bf with pd held 2 us). The ladder's rest at mid-scale in power-down, which should mend it, is not built yet (wake_settled_powerdown).
 - The model's SNDR near Nyquist, a stretch row, is missed in every run: 33.86 dB at worst (ff_hot sample 4), over 15 runs from 33.86 to 34.45 dB. The taps' drag costs the model 2.5 to 3.1 dB there, and no design change has been tried yet (model_sndr_stretch).
 - The bias block is not drawn, so its configuration with the locked row bias_alone_startup is not built, and every bench simulates its schematic (bias_layout).
 - The clock driver is not drawn, so its configuration with the locked row clkdrv_gating is not built, and every bench simulates its schematic (clkdrv_layout).
