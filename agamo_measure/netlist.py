@@ -228,3 +228,14 @@ def net_capacitance(cells, cell, net):
             raise NetlistError(f"capacitor with no value: {line}")
         total += spice_number(values[0])
     return total
+
+
+def output_wiring(cells, core, slice_number, prefix="xcore."):
+    """Capacitance on each preamp output of one slice of a flattened core, from the core cell's own lines."""
+    item = core.slices[slice_number - 1]
+    wiring = []
+    for node in (item.outp, item.outn):
+        if not node.startswith(prefix) or "." in node[len(prefix):]:
+            raise NetlistError(f"preamp output {node} of slice {slice_number} is not a net of the core cell")
+        wiring.append(net_capacitance(cells, "core", node[len(prefix):]))
+    return tuple(wiring)

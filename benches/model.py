@@ -12,11 +12,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from agamo_measure.codefile import CodeFileError  # noqa: E402
+from agamo_measure.input import input_capacitance  # noqa: E402
 from agamo_measure.ladder_drag import fit_drag  # noqa: E402
 from agamo_measure.lags import comparator_delays, slice_lags  # noqa: E402
 from agamo_measure.linearity import file_linearity  # noqa: E402
-from agamo_measure.netlist import (NetlistError, find_core, flatten, net_capacitance, preamp_load,  # noqa: E402
-                                  subcircuits)
+from agamo_measure.netlist import (NetlistError, find_core, flatten, net_capacitance, output_wiring,  # noqa: E402
+                                  preamp_load, subcircuits)
 from agamo_measure.sndr import read_codes  # noqa: E402
 from agamo_measure.spectrum import spectrum  # noqa: E402
 from agamo_measure.thresholds import (REFP, SLICES, Crossing, ladder_from_operating_point,  # noqa: E402
@@ -106,10 +107,6 @@ class RunFailed(Exception):
 
 def bench_node(port):
     return "0" if port == "vssa" else port
-
-
-def local(node, prefix="xcore."):
-    return node[len(prefix):] if node.startswith(prefix) else node
 
 
 def defined(path):
@@ -231,11 +228,16 @@ def sweep_thresholds(folder, core, ports, wires, cells, header, netlist):
               "fast_points": fast_points, "step": f"{SWEEP_MAX_STEP / 2:g}", "stop": f"{stop:g}",
               "max_step": f"{SWEEP_MAX_STEP:g}", "ac_count": len(INPUT_LEVELS),
               "ac_levels": " ".join(f"{level:g}" for level in INPUT_LEVELS), "ac_frequency": f"{INPUT_FREQUENCY:g}",
-              "source_ohm": f"{REFERENCE_OHM:g}"}
+}
     deck = write_deck(folder, "threshold_sweep", SWEEP_DECK, values, cells, header, netlist)
     cpu = simulate(deck)
 
-    levels, farads = read_printed(folder / "input.txt", ["levels", "farads"], len(INPUT_LEVELS))
+    levels, real, imaginary = read_printed(folder / "input.txt", ["levels", "real_parts", "imaginary_parts"],
+                                           len(INPUT_LEVELS))
+    try:
+        farads = input_capacitance(real, imaginary, REFERENCE_OHM, INPUT_FREQUENCY)
+    except ValueError as error:
+        raise RunFailed(f"input capacitance: {error}") from None
     if not np.allclose(levels, INPUT_LEVELS) or not np.all((farads > 0.1e-12) & (farads < 100e-12)):
         raise RunFailed(f"input capacitance {farads.tolist()} F at {levels.tolist()} V")
     input_farads = dict(zip(INPUT_LEVELS, farads))
@@ -364,10 +366,10 @@ def clock_crossing(times, clock, near):
     return float(nearest)
 
 
-def slice_timing(folder, cells, wires, ck_wiring, output_wiring, header, netlist, supply):
+def slice_timing(folder, cells, wires, ck_wiring, wiring, header, netlist, supply):
     values = {
         "wires": " ".join(port if port in ("vin", "ck", "nbias") else "0" for port in wires),
-        "ck_wiring": f"{ck_wiring:.6g}", "output_wiring": f"{output_wiring:.6g}",
+        "ck_wiring": f"{ck_wiring:.6g}", "output_wiring": f"{wiring:.6g}",
         "first_edge": f"{TIMING_FIRST_EDGE:g}", "frequency": f"{SINE_CYCLES / SINE_SAMPLES * CLOCK:.9g}",
         "output_load": TIMING_OUTPUT_LOAD, "span": f"{TIMING_SPAN:g}", "half": f"{TIMING_HALF:g}",
         "ramp_stop": f"{TIMING_FIRST_EDGE - PERIOD / 2 + 2 * TIMING_HALF + PERIOD:g}",
@@ -506,8 +508,7 @@ def model_parameters(folder, header, netlist, supply, cpu, noise=True):
         core = find_core(flatten(cells, "core", ports, "xcore"))
         load = preamp_load(cells)
         ck_wiring = net_capacitance(cells, "core", "ck")
-        middle = core.slices[len(core.slices) // 2]
-        output_wiring = max(net_capacitance(cells, "core", local(node)) for node in (middle.outp, middle.outn))
+        wiring = max(output_wiring(cells, core, 32))
     except NetlistError as error:
         raise RunFailed(f"core netlist: {error}") from None
 
@@ -546,7 +547,7 @@ def model_parameters(folder, header, netlist, supply, cpu, noise=True):
 
     # each comparator's offset against the model's own tap, so ladder errors reach the model, the one
     # slice's hysteresis for every comparator, and its delay moved by each slice's lag from slice 32's
-    timing, cpu["slice"] = slice_timing(folder, latch_lines, cells["wires"][0], ck_wiring, output_wiring, header,
+    timing, cpu["slice"] = slice_timing(folder, latch_lines, cells["wires"][0], ck_wiring, wiring, header,
                                         netlist, supply)
     delay = (timing["delay_rising"] + timing["delay_falling"]) / 2
     try:
@@ -568,7 +569,7 @@ def model_parameters(folder, header, netlist, supply, cpu, noise=True):
         "slice_delay_slow_ns": timing["delay_low"] * 1e9,
         "clk_pin_ps": timing["clk_pin_ps"],
         "ck_wiring_pf": ck_wiring * 1e12,
-        "output_wiring_ff": output_wiring * 1e15,
+        "output_wiring_ff": wiring * 1e15,
         "model_noise_mv": sigma * 1e3,
         "slice_lag_mean_ps": float(np.mean(lags)) * 1e12,
         "slice_lag_reference_ps": float(lags[31]) * 1e12,

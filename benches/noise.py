@@ -10,7 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from agamo_measure.netlist import NetlistError, find_core, flatten, instance, net_capacitance, subcircuits  # noqa: E402
+from agamo_measure.netlist import (NetlistError, find_core, flatten, instance, net_capacitance,  # noqa: E402
+                                  output_wiring, subcircuits)
 from agamo_measure.noise import (NoiseError, integration_time, latch_noise, noise_spectra,  # noqa: E402
                                  preamp_noise)
 
@@ -139,20 +140,15 @@ def tap_capacitors(cells, taps):
                      for k, tap in enumerate(taps, start=1) for index, (model, parameters) in enumerate(found))
 
 
-def output_wiring(cells, drawn, bench_node):
+def slice_wiring(cells, drawn, bench_node):
     """Wiring on the preamp outputs of the slice, from the drawn core's extraction."""
     if not drawn:
         return SCHEMATIC_WIRING, SCHEMATIC_WIRING
     ports = [bench_node(port) for port in cells["core"][0]]
-    item = find_core(flatten(cells, "core", ports, "xcore")).slices[SLICE - 1]
-    wiring = []
-    for node in (item.outp, item.outn):
-        if not node.startswith("xcore.") or "." in node[len("xcore."):]:
-            raise NetlistError(f"preamp output {node} of slice {SLICE} is not a net of the drawn core")
-        wiring.append(net_capacitance(cells, "core", node[len("xcore."):]))
+    wiring = output_wiring(cells, find_core(flatten(cells, "core", ports, "xcore")), SLICE)
     if min(wiring) <= 0:
         raise NetlistError(f"no wiring capacitance on the preamp outputs of slice {SLICE}")
-    return tuple(wiring)
+    return wiring
 
 
 def comparator_noise(folder, header, netlist, supply):
@@ -173,7 +169,7 @@ def comparator_noise(folder, header, netlist, supply):
         tail_current, pair_gm = preamp_probes(cells)
         groups = device_groups(cells)
         capacitors = tap_capacitors(cells, taps)
-        wiring = output_wiring(cells, drawn, model.bench_node)
+        wiring = slice_wiring(cells, drawn, model.bench_node)
         ck_wiring = net_capacitance(cells, "wires", "ck") + (net_capacitance(cells, "core", "ck") if drawn else 0.0)
     except (NetlistError, OSError) as error:
         raise model.RunFailed(f"netlist: {error}") from None

@@ -237,7 +237,7 @@ Real-number model
 
 Agreement with the transistors: the agreement bench at tt locates eight transition levels (codes 4 to 60) with the servo, 8 updates each, on the model without its noise and on the transistor converter with the extracted core. The largest difference is 0.067 LSB, at code 28 (run above).
 
-The model's sine was compared code by code with the transistor sines of 64 codes at three corners, both without mismatch and the model without its noise (``make model-compare``, doc/model_compare.rst, outside CI). The model's clock rises at the clk pin's edge, behind the kit buffer of the transistor benches, and its input passes 50 ohm into the array's input capacitance, so no shift is fitted:
+The model's sine was compared code by code with the transistor sines of 64 codes at three corners, both without mismatch and the model without its noise (``make model-compare`` on the code of commit 951776d, doc/model_compare.rst, outside CI). The model's clock rises at the clk pin's edge, behind the kit buffer of the transistor benches, and its input passes 50 ohm into the array's input capacitance, so no shift is fitted:
 
 .. list-table::
    :header-rows: 1
@@ -285,7 +285,7 @@ The model's sine was compared code by code with the transistor sines of 64 codes
      - 34.85 dB
      - 0.60 ns (23 of 64)
 
-The model's SNDR over those 64 codes is within 0.8 dB of the transistors' at 3.125 MHz and within 1.8 dB near Nyquist. Near Nyquist the model still decides 0.6 to 1.0 ns too early: its clock must be moved that much later for its codes to meet the transistors'. Bisected on the converter itself (``signoff sim signoff/agamo.toml aperture --corner tt``), slice 32 decides on the vin pin as it was 1.13 ns before the clk pin's edge at 18.125 MHz and 1.36 ns at 3.125 MHz, against 1.41 and 1.60 ns for the model's timed slice, and the pin lags the source by 1.17 ns there against the model's 1.06 ns. The rest of the shift is not found (doc/failures.rst).
+The model's SNDR over those 64 codes is within 0.8 dB of the transistors' at 3.125 MHz and within 1.8 dB near Nyquist. Near Nyquist the model still decides 0.6 to 1.0 ns too early: its clock must be moved that much later for its codes to meet the transistors'. Bisected on the converter itself with the extracted core (``signoff sim signoff/agamo.toml aperture --corner tt`` on the code of commit 951776d), slice 32 decides on the vin pin as it was 1.13 ns before the clk pin's edge at 18.125 MHz and 1.36 ns at 3.125 MHz, against 1.41 and 1.60 ns for the model's timed slice, and the pin lags the source by 1.17 ns there against the model's 1.06 ns. The rest of the shift is not found (doc/failures.rst).
 
 Aperture delay, from the clk pin's edge to the instant at which the transistors sample the vin pin, taken as slice 32's sampling instant in the model at the shift with the fewest differing codes (negative: before the edge):
 
@@ -310,7 +310,7 @@ The model's SNDR near Nyquist over five samples at three corners is 33.86 to 34.
 Comparator noise
 ----------------
 
-ngspice's devices are silent in a transient, so every transistor figure above (ramp, ripple, wake, the 3.125 MHz sine and the transistor thresholds) is noiseless. The comparator's noise is an estimate from .noise (``benches/noise.py`` with ``benches/blocks/slice_noise.sp``, row comparator_noise). The preamp of slice 32 sits on tap 32 of the schematic ladder with all 63 tap capacitors, biased by the bias block, with the extracted wiring on its outputs and its StrongARM in reset as the load. Its output noise is referred to the input by its gain and integrated from 10 kHz up, since slower noise stays still over a record of 4096 conversions. The StrongARM's share is estimated from .noise at the start of its evaluation (ck high, outputs and pair drains at vdda): its input density, integrated up to 1/(2 t_int), the noise bandwidth of an integration over t_int, where t_int runs from ck's rise until an output has fallen by a pfet threshold (at most half the supply) in a short transient of the same latch, and divided by the preamp's gain. The 50 ohm input and reference resistors are the bench's and are left out of the sum.
+ngspice's devices are silent in a transient, so every transistor figure above (ramp, ripple, wake, the 3.125 MHz sine and the transistor thresholds) is noiseless. The comparator's noise is an estimate from .noise (``benches/noise.py`` with ``benches/blocks/slice_noise.sp``, row comparator_noise of the run above, schematic slice with the extracted output wiring). The preamp of slice 32 sits on tap 32 of the schematic ladder with all 63 tap capacitors, biased by the bias block, with the extracted wiring on its outputs and its StrongARM in reset as the load. Its output noise is referred to the input by its gain and integrated from 10 kHz up, since slower noise stays still over a record of 4096 conversions. The StrongARM's share is estimated from .noise at the start of its evaluation (ck high, outputs and pair drains at vdda): its input density, integrated up to 1/(2 t_int), the noise bandwidth of an integration over t_int, where t_int runs from ck's rise until an output has fallen by a pfet threshold (at most half the supply) in a short transient of the same latch, and divided by the preamp's gain. The 50 ohm input and reference resistors are the bench's and are left out of the sum.
 
 .. list-table::
    :header-rows: 1

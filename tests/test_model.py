@@ -462,3 +462,19 @@ def test_fit_drag_garbled(damage, message):
     record = ramp_record()
     with pytest.raises(ValueError, match=message):
         fit_drag(*damage(record), 1.0, 12.0)
+
+
+# the timing slice's two slopes and the edge of its slow bisection
+
+def test_timing_slopes_and_slow_edge():
+    from model import SINE_AMPLITUDE, TIMING_FIRST_EDGE, TIMING_FREQUENCY_LOW, TIMING_WINDOW, low_edge, slopes
+    fast, slow = slopes()
+    # 2 pi f A at the mid-scale crossings of the 18.13 and 3.125 MHz full-scale sines, in V/ns
+    assert fast == pytest.approx(2 * math.pi * 18.1347656e6 * 0.238 * 1e-9, rel=1e-6)
+    assert slow == pytest.approx(2 * math.pi * 3.125e6 * 0.238 * 1e-9, rel=1e-9)
+    assert SINE_AMPLITUDE == 0.238 and TIMING_FREQUENCY_LOW == pytest.approx(3.125e6)
+    # the slow sine's quarter period before the window's start fits after time zero, at a clock edge
+    edge = low_edge()
+    assert edge - TIMING_WINDOW + 1e-9 - 0.25 / TIMING_FREQUENCY_LOW >= 0
+    assert (edge - TIMING_FIRST_EDGE) / 25e-9 == pytest.approx(round((edge - TIMING_FIRST_EDGE) / 25e-9))
+    assert edge == pytest.approx(95e-9)

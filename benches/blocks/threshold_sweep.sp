@@ -33,21 +33,22 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* input capacitance at the ends and the middle of the range, every comparator in reset
+* the input pin's ac voltage at the ends and the middle of the range, every comparator in reset
 let levels = vector(@ac_count@)
-let farads = vector(@ac_count@)
+let real_parts = vector(@ac_count@)
+let imaginary_parts = vector(@ac_count@)
 let index = 0
 foreach level @ac_levels@
   alterparam low = $level
   reset
   ac lin 1 @ac_frequency@ @ac_frequency@
-  let admittance = (v(vin_source) - v(vin)) / @source_ohm@ / v(vin)
   let levels[index] = $level
-  let farads[index] = imag(admittance) / (2 * pi * @ac_frequency@)
+  let real_parts[index] = real(v(vin))
+  let imaginary_parts[index] = imag(v(vin))
   destroy all
   let index = index + 1
 end
-print levels farads > input.txt
+print levels real_parts imaginary_parts > input.txt
 alterparam low = @low@
 reset
 

@@ -104,7 +104,7 @@ Other targets, outside CI:
 
 ## CPU time
 
-Every transient states its maximum step: 1 ns in the converter benches and 50 ps in the model bench's slice runs, whose decisions lie near the latch's balance. The converter decks keep ngspice's default trtol of 7, which the XSPICE bridges would lower to 1, with `set xtrtol=7`. `make step-check` compares that with a 250 ps cap and trtol 1: at tt the 128 ramp codes were equal and the eight servo levels within 0.0001 LSB, and at ss_cold the codes were equal and the levels within 0.0022 LSB (`make step-check STEP_CORNER=ss_cold`, extracted core, 7.3 and 10.1 CPU minutes for the benches' runs against 14.5 and 18.4 for the fine ones), so the 1 ns cap stands at both corners.
+Every transient states its maximum step: 1 ns in the converter benches and 50 ps in the model bench's slice runs, whose decisions lie near the latch's balance. The converter decks keep ngspice's default trtol of 7, which the XSPICE bridges would lower to 1, with `set xtrtol=7`. `make step-check` compares that with a 250 ps cap and trtol 1: at tt the 128 ramp codes were equal and the eight servo levels within 0.0001 LSB, and at ss_cold the codes were equal and the levels within 0.0022 LSB (`make step-check STEP_CORNER=ss_cold` on the code of commit 951776d, extracted core, 7.3 and 10.1 CPU minutes for the benches' runs against 14.5 and 18.4 for the fine ones), so the 1 ns cap stands at both corners.
 
 `make test` prints each bench's CPU time from its logs (`scripts/cpu_report.py`: ngspice's analysis time of a deck bench, the printed CPU of a command bench), and `.ci/run` prints the CPU time of the whole CI. CPU time of each bench in `.ci/run` on a fresh clone of commit 76e8c16 (8 cores, both configurations at once, every bench's runs at once as signoff schedules them):
 
