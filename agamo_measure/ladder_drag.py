@@ -26,11 +26,11 @@ FARADS = np.arange(2.0e-12, 12.001e-12, 0.1e-12)
 WIDTHS = np.concatenate([np.arange(0.002, 0.02, 0.002), np.arange(0.02, 0.1001, 0.005)])
 
 
-def modes(scale, switch_ohm, tap_farad, count=MODES):
+def modes(scale, switch_ohm, switch_n_ohm, tap_farad, count=MODES):
     """Time constants (s), each mode's shape at the taps (taps x modes) and the projection of a
     pull at each tap onto each mode (taps x modes)."""
     unit = scale * UNIT_OHM
-    bottom = SOURCE_OHM / unit
+    bottom = (SOURCE_OHM + switch_n_ohm) / unit
     length = UNITS + bottom + (SOURCE_OHM + switch_ohm) / unit
     order = np.arange(1, count + 1)
     shapes = np.sin(np.pi * np.outer(bottom + np.arange(1, SLICES + 1), order) / length)
@@ -61,7 +61,7 @@ def tap_motion(times, vin, taps, taus, shapes, projections, shares):
     return amplitude @ shapes.T
 
 
-def fit_drag(times, vin, recorded, slices, ladder_taps, scale, switch_ohm):
+def fit_drag(times, vin, recorded, slices, ladder_taps, scale, switch_ohm, switch_n_ohm):
     """Drag on and off, tap capacitance and share width that best give the recorded motion of some taps.
 
     recorded holds each tap's voltage less its value at rest, one column per slice in slices
@@ -80,7 +80,7 @@ def fit_drag(times, vin, recorded, slices, ladder_taps, scale, switch_ohm):
 
     def trial(farad, widths):
         nonlocal best
-        taus, shapes, projections = modes(scale, switch_ohm, farad)
+        taus, shapes, projections = modes(scale, switch_ohm, switch_n_ohm, farad)
         uniform = tap_motion(times, vin, ladder_taps, taus, shapes, projections,
                              lambda values: np.ones((len(values), SLICES)))[:, columns].ravel()
         for width in widths:

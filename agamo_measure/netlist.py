@@ -4,6 +4,8 @@ from dataclasses import dataclass
 
 PAIR_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
 SWITCH_MODEL = "sky130_fd_pr__pfet_01v8"
+SWITCH_N_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+UNIT_MODEL = "sky130_fd_pr__res_generic_po"
 
 
 class NetlistError(Exception):
@@ -29,6 +31,7 @@ class Slice:
 class Core:
     slices: tuple
     ladder_top: str
+    ladder_bottom: str
 
 
 def logical_lines(text):
@@ -107,10 +110,10 @@ def flatten(cells, top, port_nodes, prefix):
 
 
 def ladder_order(devices, bottom):
-    """Resistor hops from the ladder's bottom node to every node that resistors reach."""
+    """Unit hops from the ladder's bottom node to every node that the units reach."""
     neighbours = {}
     for device in devices:
-        if "__res_" in device.model:
+        if device.model == UNIT_MODEL:
             first, second = device.nodes[:2]
             if first != second:
                 neighbours.setdefault(first, set()).add(second)
@@ -127,7 +130,7 @@ def ladder_order(devices, bottom):
 
 
 def find_core(devices, vin="vin", refp="refp", refn="refn", pd="pd", count=63):
-    """Preamp outputs and taps of every slice, in ladder order, and the ladder's switch node.
+    """Preamp outputs and taps of every slice, in ladder order, and the ladder's two switch nodes.
 
     A slice is found by its input pair: the lvt devices with their gate on vin pull outn, and the
     lvt devices on the same tail with their gate elsewhere pull outp from the tap. An extraction may
@@ -135,8 +138,14 @@ def find_core(devices, vin="vin", refp="refp", refn="refn", pd="pd", count=63):
     share: every finger of a slice reaches its tail, and only the fingers of one side reach an output.
     A dummy finger, with drain and source on one rail, is left out.
     """
+    # the refn switch has the pair's model, so it is set apart by its terminal on refn first
+    switch_n = [device for device in devices if device.model == SWITCH_N_MODEL
+                and refn in (device.nodes[0], device.nodes[2]) and device.nodes[0] != device.nodes[2]]
+    switch_names = {device.name for device in switch_n}
+
     # a dummy finger, drain and source on one rail, carries no current and is left out
-    pair_devices = [device for device in devices if device.model == PAIR_MODEL and device.nodes[0] != device.nodes[2]]
+    pair_devices = [device for device in devices if device.model == PAIR_MODEL and device.nodes[0] != device.nodes[2]
+                    and device.name not in switch_names]
     reach = {}
     for device in pair_devices:
         drain, _, source = device.nodes[:3]
@@ -167,35 +176,55 @@ def find_core(devices, vin="vin", refp="refp", refn="refn", pd="pd", count=63):
     if len(slices) != count:
         raise NetlistError(f"{len(slices)} preamps with a gate on {vin}, not {count}")
 
-    # the switch may come out of an extraction as several fingers
+    # either switch may come out of an extraction as several fingers
     tops = {device.nodes[2] if device.nodes[0] == refp else device.nodes[0] for device in devices
             if device.model == SWITCH_MODEL and device.nodes[1] == pd and refp in (device.nodes[0], device.nodes[2])}
     if len(tops) != 1:
         raise NetlistError(f"ladder switch with gate {pd} at {refp} reaches {sorted(tops)}")
     (top,) = tops
+    bottoms = {device.nodes[2] if device.nodes[0] == refn else device.nodes[0] for device in switch_n}
+    if len(bottoms) != 1:
+        raise NetlistError(f"ladder switch of {SWITCH_N_MODEL} at {refn} reaches {sorted(bottoms)}")
+    (bottom,) = bottoms
 
-    # taps shorted together sit at one hop count, so their slices keep netlist order
-    hops = ladder_order(devices, refn)
+    # the rest strings bridge both switches, so the order runs through the units alone; taps shorted
+    # together sit at one hop count, and their slices keep netlist order
+    hops = ladder_order(devices, bottom)
     for item in slices:
         if item.tap not in hops:
-            raise NetlistError(f"tap {item.tap} is not on the ladder from {refn}")
+            raise NetlistError(f"tap {item.tap} is not on the ladder's units from {bottom}")
     if top not in hops:
-        raise NetlistError(f"switch node {top} is not on the ladder from {refn}")
+        raise NetlistError(f"switch node {top} is not on the ladder's units from {bottom}")
+    if refn in hops or refp in hops:
+        raise NetlistError(f"a unit joins {refn} or {refp} past the switches")
     position = {item: index for index, item in enumerate(slices)}
     ordered = sorted(slices, key=lambda item: (hops[item.tap], natural(item.outp), position[item]))
-    return Core(tuple(ordered), top)
+    return Core(tuple(ordered), top, bottom)
 
 
 def preamp_load(cells, cell="preamp", supply="vdda", output="outp"):
-    """The load resistor of the preamp leaf, from its supply to its output."""
+    """The load of the preamp leaf: its resistor segments in series from the supply to the output."""
     if cell not in cells:
         raise NetlistError(f"no .subckt {cell}")
     ports = cells[cell][0]
-    loads = [device for device in flatten(cells, cell, ports, cell) if "__res_" in device.model
-             and set(device.nodes[:2]) == {supply, output}]
-    if len(loads) != 1:
-        raise NetlistError(f"{len(loads)} load resistors from {supply} to {output} in {cell}")
-    return loads[0]
+    resistors = [device for device in flatten(cells, cell, ports, cell) if "__res_" in device.model
+                 and device.nodes[0] != device.nodes[1]]
+
+    # back from the output, each inner node joining exactly two segments
+    chain = []
+    here = output
+    while here != supply:
+        joined = [device for device in resistors if here in device.nodes[:2]]
+        onward = [device for device in joined if device not in chain]
+        if len(joined) != (1 if here == output else 2) or len(onward) != 1:
+            raise NetlistError(f"load of {cell} from {supply} to {output}: {here} joins {len(joined)} resistors, "
+                               "so the segments are not one chain")
+        if here != output and here in ports:
+            raise NetlistError(f"load of {cell} from {supply} to {output} passes through port {here}")
+        chain.append(onward[0])
+        first, second = onward[0].nodes[:2]
+        here = first if second == here else second
+    return tuple(reversed(chain))
 
 
 def natural(name):

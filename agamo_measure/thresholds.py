@@ -18,25 +18,27 @@ SLOPE_POINTS = 2
 class Ladder:
     scale: float
     switch_ohm: float
+    switch_n_ohm: float
 
     @property
     def current(self):
-        return (REFP - REFN) / (UNITS * self.scale * UNIT_OHM + 2 * SOURCE_OHM + self.switch_ohm)
+        return (REFP - REFN) / (UNITS * self.scale * UNIT_OHM + 2 * SOURCE_OHM + self.switch_ohm + self.switch_n_ohm)
 
     def taps(self, count=SLICES):
         k = np.arange(1, count + 1)
-        return REFN + self.current * (SOURCE_OHM + k * self.scale * UNIT_OHM)
+        return REFN + self.current * (SOURCE_OHM + self.switch_n_ohm + k * self.scale * UNIT_OHM)
 
 
-def ladder_from_operating_point(refp, top, refn, current):
-    """Resistance scale and switch resistance from the voltages at both ladder ends and its current."""
-    values = np.array([refp, top, refn, current], dtype=float)
+def ladder_from_operating_point(refp, top, bottom, refn, current):
+    """Resistance scale and both switch resistances from the voltages at the references and the ladder's
+    ends, and its current."""
+    values = np.array([refp, top, bottom, refn, current], dtype=float)
     if not np.all(np.isfinite(values)):
         raise ValueError(f"ladder operating point {values} is not finite")
-    if current <= 0 or not refp >= top > refn:
-        raise ValueError(f"ladder operating point refp {refp} V, top {top} V, refn {refn} V, {current} A "
-                         "is not a conducting ladder")
-    return Ladder((top - refn) / current / UNITS / UNIT_OHM, (refp - top) / current)
+    if current <= 0 or not refp >= top > bottom >= refn:
+        raise ValueError(f"ladder operating point refp {refp} V, top {top} V, bottom {bottom} V, refn {refn} V, "
+                         f"{current} A is not a conducting ladder")
+    return Ladder((top - bottom) / current / UNITS / UNIT_OHM, (refp - top) / current, (bottom - refn) / current)
 
 
 @dataclass(frozen=True)

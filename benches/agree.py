@@ -84,8 +84,9 @@ def main():
     lsb = (transistors[last] - transistors[first]) / (last - first)
     errors = [(model[code] - transistors[code]) / lsb for code in wanted]
     error, code = worst(errors, wanted)
-    figures = {name: figures[name] for name in ("ladder_scale", "ladder_switch_ohm", "slice_hysteresis_mv",
-                                                "slice_delay_rising_ns", "slice_delay_falling_ns")}
+    figures = {name: figures[name] for name in ("ladder_scale", "ladder_switch_ohm", "ladder_switch_n_ohm",
+                                                "slice_hysteresis_mv", "slice_delay_rising_ns",
+                                                "slice_delay_falling_ns")}
     for target in wanted:
         figures[f"model_c{target}_v"] = f"{model[target]:.9f}"
         figures[f"transistors_c{target}_v"] = f"{transistors[target]:.9f}"

@@ -16,7 +16,7 @@ from agamo_measure.input import input_capacitance  # noqa: E402
 from agamo_measure.ladder_drag import fit_drag  # noqa: E402
 from agamo_measure.lags import comparator_delays, slice_lags  # noqa: E402
 from agamo_measure.linearity import file_linearity  # noqa: E402
-from agamo_measure.netlist import (NetlistError, find_core, flatten, net_capacitance, output_wiring,  # noqa: E402
+from agamo_measure.netlist import (NetlistError, find_core, flatten, instance, net_capacitance,  # noqa: E402
                                   preamp_load, subcircuits)
 from agamo_measure.sndr import read_codes  # noqa: E402
 from agamo_measure.spectrum import spectrum  # noqa: E402
@@ -206,7 +206,7 @@ def read_printed(path, names, rows):
 
 def sweep_thresholds(folder, core, ports, wires, cells, header, netlist):
     outputs = [f"v({node})" for item in core.slices for node in (item.outp, item.outn)]
-    ladder_nodes = ["v(refp)", f"v({core.ladder_top})", "v(refn)"]
+    ladder_nodes = ["v(refp)", f"v({core.ladder_top})", f"v({core.ladder_bottom})", "v(refn)"]
     taps = [f"v({item.tap})" for item in core.slices]
     slow_end = 2 * SWEEP_HOLD + 2 * SWEEP_RAMP
     fast_start = slow_end + SWEEP_HOLD
@@ -222,7 +222,8 @@ def sweep_thresholds(folder, core, ports, wires, cells, header, netlist):
     levels[falling] = np.interp(pieces[falling], [fall_start - slow_end, fall_start - slow_end + DRAG_RAMP],
                                 [SWEEP_HIGH, SWEEP_LOW])
     fast_points = " ".join(f"{slow_end + time:.9g} {level:.9g}" for time, level in zip(pieces, levels))
-    values = {"ports": " ".join(ports), "top": core.ladder_top, "outputs": " ".join(outputs), "taps": " ".join(taps),
+    values = {"ports": " ".join(ports), "top": core.ladder_top, "bottom": core.ladder_bottom,
+              "outputs": " ".join(outputs), "taps": " ".join(taps),
               "wires": " ".join(bench_node(port) for port in wires), "piece": f"{DRAG_RAMP / DRAG_PIECES:g}",
               "low": SWEEP_LOW, "high": SWEEP_HIGH, "ramp": f"{SWEEP_RAMP:g}", "hold": f"{SWEEP_HOLD:g}",
               "fast_points": fast_points, "step": f"{SWEEP_MAX_STEP / 2:g}", "stop": f"{stop:g}",
@@ -244,9 +245,9 @@ def sweep_thresholds(folder, core, ports, wires, cells, header, netlist):
 
     columns = read_columns(folder / "sweep.txt", ["time", "v(vin)", *ladder_nodes, *outputs, *taps])
     times, vin = columns[0], columns[1]
-    refp, top, refn = (column[0] for column in columns[2:5])
-    ladder = ladder_from_operating_point(refp, top, refn, (REFP - refp) / REFERENCE_OHM)
-    differentials = np.column_stack([columns[2 * k + 3] - columns[2 * k + 4] for k in range(1, SLICES + 1)])
+    refp, top, bottom, refn = (column[0] for column in columns[2:6])
+    ladder = ladder_from_operating_point(refp, top, bottom, refn, (REFP - refp) / REFERENCE_OHM)
+    differentials = np.column_stack([columns[2 * k + 4] - columns[2 * k + 5] for k in range(1, SLICES + 1)])
     voltages = np.column_stack(columns[-len(taps):])
 
     # the falling ramp is read backwards, so that both see vin rising
@@ -254,7 +255,7 @@ def sweep_thresholds(folder, core, ports, wires, cells, header, netlist):
     down = np.flatnonzero((times >= 2 * SWEEP_HOLD + SWEEP_RAMP) & (times <= slow_end))[::-1]
     crossings, lags = [], []
     for k, item in enumerate(core.slices, start=1):
-        outp, outn = columns[2 * k + 3], columns[2 * k + 4]
+        outp, outn = columns[2 * k + 4], columns[2 * k + 5]
         try:
             both = [zero_crossing(vin[ramp], (outp - outn)[ramp], ((outp + outn) / 2)[ramp]) for ramp in (up, down)]
         except ValueError as error:
@@ -274,7 +275,7 @@ def sweep_thresholds(folder, core, ports, wires, cells, header, netlist):
     recorded = np.column_stack([np.interp(grid, times, voltages[:, k - 1]) for k in DRAG_SLICES])
     try:
         drag = fit_drag(grid, np.interp(grid, times, vin), recorded - recorded[0], DRAG_SLICES, ladder.taps(SLICES),
-                        ladder.scale, ladder.switch_ohm)
+                        ladder.scale, ladder.switch_ohm, ladder.switch_n_ohm)
     except ValueError as error:
         raise RunFailed(f"sweep: tap drag: {error}") from None
 
@@ -288,17 +289,26 @@ def sweep_thresholds(folder, core, ports, wires, cells, header, netlist):
     return ladder, crossings, float(np.mean(lags)), drag, fast_lags, input_farads, cpu
 
 
+def load_chain(name, first, last, load):
+    """One stand-in load: the preamp's segments in series from first to last."""
+    nodes = [first] + [f"{name}_{j}" for j in range(1, len(load))] + [last]
+    lines = []
+    for j, segment in enumerate(load):
+        body = "0" if len(segment.nodes) > 2 else ""
+        resistor = " ".join(part for part in (body, segment.model, *segment.parameters) if part)
+        lines.append(f"x{name}_{j + 1} {nodes[j]} {nodes[j + 1]} {resistor}")
+    return lines
+
+
 def latch_instances(common, load):
-    body = "0" if len(load.nodes) > 2 else ""
-    resistor = " ".join(part for part in (body, load.model, *load.parameters) if part)
     lines = []
     for k, level in enumerate(common, start=1):
         lines += [
             f"vcommon{k} common{k} common dc {level:.9g}",
             f"vp{k} drivep{k} common{k} dc 0",
             f"vn{k} driven{k} common{k} dc 0",
-            f"xloadp{k} drivep{k} inp{k} {resistor}",
-            f"xloadn{k} driven{k} inn{k} {resistor}",
+            *load_chain(f"loadp{k}", f"drivep{k}", f"inp{k}", load),
+            *load_chain(f"loadn{k}", f"driven{k}", f"inn{k}", load),
             f"cinp{k} inp{k} 0 {LATCH_INPUT_CAP}",
             f"cinn{k} inn{k} 0 {LATCH_INPUT_CAP}",
             f"xlatch{k} vdda 0 inp{k} inn{k} ck decidedp{k} decidedn{k} strongarm",
@@ -437,7 +447,8 @@ def write_parameters(path, ladder, drag, input_farad, noise, seed, slow_delay, o
     if np.any(~(np.asarray(delays) > 0)):
         raise RunFailed(f"slice delays {np.round(np.asarray(delays) * 1e9, 3).tolist()} ns hold one not positive")
     fast, slow = slopes()
-    lines = [f"scale {ladder.scale:.9g}", f"switch_ohm {ladder.switch_ohm:.9g}", f"drag_above {drag.above:.9g}",
+    lines = [f"scale {ladder.scale:.9g}", f"switch_ohm {ladder.switch_ohm:.9g}",
+             f"switch_n_ohm {ladder.switch_n_ohm:.9g}", f"drag_above {drag.above:.9g}",
              f"drag_below {drag.below:.9g}", f"tap_farad {drag.farad:.9g}", f"share_width {drag.width:.9g}",
              f"input_farad {input_farad:.9g}", f"noise_v {noise:.9g}", f"noise_seed {seed}",
              f"slope_fast {fast:.9g}", f"slope_slow {slow:.9g}", f"delay_slow_ns {slow_delay * 1e9:.9g}"]
@@ -494,21 +505,30 @@ def read_cells(netlist):
     for needed in ("core", "preamp", "strongarm", "srlatch", "bias", "clkdrv", "wires"):
         if needed not in cells:
             raise NetlistError(f"no .subckt {needed} in the sign-off netlist or circuits/")
-    return cells, "core" in given, core_lines, latch_lines
+
+    # a configuration without the core's layout gives the schematic core, built of the project's cells,
+    # where the drawn core's extraction holds its devices flat
+    drawn = "core" in given and not any(instance(line)[1] in cells for line in cells["core"][1]
+                                        if line.startswith("x"))
+    return cells, drawn, core_lines, latch_lines
 
 
 def model_parameters(folder, header, netlist, supply, cpu, noise=True):
     """Runs the block benches of one corner and sample, writes the model's parameter file and
     returns the figures of the transistor thresholds and the slice. Without noise the model's
     decisions are as silent as the transistors' in transient."""
-    # the core is the sign-off netlist's own once drawn, and the project's schematic until then
+    # benches/noise.py uses this module's deck helpers, so it is imported where it is needed
+    from noise import comparator_noise, slice_wiring
+
+    # the core is the sign-off netlist's own once drawn, and the project's schematic until then, whose
+    # slice takes the extraction's output wiring
     try:
         cells, drawn, core_lines, latch_lines = read_cells(netlist)
         ports = [bench_node(port) for port in cells["core"][0]]
         core = find_core(flatten(cells, "core", ports, "xcore"))
         load = preamp_load(cells)
         ck_wiring = net_capacitance(cells, "core", "ck")
-        wiring = max(output_wiring(cells, core, 32))
+        wiring = max(slice_wiring(cells, drawn, bench_node))
     except NetlistError as error:
         raise RunFailed(f"core netlist: {error}") from None
 
@@ -527,6 +547,7 @@ def model_parameters(folder, header, netlist, supply, cpu, noise=True):
     figures.update({
         "ladder_scale": ladder.scale,
         "ladder_switch_ohm": ladder.switch_ohm,
+        "ladder_switch_n_ohm": ladder.switch_n_ohm,
         "latch_worst_mv": float(np.max(np.abs(latch))) * 1e3,
         "latch_unresolved": unresolved,
         "common_mode_v": float(np.mean([crossing.common_mode for crossing in crossings])),
@@ -556,8 +577,6 @@ def model_parameters(folder, header, netlist, supply, cpu, noise=True):
         raise RunFailed(f"comparator delays: {error}") from None
     sigma = 0.0
     if noise:
-        # benches/noise.py uses this module's deck helpers, so it is imported where it is needed
-        from noise import comparator_noise
         _, sigma, cpu["noise"] = comparator_noise(folder, header, netlist, supply)
     seed = int(os.environ.get("SIGNOFF_SEED") or 0) + 1
     write_parameters(folder / "model_parameters.txt", ladder, drag, input_farad, sigma, seed,

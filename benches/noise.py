@@ -37,6 +37,8 @@ MAX_STEP = 5e-12
 # the 50 ohm sources are the bench's, not the macro's
 BENCH_GROUPS = ("rvin", "rrefp", "rrefn")
 SILENT_FAILS = ("loads", "ladder", "pair")
+# every port but the taps is a net of the deck, so any other would float
+LADDER_PORTS = {"vdda", "vssa", "refp", "refn", "pd"}
 OPERATING = ("tap_v", "input_v", "common_v", "latch_common_v", "offset_v", "tail_a", "pair_gm", "threshold_v",
              "latch_drain_v", "ck_v")
 
@@ -133,11 +135,16 @@ def device_groups(cells):
 def tap_capacitors(cells, taps):
     """Each tap's hold capacitor as the slice draws it."""
     _, ground, _, reference, *_ = cells["slice"][0]
-    found = [(model, parameters) for _, model, nodes, parameters in
+    found = [(nodes[:2], model, parameters) for _, model, nodes, parameters in
              (instance(line) for line in cells["slice"][1] if line.startswith("x"))
              if "cap" in model and set(nodes[:2]) == {reference, ground}]
-    return "\n".join(f"xtapcap{k}_{index} {tap} 0 {model} {' '.join(parameters)}"
-                     for k, tap in enumerate(taps, start=1) for index, (model, parameters) in enumerate(found))
+
+    # each plate keeps its side, since a stacked capacitor has its top plate on ground
+    def plates(nodes, tap):
+        return " ".join(tap if node == reference else "0" for node in nodes)
+
+    return "\n".join(f"xtapcap{k}_{index} {plates(nodes, tap)} {model} {' '.join(parameters)}"
+                     for k, tap in enumerate(taps, start=1) for index, (nodes, model, parameters) in enumerate(found))
 
 
 def slice_wiring(cells, drawn, bench_node):
@@ -163,8 +170,10 @@ def comparator_noise(folder, header, netlist, supply):
         ladder_ports = cells["ladder"][0]
         taps = [port for port in ladder_ports if port.startswith("tap")]
         tap = f"tap{SLICE}"
-        if tap not in taps or not {"refp", "refn", "pd"} <= set(ladder_ports):
-            raise NetlistError(f"ladder ports {ladder_ports[:4]}... lack {tap}, refp, refn or pd")
+        others = set(ladder_ports) - set(taps)
+        if tap not in taps or not {"refp", "refn", "pd"} <= others <= LADDER_PORTS:
+            raise NetlistError(f"ladder ports {sorted(others)} beside {len(taps)} taps: the deck needs {tap}, refp, "
+                               f"refn and pd, and drives only {', '.join(sorted(LADDER_PORTS))}")
         probe_text, threshold, ck_loads = probe_cell(cells)
         tail_current, pair_gm = preamp_probes(cells)
         groups = device_groups(cells)
@@ -175,7 +184,8 @@ def comparator_noise(folder, header, netlist, supply):
         raise model.RunFailed(f"netlist: {error}") from None
 
     values = {
-        "tap": tap, "ladder_ports": " ".join(ladder_ports), "tap_capacitors": capacitors,
+        "tap": tap, "ladder_ports": " ".join(model.bench_node(port) for port in ladder_ports),
+        "tap_capacitors": capacitors,
         "wiring_p": f"{wiring[0]:.6g}", "wiring_n": f"{wiring[1]:.6g}",
         "probe_cell": probe_text, "probe": PROBE, "threshold": threshold, "ck_loads": ck_loads,
         "ck_wiring": f"{ck_wiring:.6g}", "tail_current": tail_current, "pair_gm": pair_gm,

@@ -13,13 +13,18 @@ vpd pd_source 0 pwl(0 0 100n 0 100.1n {dvdd})
 
 .option klu
 .control
-save vvdda#branch
+save vvdda#branch vrefp#branch vrefn#branch
 * the bridges would lower trtol to 1
 set xtrtol=7
 tran 250p 400n 0 1n
 meas tran vdda_current avg i(vvdda) from=300n to=400n
 let idd_ua = -1e6 * vdda_current
-print idd_ua
+meas tran refp_current avg i(vrefp) from=300n to=400n
+meas tran refn_current avg i(vrefn) from=300n to=400n
+* reference current through the rest strings, into refp and out of refn
+let refp_ua = -1e6 * refp_current
+let refn_ua = 1e6 * refn_current
+print idd_ua refp_ua refn_ua
 rusage time
 .endc
 .end

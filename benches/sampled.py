@@ -14,8 +14,8 @@ def run_folder():
 
 
 def read_waves(path, columns):
-    """Time and the named columns of a wrdata file written with wr_singlescale."""
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    """Time and the named columns of a wrdata file written with wr_singlescale, which has no header."""
+    data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != columns + 1:
         raise SystemExit(f"{path}: {data.shape[1]} columns, not {columns + 1}")
     return data[:, 0], data[:, 1:]

@@ -15,10 +15,17 @@ xa4 outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=4
 xb4 outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * loads
-* 1.41 um x 82.6 um for 19.3 kohm: with the drawn wiring on each output (about 40 fF) a 28.9 kohm load
-* settled too slowly at ss_cold; with 1.5 times the tail current the gain stays near 7 at ff_hot
-xloadp vdda outp vssa sky130_fd_pr__res_high_po w=1.41 l=82.6
-xloadn vdda outn vssa sky130_fd_pr__res_high_po w=1.41 l=82.6
+* 1.41 um x 82.6 um for about 19.3 kohm: with the drawn wiring on each output (about 40 fF) a 28.9 kohm
+* load settled too slowly at ss_cold; with 1.5 times the tail current the gain stays near 7 at ff_hot.
+* four segments in series as drawn, each with its own end terms, which make 20.0 kohm in all
+xloadp1 vdda loadp1 vssa sky130_fd_pr__res_high_po w=1.41 l=20.65
+xloadp2 loadp1 loadp2 vssa sky130_fd_pr__res_high_po w=1.41 l=20.65
+xloadp3 loadp2 loadp3 vssa sky130_fd_pr__res_high_po w=1.41 l=20.65
+xloadp4 loadp3 outp vssa sky130_fd_pr__res_high_po w=1.41 l=20.65
+xloadn1 vdda loadn1 vssa sky130_fd_pr__res_high_po w=1.41 l=20.65
+xloadn2 loadn1 loadn2 vssa sky130_fd_pr__res_high_po w=1.41 l=20.65
+xloadn3 loadn2 loadn3 vssa sky130_fd_pr__res_high_po w=1.41 l=20.65
+xloadn4 loadn3 outn vssa sky130_fd_pr__res_high_po w=1.41 l=20.65
 
 * tail
 * 18 um / 1 um, 0.45 of the 40 um / 1 um bias diode, so 45 uA from its 100 uA, which keeps the output

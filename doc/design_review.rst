@@ -43,13 +43,13 @@ First review
    * - R6
      - A beta multiplier that never starts leaves every latch holding, so wake and start-up benches that compare with their own final value read near zero and pass.
      - serious
-     - The wake bench requires ten conversions at a known code first and prints the whole run if the code never settles; the start-up bench prints the whole run if the tail-line current ends under half its design value.
+     - The wake bench starts in power-down, where every StrongARM is in reset and every SR latch holds the same state, so a converter that never converts again reads code 0 or 63, never code 32, and it prints the whole run if the code never settles. It fails if nbias never reaches its final value after release. The start-up bench prints the whole run if the tail-line current ends under half its design value.
      - wake_settle, bias_startup, and the planted fault ``tests/faults/startup_injector_open.patch``, which must fail bias_startup.
    * - R7
      - An nfet ladder switch at refn is barely on at ss_cold, and the supply ripple on its gate swings its resistance by -40 to +95%.
      - serious
-     - pfet_01v8 switch at refp, gate on pd (at vssa when active), n-well at its source, W 480 L 0.15.
-     - ``benches/blocks/ladder_dc.sp`` (switch resistance and span, README) and ripple_shift at ss_cold.
+     - pfet_01v8 switch at refp, gate on pd (at vssa when active), n-well at its source, W 480 L 0.15. The refn switch that came with the ladder's rest at mid-scale is an nfet_01v8_lvt of W 480 L 0.15 (4.3 ohm at tt), whose resistance sets a smaller share of the ladder's current than the refp switch's.
+     - ``benches/blocks/ladder_dc.sp`` (both switches' resistance and the span) and ripple_shift at every corner.
    * - R8
      - Faults rerun their rows at every corner and sample, so a fault on a ramp or a ten-sample model row would take CI to 45 to 75 minutes.
      - moderate
@@ -76,8 +76,8 @@ Second review
    * - S1
      - After ten conversions at code 32 the SR latches hold that pattern through power-down. A clock gate that never restarts would still give code 32 after release, so the wake bench passes a converter that no longer converts.
      - serious
-     - The ten conversions before power-down are at the centre of code 5 and must read 5. The input moves to the centre of code 32 while pd is high.
-     - wake_settle at every corner (``benches/wake.sp``).
+     - The sign-off wake bench now starts from the operating point with pd high, in which every slice's latch holds the same state, so a clock that never restarts reads 0 or 63. The project's wake runs at codes 5, 32 and 58 (``benches/wake.toml``) keep ten conversions at a far code before power-down, which must read that code.
+     - wake_settle at every corner (``benches/wake.sp``) and the project's wake runs (doc/wake.rst).
    * - S2
      - With the ripple edges midway between samples only the static supply shift is measured, while an edge 1 to 3 ns before a sample couples some millivolts through the preamp gate-drain capacitance into the ladder and the input.
      - serious
@@ -145,7 +145,7 @@ The converter as signed off with its drawn core and model was read again on its 
      - The wake bench releases pd 200 ns after it rises, before the taps with their 5 pF have fallen to refn. From a 2 us power-down at ss_cold every code was right only 480 ns after release with the input at the centre of code 32, and with mismatch the settling reached 555 ns.
      - serious
      - The ladder rests at mid-scale in power-down, and the wake bench starts from a settled power-down at each corner's centre of code 32, repeated at codes 5 and 58.
-     - Open, with the wake's redesign: wake_settle still releases pd after 200 ns.
+     - wake_settle at every corner from the operating point with pd high (the state after a power-down of 1 ms or more), and the project's wake runs at codes 5, 32 and 58 from a power-down of 2 us at three corners (doc/wake.rst), with the taps' spread at release. The refn switch, the rest strings and a second tap capacitor are drawn in ``layout/core.tcl``.
    * - E2
      - The model's parameter benches fed the tail line from a bench 100 uA and clocked the slice from an ideal pulse, so every model parameter came from another operating point than the converter's (34.8 to 66.6 uA a tail from the bias block against 43.5 to 44.6 uA).
      - serious
@@ -203,7 +203,7 @@ Review of the plan for the wake, the model's parameters and the drawn macro
      - The wake budget's parts add to 270 ns, not 250, and the tails turning on kick the taps, which recover through the ladder's slowest odd mode.
      - moderate
      - A wake budget of about 300 ns at ss_cold, counted from the tails turning on, and the taps' mean error printed at that moment.
-     - Open, with the wake's redesign.
+     - The wake bench and the project's wake runs print the taps' mean error when nbias reaches 90% of its final value (wake_settle at three corners, doc/wake.rst).
    * - F4
      - A fast ramp drags tap 32 by about 3 mV before vin reaches it, which reads as about 110 ps of lag, and the model adds the drag again through its tap modes.
      - moderate

@@ -332,3 +332,18 @@ StrongARM integration time at ss_cold
 -------------------------------------
 
 The noise bench takes the StrongARM's integration time as the time from ck's rise until its outputs have fallen by a pfet threshold. At ss_cold the balanced outputs settle at 0.645 V of 1.62 V and never fall by the threshold of 1.02 V, so the first run stopped (``signoff sim signoff/agamo.toml noise --corner ss_cold``). The fall is now the smaller of the threshold and half the supply. The StrongARM adds 3 to 4% to the comparator's noise, so the choice moves the total little. The time was then read from the mean of the two outputs, and under a mismatch draw the StrongARM decides: one output falls to ground and the other recovers to the supply, so the mean stopped at half the supply and the model bench failed at tt samples 3 and 5 (``make test`` on the working tree before commit 951776d). The time is now read from the lower output, which falls with the mean while the latch integrates.
+
+Ladder recovery from a settled power-down
+-----------------------------------------
+
+In power-down the pfet at refp opened and every tap, with its 5 pF, fell to refn. The wake bench released pd after only 200 ns, before the taps had fallen, and gave 380 to 455 ns. With pd held 2 us the extracted core settled 405, 480 and 355 ns after release at tt, ss_cold and ff_hot, and 480 to 555 ns at ss_cold under mismatch seeds 21 to 24 (the wake deck of commit 72841bf), because the mid-scale taps came back 0.25 V through the ladder's slowest mode. The ladder now rests at mid-scale: an nfet_01v8_lvt switch opens the refn end as well, and two res_high_po strings of about 270 kohm bridge the two switches, so every tap rests within 2 mV of tap 32's voltage and only the even modes recover at release. The wake bench starts from the operating point with pd high and gives 169.9, 144.9 and 169.9 ns (``signoff sim signoff/agamo.toml wake --corner tt,ss_cold,ff_hot``, extracted core, one 5 pF capacitor a tap).
+
+Refn switch device
+------------------
+
+The refn switch sees 0.8 V on its source. An nfet_01v8 of W 100 L 0.15 measured 756 ohm at ss, -20 C and 1.62 V on its gate, and a pfet_01v8_lvt of W 100 L 0.35 with its gate at vssa 213 ohm, against 119 ohm for an nfet_01v8_lvt of the same width (operating points of the kit's models, body at vssa). The switch is an nfet_01v8_lvt of W 480 in 48 fingers, 4.3 ohm at tt (``benches/blocks/ladder_dc.sp``) and about 25 ohm at ss_cold.
+
+Stacked tap capacitor
+---------------------
+
+The first drawing of the second MIM capacitor over the first failed LVS with every tap on vssa, because its metal4 plate, with the kit's contact strip on its right, covered the first capacitor's bottom-plate strip on metal4. Turned by 180 degrees it passed LVS, but Magic's rule cap2m.8 refused it where the second capacitor's edge crossed the first one's contact array. The first capacitor now has its contacts on the left fifth of its plate and the second (11 um wide) lies to their right with its own contacts on its right side. Its top plate on metal5 first missed the strap that takes it down to vssa by 0.17 um, since the generator places the contacts of the turned cell elsewhere than its width suggested, so the strap is now placed from the contacts' measured position.

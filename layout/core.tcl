@@ -24,6 +24,12 @@ set ladder_l 3.9
 set switch_w 480
 set switch_l 0.15
 set switch_nf 48
+set rest_w 0.35
+set rest_l 40
+set rest_segments 6
+set inverter_n_w 1
+set inverter_p_w 2
+set inverter_l 0.15
 
 # tap capacitor of circuits/slice.sp, drawn only where the slice has one
 proc slice_capacitor {} {
@@ -38,6 +44,20 @@ proc slice_capacitor {} {
     return {0 0}
 }
 lassign [slice_capacitor] tap_cap_w tap_cap_l
+
+# the second tap capacitor, stacked on the first, with its bottom plate on the tap
+proc stacked_capacitor {} {
+    set file [open ../../circuits/slice.sp]
+    set text [read $file]
+    close $file
+    foreach line [split $text \n] {
+        if {[regexp {^xtapcap2\s+vssa\s+vref\s+sky130_fd_pr__cap_mim_m3_2\s+w=([0-9.]+)\s+l=([0-9.]+)} $line -> w l]} {
+            return [list $w $l]
+        }
+    }
+    return {0 0}
+}
+lassign [stacked_capacitor] stacked_cap_w stacked_cap_l
 
 # floorplan
 # the tap capacitor's bottom plate carries the kit's contact strip on one side and must stay
@@ -88,6 +108,14 @@ proc via4 {x y} {
     box [um [expr {$x - 0.6}]] [um [expr {$y - 0.6}]] [um [expr {$x + 0.6}]] [um [expr {$y + 0.6}]]
     sky130::via4_draw
     rect m5 [expr {$x - 1.05}] [expr {$y - 1.05}] [expr {$x + 1.05}] [expr {$y + 1.05}]
+}
+
+# first metal up to the fourth at one point
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+    rect m3 [expr {$x - 0.15}] [expr {$y - 0.45}] [expr {$x + 0.15}] [expr {$y + 0.45}]
+    via3 $x $y
 }
 
 proc edit_cell {name} {
@@ -184,24 +212,27 @@ proc resistor {type w l nx} {
     return $name
 }
 
-proc capacitor {w l} {
+proc capacitor {w l {kind 1}} {
     global geometry current
-    set name [string map {. p} "cap_mim_m3_1_w${w}_l${l}"]
+    set name [string map {. p} "cap_mim_m3_${kind}_w${w}_l${l}"]
     if {[info exists geometry($name)]} {
         return $name
     }
     set previous $current
     edit_cell $name
     box values 0 0 0 0
-    set parameters [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-        [list w $w l $l bconnect 0 tconnect 1]]
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw $parameters
-    set plate [measure metal3]
-    set top [measure mimcap]
+    set parameters [dict merge [sky130::sky130_fd_pr__cap_mim_m3_${kind}_defaults] \
+        [list w $w l $l bconnect 0 tconnect 1 ccov [expr {$kind == 1 ? "+20" : "+40"}]]]
+    sky130::sky130_fd_pr__cap_mim_m3_${kind}_draw $parameters
+    set plate [measure [expr {$kind == 1 ? "metal3" : "metal4"}]]
+    set top [measure [expr {$kind == 1 ? "mimcap" : "mimcap2"}]]
+    set contacts [measure [expr {$kind == 1 ? "mimcc" : "mim2cc"}]]
     save $name
     edit_cell $previous
     set geometry($name) [dict create low [lindex $plate 1] high [lindex $plate 3] \
-        middle [expr {([lindex $top 0] + [lindex $top 2]) / 2.0}]]
+        middle [expr {([lindex $top 0] + [lindex $top 2]) / 2.0}] \
+        centre_y [expr {([lindex $top 1] + [lindex $top 3]) / 2.0}] top_high [lindex $top 3] \
+        contacts [expr {([lindex $contacts 0] + [lindex $contacts 2]) / 2.0}]]
     return $name
 }
 
@@ -408,7 +439,7 @@ proc draw_unit {cell is_dummy} {
     global pair_w pair_l load_w load_l load_segments tail_w tail_l
     global sa_tail_w sa_tail_l sa_in_w sa_in_l sa_latch_w sa_latch_l sa_reset_w sa_reset_l
     global sr_w sr_l ladder_w ladder_l ladder_y ladder_x unit_height spine_width_half tap_y
-    global tap_cap_w tap_cap_l
+    global tap_cap_w tap_cap_l stacked_cap_w stacked_cap_l
 
     set dummy $is_dummy
     set terminals {}
@@ -614,6 +645,27 @@ proc draw_unit {cell is_dummy} {
         rect m4 [expr {$tap_x - 0.3}] $via_y [expr {$tap_x + 0.3}] [expr {$plate_low + 1.0}]
         column_point vssa [expr {$plate_low + 0.5}]
         set unit_height [expr {$cap_y + [dict get $g high] + 0.6}]
+
+        # second capacitor over the first, turned so that its plate's contact strip lies on the left,
+        # clear of the first's bottom-plate strip, and with its contacts on the right, since the two
+        # kinds of mim contact must not cross; its top plate goes down to the first's bottom plate
+        # beyond the top edge
+        if {$stacked_cap_w > 0} {
+            set second [capacitor $stacked_cap_w $stacked_cap_l 2]
+            set g2 $geometry($second)
+            set centre_y [expr {$cap_y + [dict get $g centre_y]}]
+            set second_x [expr {$centre + 0.48}]
+            place $second $second_x [expr {$centre_y + [dict get $g2 centre_y]}] 180
+            set plate_top [expr {$cap_y + [dict get $g high]}]
+            set cap_top [expr {$centre_y + [dict get $g2 top_high]}]
+            set drop_x [expr {$second_x - [dict get $g2 contacts]}]
+            set drop_y [expr {max($plate_top, $cap_top) + 2.6}]
+            rect m3 [expr {$drop_x - 1.0}] [expr {$plate_top - 0.5}] [expr {$drop_x + 1.0}] [expr {$drop_y + 0.8}]
+            via3 $drop_x $drop_y
+            via4 $drop_x $drop_y
+            rect m5 [expr {$drop_x - 1.05}] [expr {$cap_top - 1.0}] [expr {$drop_x + 1.05}] [expr {$drop_y + 1.05}]
+            set unit_height [expr {$drop_y + 1.05 + 0.6}]
+        }
     }
 
     # spine contacts
@@ -625,6 +677,8 @@ proc draw_unit {cell is_dummy} {
         column_point vssa [expr {[tcl::mathop::+ {*}$spines($rail)] / 2.0}]
     }
     route_unit
+    global unit_tops
+    set unit_tops($cell) $unit_height
     set rails {vdda}
     if {!$dummy} {
         lappend rails nbias vin
@@ -647,6 +701,33 @@ proc draw_unit {cell is_dummy} {
 set spine_width_half [expr {$spine_width / 2.0}]
 draw_unit unit 0
 draw_unit unit_dummy 1
+
+# rest string of six segments in series, both ends at the low heads; the low heads' middle is at
+# y, strip a (the first) at x, and the strips go right
+proc rest_string {x y} {
+    global geometry rest_w rest_l rest_segments
+    set name [resistor res_high_po_0p35 $rest_w $rest_l $rest_segments]
+    set g $geometry($name)
+    set segments [dict get $g segments]
+    set head [dict get $g head]
+    set ry [expr {$y - ([dict get $g bottom] - $head) / 2.0}]
+    set rx [expr {$x - [lindex $segments 0]}]
+    place $name $rx $ry
+    set xs {}
+    foreach segment $segments {
+        lappend xs [expr {$rx + $segment}]
+    }
+    for {set j 0} {$j + 1 < [llength $xs]} {incr j} {
+        set a [lindex $xs $j]
+        set b [lindex $xs [expr {$j + 1}]]
+        if {$j % 2 == 0} {
+            rect m1 $a [expr {$ry + $head + 0.1}] $b [expr {$ry + [dict get $g top]}]
+        } else {
+            rect m1 $a [expr {$ry + [dict get $g bottom]}] $b [expr {$ry - $head - 0.1}]
+        }
+    }
+    return [list [lindex $xs 0] [lindex $xs end]]
+}
 
 # refp end: the 64th ladder unit and the power-down switch
 proc draw_end {} {
@@ -702,12 +783,140 @@ proc draw_end {} {
         rect m1 [expr {$x - 0.145}] [expr {$low + 0.19}] [expr {$x + 0.145}] [expr {$high - 0.19}]
         via1 $x $refp_y
     }
+
+    # rest string from the ladder's top to refp
+    lassign [rest_string [expr {$tx + 3.0}] $top_y] first_segment last_segment
+    via1 $first_segment $top_y
+    rect m2 $last [expr {$top_y - 0.3}] [expr {$first_segment + 0.13}] [expr {$top_y + 0.3}]
+    rect m1 [expr {$last_segment - 0.13}] $top_y [expr {$last_segment + 0.13}] $refp_y
+    via1 $last_segment $refp_y
+    set right [expr {$last_segment + 2.0}]
     rect m2 [expr {$left_tap - 0.13}] [expr {$refp_y - 0.3}] $right [expr {$refp_y + 0.3}]
+
+    # pd up to the wire along the top
+    global pd_riser_x
+    set pd_riser_x [expr {$link + 0.5}]
+    via1 $pd_riser_x $pad_top
+    via2 $pd_riser_x $pad_top
     set end_width [expr {$right + 1.0}]
     save ladder_end
     return [list $refp_y $pad_top [expr {$link - 0.15}] $right]
 }
+
+# refn end: the switch that opens the ladder's bottom, its gate inverter and the second rest string
+proc draw_start {} {
+    global geometry ladder_y switch_w switch_l switch_nf spines start_width
+    global inverter_n_w inverter_p_w inverter_l pd_drop_x
+    edit_cell ladder_start
+    set finger_w [expr {double($switch_w) / $switch_nf}]
+    set switch [device nfet_01v8_lvt $finger_w $switch_l $switch_nf 1 0]
+    set g $geometry($switch)
+    set strips [dict get $g strips]
+    set first 7.0
+    set sx [expr {$first - [lindex $strips 0]}]
+    set sy [expr {$ladder_y - ([dict get $g low] + [dict get $g high]) / 2.0}]
+    place $switch $sx $sy
+    set last [expr {$sx + [lindex $strips end]}]
+    set low [expr {$sy + [dict get $g low]}]
+    set high [expr {$sy + [dict get $g high]}]
+    set bottom_y [expr {$ladder_y + 1.5}]
+    set refn_y [expr {$ladder_y - 2.0}]
+
+    # drain to the ladder's bottom, source to refn
+    set j 0
+    foreach strip $strips {
+        via1 [expr {$sx + $strip}] [expr {$j % 2 ? $refn_y : $bottom_y}]
+        incr j
+    }
+    rect m2 [expr {$first - 0.13}] [expr {$bottom_y - 0.3}] $start_width [expr {$bottom_y + 0.3}]
+
+    # gate rails at both ends of the fingers
+    set link [expr {$first - 1.6}]
+    set pad_top [expr {$sy + [dict get $g gate_high]}]
+    set pad_bottom [expr {$sy + [dict get $g gate_low]}]
+    foreach pad [list $pad_top $pad_bottom] {
+        rect m1 [expr {$link - 0.15}] [expr {$pad - 0.115}] $last [expr {$pad + 0.115}]
+    }
+    rect m1 [expr {$link - 0.15}] $pad_bottom [expr {$link + 0.15}] $pad_top
+
+    # substrate taps at each end of the fingers, to the vssa spine below
+    set left_tap [expr {$first - 0.8}]
+    set right_tap [expr {$last + 1.0}]
+    set strap_y [expr {$ladder_y + 3.4}]
+    foreach x [list $left_tap $right_tap] {
+        rect psd [expr {$x - 0.25}] $low [expr {$x + 0.25}] $high
+        rect psc [expr {$x - 0.085}] [expr {$low + 0.25}] [expr {$x + 0.085}] [expr {$high - 0.25}]
+        rect li [expr {$x - 0.085}] [expr {$low + 0.17}] [expr {$x + 0.085}] [expr {$high - 0.17}]
+        rect viali [expr {$x - 0.085}] [expr {$low + 0.25}] [expr {$x + 0.085}] [expr {$high - 0.25}]
+        rect m1 [expr {$x - 0.145}] [expr {$low + 0.19}] [expr {$x + 0.145}] [expr {$high - 0.19}]
+        via1 $x $strap_y
+    }
+    rect m2 [expr {$left_tap - 0.13}] [expr {$strap_y - 0.3}] [expr {$right_tap + 0.13}] [expr {$strap_y + 0.3}]
+    set vssa_y [expr {[lindex $spines(vssa_top) 1] - 0.7}]
+    rect m1 [expr {$right_tap - 0.145}] $vssa_y [expr {$right_tap + 0.145}] [expr {$low + 0.5}]
+    stack $right_tap $vssa_y
+
+    # rest string from refn to the ladder's bottom
+    lassign [rest_string [expr {$right_tap + 2.5}] $refn_y] first_segment last_segment
+    via1 $first_segment $refn_y
+    rect m2 [expr {$sx + [lindex $strips 1] - 0.13}] [expr {$refn_y - 0.3}] [expr {$first_segment + 0.13}] \
+        [expr {$refn_y + 0.3}]
+    rect m1 [expr {$last_segment - 0.13}] $refn_y [expr {$last_segment + 0.13}] $bottom_y
+    via1 $last_segment $bottom_y
+
+    # gate inverter, the pfet on the vdda spine and the nfet on the vssa spine
+    set xi 2.5
+    set supply_x [expr {$xi - 1.5}]
+    set drain_x [expr {$xi + 1.2}]
+    set pads {}
+    foreach type {pfet_01v8 nfet_01v8} w [list $inverter_p_w $inverter_n_w] \
+        rail [list vdda vssa_top] {
+        set name [device $type $w $inverter_l 1 1 0]
+        set gi $geometry($name)
+        lassign $spines($rail) rail_low rail_high
+        set middle [expr {($rail_low + $rail_high) / 2.0}]
+        set iy [expr {$middle - ([dict get $gi low] + [dict get $gi high]) / 2.0}]
+        place $name $xi $iy
+        lassign [dict get $gi strips] source_x drain_strip
+        set source_x [expr {$xi + $source_x}]
+        set drain_strip [expr {$xi + $drain_strip}]
+        rect m1 $supply_x [expr {$middle - 0.13}] $source_x [expr {$middle + 0.13}]
+        rect m1 $drain_strip [expr {$middle - 0.13}] [expr {$drain_x + 0.13}] [expr {$middle + 0.13}]
+        via1 $drain_x $middle
+        set pad [expr {$iy + [dict get $gi gate_high]}]
+        set pad_via [expr {$pad + 0.45}]
+        rect m1 [expr {$xi - 0.13}] [expr {$pad - 0.1}] [expr {$xi + 0.13}] $pad_via
+        via1 $xi $pad_via
+        via2 $xi $pad_via
+        lappend pads $pad_via
+        set low_i [expr {$iy + [dict get $gi low]}]
+        set high_i [expr {$iy + [dict get $gi high]}]
+        set kind [expr {$type eq "pfet_01v8" ? "n" : "p"}]
+        rect ${kind}sd [expr {$supply_x - 0.25}] $low_i [expr {$supply_x + 0.25}] $high_i
+        rect ${kind}sc [expr {$supply_x - 0.085}] [expr {$low_i + 0.25}] [expr {$supply_x + 0.085}] [expr {$high_i - 0.25}]
+        rect li [expr {$supply_x - 0.085}] [expr {$low_i + 0.17}] [expr {$supply_x + 0.085}] [expr {$high_i - 0.17}]
+        rect viali [expr {$supply_x - 0.085}] [expr {$low_i + 0.25}] [expr {$supply_x + 0.085}] [expr {$high_i - 0.25}]
+        rect m1 [expr {$supply_x - 0.145}] [expr {$low_i + 0.19}] [expr {$supply_x + 0.145}] [expr {$high_i - 0.19}]
+        if {$type eq "pfet_01v8"} {
+            rect nwell [expr {$supply_x - 0.8}] [expr {$low_i - 0.6}] [expr {$drain_strip + 0.8}] [expr {$pad + 0.6}]
+            set pdb_low $middle
+        }
+        stack $supply_x $middle
+    }
+    rect m2 [expr {$drain_x - 0.13}] $pdb_low [expr {$drain_x + 0.13}] [expr {$pad_bottom + 0.13}]
+    rect m2 [expr {$drain_x - 0.13}] [expr {$pad_bottom - 0.13}] [expr {$link + 0.13}] [expr {$pad_bottom + 0.13}]
+    via1 $link $pad_bottom
+    set pd_drop_x $xi
+    rect m3 [expr {$xi - 0.15}] [lindex $pads 0] [expr {$xi + 0.15}] [lindex $pads 1]
+    save ladder_start
+    return [list $refn_y [expr {$sx + [lindex $strips 1]}] [lindex $pads 1]]
+}
 lassign [draw_end] end_refp_y end_pad end_pad_x end_refp_x
+set start_width 0
+set finger [device nfet_01v8_lvt [expr {double($switch_w) / $switch_nf}] $switch_l $switch_nf 1 0]
+set start_strips [dict get $geometry($finger) strips]
+set start_width [expr {7.0 + [lindex $start_strips end] - [lindex $start_strips 0] + 1.0 + 2.5 + 4.15 + 2.0}]
+lassign [draw_start] start_refn_y start_refn_x start_pad
 
 # top cell
 edit_cell core
@@ -719,6 +928,8 @@ place unit_dummy [expr {($units + 1) * $pitch}] 0
 set end_x [expr {($units + 2) * $pitch}]
 place ladder_end $end_x 0
 set row_end [expr {$end_x + $end_width}]
+set row_start [expr {-$start_width}]
+place ladder_start $row_start 0
 
 # spines and rails along the row
 # ck is on metal5 with no metal4 below, which keeps its wiring load low
@@ -726,9 +937,9 @@ foreach rail [array names spines] {
     lassign $spines($rail) low high
     if {$rail eq "ck"} {
         set middle_y [expr {($low + $high) / 2.0}]
-        rect m5 0 [expr {$middle_y - $clock_width / 2.0}] $row_end [expr {$middle_y + $clock_width / 2.0}]
+        rect m5 $row_start [expr {$middle_y - $clock_width / 2.0}] $row_end [expr {$middle_y + $clock_width / 2.0}]
     } else {
-        rect m4 0 $low $row_end $high
+        rect m4 $row_start $low $row_end $high
     }
 }
 
@@ -742,11 +953,21 @@ for {set k 1} {$k <= $units} {incr k} {
 # ladder ends
 set jumper_y [expr {$ladder_y + 1.5}]
 via1 [expr {$pitch + 0.6}] $jumper_y
-rect m2 0.6 [expr {$jumper_y - 0.3}] [expr {$pitch + 0.73}] [expr {$jumper_y + 0.3}]
+rect m2 -0.1 [expr {$jumper_y - 0.3}] [expr {$pitch + 0.73}] [expr {$jumper_y + 0.3}]
 via1 [expr {($units + 1) * $pitch - 0.6}] $jumper_y
 via1 [expr {$end_x + 5.0 - $ladder_l / 2.0 - 1.2}] $jumper_y
 rect m2 [expr {($units + 1) * $pitch - 0.73}] [expr {$jumper_y - 0.3}] \
     [expr {$end_x + 5.0 - $ladder_l / 2.0 - 1.07}] [expr {$jumper_y + 0.3}]
+
+# pd along the top edge to the refn end
+set top_wire_y [expr {$unit_tops(unit) + 0.6}]
+set pd_right [expr {$end_x + $pd_riser_x}]
+set pd_left [expr {$row_start + $pd_drop_x}]
+rect m3 [expr {$pd_right - 0.15}] $end_pad [expr {$pd_right + 0.15}] $top_wire_y
+rect m3 [expr {$pd_left - 0.15}] $start_pad [expr {$pd_left + 0.15}] $top_wire_y
+via2 $pd_right $top_wire_y
+via2 $pd_left $top_wire_y
+rect m2 [expr {$pd_left - 0.2}] [expr {$top_wire_y - 0.2}] [expr {$pd_right + 0.2}] [expr {$top_wire_y + 0.2}]
 
 # ports, in the order of circuits/core.sp
 proc pin {name layer x1 y1 x2 y2 index} {
@@ -755,7 +976,7 @@ proc pin {name layer x1 y1 x2 y2 index} {
     label $name c $layer
     port $name make $index
 }
-set middle [expr {$row_end / 2.0}]
+set middle [expr {($row_start + $row_end) / 2.0}]
 proc spine_pin {name rail index} {
     global spines middle
     lassign $spines($rail) low high
@@ -766,7 +987,8 @@ spine_pin vssa vssa_top 2
 spine_pin vin vin 3
 pin refp m2 [expr {$end_x + $end_refp_x - 1.0}] [expr {$end_refp_y - 0.3}] \
     [expr {$end_x + $end_refp_x}] [expr {$end_refp_y + 0.3}] 4
-pin refn m2 0.6 [expr {$jumper_y - 0.3}] 1.6 [expr {$jumper_y + 0.3}] 5
+pin refn m2 [expr {$row_start + $start_refn_x - 0.13}] [expr {$start_refn_y - 0.3}] \
+    [expr {$row_start + $start_refn_x + 0.87}] [expr {$start_refn_y + 0.3}] 5
 pin pd m1 [expr {$end_x + $end_pad_x}] [expr {$end_pad - 0.115}] \
     [expr {$end_x + $end_pad_x + 1.0}] [expr {$end_pad + 0.115}] 6
 spine_pin nbias nbias 7

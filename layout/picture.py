@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Pictures of the drawn core: the whole row, and its left end (the refn dummy and the first four units)."""
+"""Pictures of the drawn core: the whole row, and its left end (the refn switch, its rest string, the refn dummy and the first two units)."""
 
 import struct
 import sys
@@ -11,8 +11,8 @@ import klayout.lay as lay
 
 LAYER_PROPERTIES = "/opt/pdk/sky130A/libs.tech/klayout/tech/sky130A.lyp"
 # (window in um, picture size in pixels) of each picture
-WHOLE = ((-5.0, -5.0, 1290.0, 305.0), (1400, 340))
-LEFT_END = ((0.0, -2.0, 97.0, 302.0), (560, 1440))
+WHOLE = ((-50.0, -5.0, 1295.0, 305.0), (1400, 330))
+LEFT_END = ((-46.0, -2.0, 51.0, 302.0), (560, 1440))
 
 
 def add_text_chunk(path, key, text):

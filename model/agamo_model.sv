@@ -30,6 +30,7 @@ module agamo_model #(
 
     real scale;
     real switch_ohm;
+    real switch_n_ohm;
     real current;
     real tap [1:SLICES];
     real offset [1:SLICES];
@@ -82,26 +83,28 @@ module agamo_model #(
             $fatal(1, "model: %0s: no resistance scale on line 1", PARAMETERS);
         if ($fscanf(file, "%s %f", word, switch_ohm) != 2 || word != "switch_ohm" || !(switch_ohm >= 0.0 && switch_ohm < 1000.0))
             $fatal(1, "model: %0s: no switch resistance on line 2", PARAMETERS);
+        if ($fscanf(file, "%s %f", word, switch_n_ohm) != 2 || word != "switch_n_ohm" || !(switch_n_ohm >= 0.0 && switch_n_ohm < 1000.0))
+            $fatal(1, "model: %0s: no refn switch resistance on line 3", PARAMETERS);
         if ($fscanf(file, "%s %f", word, drag_above) != 2 || word != "drag_above" || !(drag_above >= 0.0 && drag_above < 0.5))
-            $fatal(1, "model: %0s: no drag above the tap on line 3", PARAMETERS);
+            $fatal(1, "model: %0s: no drag above the tap on line 4", PARAMETERS);
         if ($fscanf(file, "%s %f", word, drag_below) != 2 || word != "drag_below" || !(drag_below >= 0.0 && drag_below < 0.5))
-            $fatal(1, "model: %0s: no drag below the tap on line 4", PARAMETERS);
+            $fatal(1, "model: %0s: no drag below the tap on line 5", PARAMETERS);
         if ($fscanf(file, "%s %f", word, tap_farad) != 2 || word != "tap_farad" || !(tap_farad > 1e-13 && tap_farad < 1e-10))
-            $fatal(1, "model: %0s: no tap capacitance on line 5", PARAMETERS);
+            $fatal(1, "model: %0s: no tap capacitance on line 6", PARAMETERS);
         if ($fscanf(file, "%s %f", word, share_width) != 2 || word != "share_width" || !(share_width > 1e-4 && share_width < 0.5))
-            $fatal(1, "model: %0s: no share width on line 6", PARAMETERS);
+            $fatal(1, "model: %0s: no share width on line 7", PARAMETERS);
         if ($fscanf(file, "%s %f", word, input_farad) != 2 || word != "input_farad" || !(input_farad >= 0.0 && input_farad < 1e-10))
-            $fatal(1, "model: %0s: no input capacitance on line 7", PARAMETERS);
+            $fatal(1, "model: %0s: no input capacitance on line 8", PARAMETERS);
         if ($fscanf(file, "%s %f", word, noise_v) != 2 || word != "noise_v" || !(noise_v >= 0.0 && noise_v < 0.01))
-            $fatal(1, "model: %0s: no comparator noise on line 8", PARAMETERS);
+            $fatal(1, "model: %0s: no comparator noise on line 9", PARAMETERS);
         if ($fscanf(file, "%s %d", word, noise_state) != 2 || word != "noise_seed")
-            $fatal(1, "model: %0s: no noise seed on line 9", PARAMETERS);
+            $fatal(1, "model: %0s: no noise seed on line 10", PARAMETERS);
         if ($fscanf(file, "%s %f", word, slope_fast) != 2 || word != "slope_fast" || !(slope_fast > 0.0 && slope_fast < 1.0))
-            $fatal(1, "model: %0s: no fast slope on line 10", PARAMETERS);
+            $fatal(1, "model: %0s: no fast slope on line 11", PARAMETERS);
         if ($fscanf(file, "%s %f", word, slope_slow) != 2 || word != "slope_slow" || !(slope_slow > 0.0 && slope_slow < slope_fast))
-            $fatal(1, "model: %0s: no slow slope on line 11", PARAMETERS);
+            $fatal(1, "model: %0s: no slow slope on line 12", PARAMETERS);
         if ($fscanf(file, "%s %f", word, delay_slow) != 2 || word != "delay_slow_ns" || !(delay_slow > -2.0 && delay_slow < 2.0))
-            $fatal(1, "model: %0s: no delay at the slow slope on line 12", PARAMETERS);
+            $fatal(1, "model: %0s: no delay at the slow slope on line 13", PARAMETERS);
         for (int k = 1; k <= SLICES; k++) begin
             count = $fscanf(file, "%d %f %f %f", slice, offset_value, hysteresis_value, delay_value);
             if (count != 4 || slice != k)
@@ -119,17 +122,17 @@ module agamo_model #(
 
         input_tau = INPUT_OHM * input_farad * 1e9;
 
-        // ladder between the two 50 ohm sources, switch at the refp end
-        current = (REFP - REFN) / (UNITS * scale * UNIT_OHM + 2 * SOURCE_OHM + switch_ohm);
+        // ladder between the two 50 ohm sources, a switch at each end
+        current = (REFP - REFN) / (UNITS * scale * UNIT_OHM + 2 * SOURCE_OHM + switch_ohm + switch_n_ohm);
         for (int k = 1; k <= SLICES; k++)
-            tap[k] = REFN + current * (SOURCE_OHM + k * scale * UNIT_OHM);
+            tap[k] = REFN + current * (SOURCE_OHM + switch_n_ohm + k * scale * UNIT_OHM);
 
         // the ladder's modes as a line between the references, time constants in ns
         begin
             real unit, bottom, length, norm, share, value;
             real projection [1:SLICES][MODES];
             unit = scale * UNIT_OHM;
-            bottom = SOURCE_OHM / unit;
+            bottom = (SOURCE_OHM + switch_n_ohm) / unit;
             length = UNITS + bottom + (SOURCE_OHM + switch_ohm) / unit;
             for (int m = 0; m < MODES; m++) begin
                 norm = 0.0;

@@ -5,6 +5,10 @@ import sys
 from pathlib import Path
 
 SLICES = 63
+# the rest strings, as drawn by layout/core.tcl
+REST_SEGMENTS = 6
+REST_WIDTH = 0.35
+REST_LENGTH = 40
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
 BENCHES = ROOT / "benches"
@@ -20,18 +24,36 @@ def outputs():
 
 
 def ladder():
-    lines = [STAMP, f".subckt ladder refp refn pd {taps()}", ""]
+    lines = [STAMP, f".subckt ladder vdda vssa refp refn pd {taps()}", ""]
     lines += [
-        "* power-down switch",
+        "* power-down switches",
         "* pfet at the refp end, so its drive is set by the reference and not by vdda",
         "* 480 um at l 0.15 for under 16 ohm at ss_cold, n-well at its source",
         "xswitch top pd refp refp sky130_fd_pr__pfet_01v8 w=480 l=0.15 nf=48"
         " ad=72 as=72 pd=538 ps=538",
+        "* lvt nfet at the refn end, about 25 ohm at ss_cold with 0.8 V over refn on its gate and 0.8 V",
+        "* of body effect; a pfet there gets under 0.3 V of overdrive at ss_cold",
+        "xswitchn bottom pdb refn vssa sky130_fd_pr__nfet_01v8_lvt w=480 l=0.15 nf=48"
+        " ad=72 as=72 pd=538 ps=538",
+        "xinvp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xinvn pdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "",
+        "* rest at mid-scale",
+        "* with both switches open the ladder hangs between the references from two equal strings, so",
+        "* every tap rests within a millivolt of tap 32's own voltage and only the even modes of the line",
+        "* recover at release; about 1 uA from the references in power-down, 20 nA beside the switches in use",
+    ]
+    for name, first, last in (("xresta", "refp", "top"), ("xrestb", "bottom", "refn")):
+        nodes = [first] + [f"{name[1:]}{j}" for j in range(1, REST_SEGMENTS)] + [last]
+        for j in range(REST_SEGMENTS):
+            lines.append(f"{name}{j + 1} {nodes[j]} {nodes[j + 1]} vssa sky130_fd_pr__res_high_po"
+                         f" w={REST_WIDTH} l={REST_LENGTH}")
+    lines += [
         "",
         "* unit resistors",
         "* w 6 l 3.9 of 48.2 ohm/sq for 31.3 ohm, 2.5% mismatch a unit",
     ]
-    nodes = ["refn"] + [f"tap{k}" for k in range(1, SLICES + 1)] + ["top"]
+    nodes = ["bottom"] + [f"tap{k}" for k in range(1, SLICES + 1)] + ["top"]
     for k in range(SLICES + 1):
         lines.append(f"xunit{k + 1} {nodes[k]} {nodes[k + 1]} sky130_fd_pr__res_generic_po w=6 l=3.9")
     lines += [".ends ladder", ""]
@@ -60,7 +82,7 @@ def wires():
 def core():
     lines = [STAMP, ".include ladder.sp", ".include slice.sp", "",
              f".subckt core vdda vssa vin refp refn pd nbias ck {outputs()}", ""]
-    lines += [f"xladder refp refn pd {taps()} ladder", ""]
+    lines += [f"xladder vdda vssa refp refn pd {taps()} ladder", ""]
     lines += [f"xslice{k} vdda vssa vin tap{k} nbias ck t{k} slice" for k in range(1, SLICES + 1)]
     lines += [".ends core", ""]
     return "\n".join(lines)

@@ -34,7 +34,7 @@ def seen_inputs(middle):
 def test_hysteresis_moves_the_switching_points(tmp_path, hysteresis):
     per_slice = np.zeros(63)
     per_slice[SLICE - 1] = hysteresis
-    tap = Ladder(1.0, 12.0).taps()[SLICE - 1]
+    tap = Ladder(1.0, 12.0, 4.3).taps()[SLICE - 1]
     done = run(tmp_path, MODEL + SINE, "model_sine", parameters(hysteresis=per_slice, delay_ns=DELAY_NS),
                [f"SAMPLES={SAMPLES}", f"CYCLES={CYCLES}", f"AMPLITUDE={AMPLITUDE}", f"MIDDLE={tap}"])
     assert done.returncode == 0, done.stdout

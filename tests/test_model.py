@@ -19,13 +19,15 @@ SERVO = [ROOT / "model/model_servo.sv", ROOT / "servo/servo.sv"]
 SINE = [ROOT / "model/model_sine.sv"]
 
 
-def parameters(scale=1.0, switch_ohm=12.0, offsets=None, hysteresis=0.0, delay_ns=1.3, drag=(0.0, 0.0, 5e-12, 0.02),
-               input_farad=0.0, noise_v=0.0, noise_seed=1, slopes=(0.0271, 0.00467), delay_slow_ns=0.0):
+def parameters(scale=1.0, switch_ohm=12.0, switch_n_ohm=4.3, offsets=None, hysteresis=0.0, delay_ns=1.3,
+               drag=(0.0, 0.0, 5e-12, 0.02), input_farad=0.0, noise_v=0.0, noise_seed=1, slopes=(0.0271, 0.00467),
+               delay_slow_ns=0.0):
     offsets = np.zeros(63) if offsets is None else offsets
     hysteresis = np.broadcast_to(hysteresis, np.shape(offsets))
     delays = np.broadcast_to(delay_ns, np.shape(offsets))
     above, below, farad, width = drag
-    lines = [f"scale {scale}", f"switch_ohm {switch_ohm}", f"drag_above {above}", f"drag_below {below}",
+    lines = [f"scale {scale}", f"switch_ohm {switch_ohm}", f"switch_n_ohm {switch_n_ohm}", f"drag_above {above}",
+             f"drag_below {below}",
              f"tap_farad {farad}", f"share_width {width}", f"input_farad {input_farad}", f"noise_v {noise_v}",
              f"noise_seed {noise_seed}", f"slope_fast {slopes[0]}", f"slope_slow {slopes[1]}",
              f"delay_slow_ns {delay_slow_ns}"]
@@ -47,9 +49,10 @@ def model_taps(folder):
     return np.array([float(row[1]) for row in rows])
 
 
-def chain_operating_point(scale, switch_ohm):
-    """Node voltages of refn's source, 64 units and the switch up to refp's source, by nodal analysis."""
-    resistors = [50.0] + [scale * 31.3] * 64 + [switch_ohm, 50.0]
+def chain_operating_point(scale, switch_ohm, switch_n_ohm):
+    """Node voltages from refn's source through the refn switch, 64 units and the refp switch up to refp's
+    source, by nodal analysis."""
+    resistors = [50.0, switch_n_ohm] + [scale * 31.3] * 64 + [switch_ohm, 50.0]
     nodes = len(resistors) - 1
     conductance = np.zeros((nodes, nodes))
     injected = np.zeros(nodes)
@@ -72,16 +75,29 @@ def chain_operating_point(scale, switch_ohm):
 
 def test_taps_at_slow_cold_scale(tmp_path):
     (tmp_path / "servo_targets.txt").write_text("63\n")
-    done = run(tmp_path, MODEL + SERVO, "model_servo", parameters(scale=1.12, switch_ohm=15.3))
+    done = run(tmp_path, MODEL + SERVO, "model_servo", parameters(scale=1.12, switch_ohm=15.3, switch_n_ohm=6.1))
     assert done.returncode == 0, done.stdout
     taps = model_taps(tmp_path)
-    nodes = chain_operating_point(1.12, 15.3)
-    # node 0 is the refn end of unit 1, so tap k is node k
-    assert taps == pytest.approx(nodes[1:64], abs=1e-8)
-    assert taps == pytest.approx(Ladder(1.12, 15.3).taps(), abs=1e-8)
+    nodes = chain_operating_point(1.12, 15.3, 6.1)
+    # node 1 is the refn end of unit 1, so tap k is node k + 1
+    assert taps == pytest.approx(nodes[2:65], abs=1e-8)
+    assert taps == pytest.approx(Ladder(1.12, 15.3, 6.1).taps(), abs=1e-8)
     # the span scaled a second time by s would put tap 63 about 57 mV higher
-    twice = 0.8 + (nodes[1:64] - 0.8) * 1.12
+    twice = 0.8 + (nodes[2:65] - 0.8) * 1.12
     assert twice[-1] - taps[-1] > 0.05
+
+
+def test_refn_switch_at_the_bottom_of_the_ladder(tmp_path):
+    """40 ohm at refn and 12 ohm at refp: 40 ohm dropped, or put at the refp end, moves tap 1 by 9 mV."""
+    (tmp_path / "servo_targets.txt").write_text("63\n")
+    done = run(tmp_path, MODEL + SERVO, "model_servo", parameters(switch_ohm=12.0, switch_n_ohm=40.0))
+    assert done.returncode == 0, done.stdout
+    taps = model_taps(tmp_path)
+    nodes = chain_operating_point(1.0, 12.0, 40.0)
+    assert taps == pytest.approx(nodes[2:65], abs=1e-8)
+    assert taps == pytest.approx(Ladder(1.0, 12.0, 40.0).taps(), abs=1e-8)
+    for other in (Ladder(1.0, 12.0, 0.0), Ladder(1.0, 52.0, 0.0)):
+        assert abs(other.taps()[0] - taps[0]) > 8e-3
 
 
 # the servo over the model
@@ -93,12 +109,12 @@ def test_ideal_model_linearity(tmp_path):
     result = file_linearity(tmp_path / "servo_codes.txt")
     assert result.missing == ()
     assert np.max(np.abs(result.dnl)) < 0.03
-    assert result.levels == pytest.approx(Ladder(1.0, 12.0).taps(), abs=0.03 * 7.4e-3)
+    assert result.levels == pytest.approx(Ladder(1.0, 12.0, 4.3).taps(), abs=0.03 * 7.4e-3)
 
 
 def test_offset_reaches_levels_and_shorted_unit_is_missing(tmp_path):
     """Comparator 32 on the tap of 31, as with unit 32 shorted: code 31 has no width."""
-    taps = Ladder(1.0, 12.0).taps()
+    taps = Ladder(1.0, 12.0, 4.3).taps()
     offsets = np.zeros(63)
     offsets[9] = 3.7e-3
     offsets[31] = taps[30] - taps[31]
@@ -114,10 +130,10 @@ def test_offset_reaches_levels_and_shorted_unit_is_missing(tmp_path):
 def test_narrow_unit_shows_past_the_offset_difference(tmp_path, difference):
     """Unit 32 at three times its resistance: code 31 spans three units plus the offset difference of
     slices 32 and 31, so its DNL passes 0.9 LSB with a difference of 2 mV either way."""
-    current = 0.5 / (66 * 31.3 + 100 + 12.0)
+    current = 0.5 / (66 * 31.3 + 100 + 12.0 + 4.3)
     units = np.concatenate([np.arange(1, 32), np.arange(34, 66)])
-    own = 0.8 + current * (50 + units * 31.3)
-    ladder = Ladder(66 / 64, 12.0)
+    own = 0.8 + current * (54.3 + units * 31.3)
+    ladder = Ladder(66 / 64, 12.0, 4.3)
     offsets = own - ladder.taps()
     offsets[30] -= difference / 2
     offsets[31] += difference / 2
@@ -149,14 +165,16 @@ def test_sine_codes_see_the_input_a_delay_earlier(tmp_path):
     level = 1.05 + 0.238 * np.sin(omega * start)
     slope = (1.05 + 0.238 * np.sin(omega * (start + 0.5)) - level) / 0.5
     seen = level + slope * (moments - start)
-    expected = np.sum(seen[:, None] > Ladder(1.0, 12.0).taps()[None, :], axis=1)
+    expected = np.sum(seen[:, None] > Ladder(1.0, 12.0, 4.3).taps()[None, :], axis=1)
     assert codes == list(expected)
 
 
-def test_sine_codes_with_tap_drag_follow_the_ladder_equations(tmp_path):
+@pytest.mark.parametrize("switch_n_ohm", [4.3, 100.0])
+def test_sine_codes_with_tap_drag_follow_the_ladder_equations(tmp_path, switch_n_ohm):
+    """With 100 ohm at refn, the model's modes without it, or with it at the refp end, move 10 codes or more."""
     samples, cycles, delay = 256, 115, 1.3
     drag = (0.035, 0.012, 5.4e-12, 0.02)
-    done = run(tmp_path, MODEL + SINE, "model_sine", parameters(delay_ns=delay, drag=drag),
+    done = run(tmp_path, MODEL + SINE, "model_sine", parameters(switch_n_ohm=switch_n_ohm, delay_ns=delay, drag=drag),
                [f"SAMPLES={samples}", f"CYCLES={cycles}"])
     assert done.returncode == 0, done.stdout
     codes = np.array([int(line) for line in (tmp_path / "model_sine_codes.txt").read_text().split()])
@@ -168,8 +186,8 @@ def test_sine_codes_with_tap_drag_follow_the_ladder_equations(tmp_path):
     moments = 150.0 + 25.0 * np.arange(samples) - delay
     times = np.sort(np.concatenate([chords, moments]))
     vin = np.interp(times, chords, level)
-    ladder = Ladder(1.0, 12.0).taps()
-    taus, shapes, projections = modes(1.0, 12.0, drag[2])
+    ladder = Ladder(1.0, 12.0, switch_n_ohm).taps()
+    taus, shapes, projections = modes(1.0, 12.0, switch_n_ohm, drag[2])
     motion = tap_motion(times * 1e-9, vin, ladder, taus, shapes, projections,
                         lambda values: share(values, ladder, drag[3], drag[0], drag[1]))
     at = np.searchsorted(times, moments)
@@ -226,7 +244,7 @@ def test_sine_codes_take_each_comparators_own_delay(tmp_path):
     codes = np.array([int(line) for line in (tmp_path / "model_sine_codes.txt").read_text().split()])
 
     edges = 150.0 + 25.0 * np.arange(samples)
-    taps = Ladder(1.0, 12.0).taps()
+    taps = Ladder(1.0, 12.0, 4.3).taps()
     seen = chord_input(cycles, samples, edges[:, None] - delays[None, :])
     expected = encoded(seen > taps[None, :])
     assert list(codes) == list(expected)
@@ -252,10 +270,10 @@ def test_delay_grows_as_the_slope_falls(tmp_path):
     slope = (np.sin(omega * (start + 0.5)) - np.sin(omega * start)) * 0.238 / 0.5
     share = np.clip((slopes[0] - np.abs(slope)) / (slopes[0] - slopes[1]), 0.0, None)
     seen = chord_input(cycles, samples, first - extra * share)
-    expected = np.sum(seen[:, None] > Ladder(1.0, 12.0).taps()[None, :], axis=1)
+    expected = np.sum(seen[:, None] > Ladder(1.0, 12.0, 4.3).taps()[None, :], axis=1)
     assert list(codes) == list(expected)
     # the peaks' low slopes move codes that a fixed delay keeps
-    fixed = np.sum(chord_input(cycles, samples, first)[:, None] > Ladder(1.0, 12.0).taps()[None, :], axis=1)
+    fixed = np.sum(chord_input(cycles, samples, first)[:, None] > Ladder(1.0, 12.0, 4.3).taps()[None, :], axis=1)
     assert np.sum(fixed != expected) > 20
     # past the fast slope the delay stays
     assert np.max(np.abs(slope)) > slopes[0]
@@ -288,7 +306,7 @@ def test_sine_codes_see_the_input_through_its_source_resistance(tmp_path):
     codes = np.array([int(line) for line in (tmp_path / "model_sine_codes.txt").read_text().split()])
 
     moments = 150.0 + 25.0 * np.arange(samples) - 1.3
-    taps = Ladder(1.0, 12.0).taps()
+    taps = Ladder(1.0, 12.0, 4.3).taps()
     tau = 50.0 * farad * 1e9
     expected = np.sum(node_voltage(cycles, samples, moments, tau)[:, None] > taps[None, :], axis=1)
     assert list(codes) == list(expected)
@@ -304,7 +322,7 @@ def test_sine_codes_see_the_input_through_its_source_resistance(tmp_path):
 def test_noise_spreads_decisions_by_its_sigma(tmp_path, sigma):
     """A still input 0.5 mV above tap 32: the share of decisions above follows the normal law."""
     samples = 2000
-    tap = Ladder(1.0, 12.0).taps()[31]
+    tap = Ladder(1.0, 12.0, 4.3).taps()[31]
     share = {}
     for seed in (3, 3, 4):
         done = run(tmp_path, MODEL + SINE, "model_sine", parameters(noise_v=sigma, noise_seed=seed),
@@ -323,7 +341,7 @@ def test_noise_spreads_decisions_by_its_sigma(tmp_path, sigma):
 
 
 def test_noiseless_model_decides_alike_each_time(tmp_path):
-    tap = Ladder(1.0, 12.0).taps()[31]
+    tap = Ladder(1.0, 12.0, 4.3).taps()[31]
     done = run(tmp_path, MODEL + SINE, "model_sine", parameters(),
                [f"SAMPLES=200", "CYCLES=1", "AMPLITUDE=0.0", f"MIDDLE={tap + 0.05e-3}"])
     assert done.returncode == 0, done.stdout
@@ -335,6 +353,9 @@ def test_noiseless_model_decides_alike_each_time(tmp_path):
 @pytest.mark.parametrize("damage, message", [
     (lambda text: text.replace("scale 1.0", "scale x"), "no resistance scale"),
     (lambda text: text.replace("switch_ohm 12.0\n", ""), "no switch resistance"),
+    (lambda text: text.replace("switch_n_ohm 4.3\n", ""), "no refn switch resistance"),
+    (lambda text: text.replace("switch_n_ohm 4.3", "switch_n_ohm -1"), "no refn switch resistance"),
+    (lambda text: text.replace("switch_n_ohm 4.3", "switch_n_ohm 1e4"), "no refn switch resistance"),
     (lambda text: text.replace("drag_above 0.0", "drag_above 0.7"), "no drag above the tap"),
     (lambda text: text.replace("tap_farad 5e-12\n", ""), "no tap capacitance"),
     (lambda text: text.replace("input_farad 0.0\n", ""), "no input capacitance"),
@@ -424,13 +445,46 @@ def test_printed_scalars(tmp_path):
         read_printed_scalars(tmp_path / "none.txt", ["rising"])
 
 
+# the ladder's modes against the line of 63 tap capacitors solved as it stands
+
+def line_modes(scale, switch_ohm, switch_n_ohm, farad):
+    """Time constants and unit-length shapes of the taps' RC line, each end through its switch and source."""
+    unit = scale * 31.3
+    conductance = np.zeros((63, 63))
+    for k in range(62):
+        conductance[k:k + 2, k:k + 2] += np.array([[1, -1], [-1, 1]]) / unit
+    conductance[0, 0] += 1 / (unit + switch_n_ohm + 50.0)
+    conductance[62, 62] += 1 / (unit + switch_ohm + 50.0)
+    rates, shapes = np.linalg.eigh(conductance / farad)
+    return 1 / rates, shapes
+
+
+@pytest.mark.parametrize("switch_ohm, switch_n_ohm", [(12.0, 4.3), (12.0, 40.0), (40.0, 12.0)])
+def test_modes_follow_the_line(switch_ohm, switch_n_ohm):
+    """40 ohm dropped or moved to the other end moves mode 1 by 0.009 and its time constant by 3.5 %."""
+    taus, shapes, _ = modes(1.0, switch_ohm, switch_n_ohm, 5e-12)
+    exact_taus, exact_shapes = line_modes(1.0, switch_ohm, switch_n_ohm, 5e-12)
+    for m in range(2):
+        shape = shapes[:, m] / np.linalg.norm(shapes[:, m])
+        exact = exact_shapes[:, m] * np.sign(exact_shapes[:, m] @ shape)
+        assert np.max(np.abs(shape - exact)) < 3e-3
+        assert taus[m] == pytest.approx(exact_taus[m], rel=5e-3)
+
+
+def test_modes_mirror_with_the_switches():
+    _, shapes, _ = modes(1.0, 12.0, 40.0, 5e-12)
+    _, mirrored, _ = modes(1.0, 40.0, 12.0, 5e-12)
+    signs = (-1.0) ** np.arange(shapes.shape[1])
+    assert shapes == pytest.approx(mirrored[::-1] * signs, abs=1e-12)
+
+
 # the tap drag fitted from a ramp of known drag
 
 def ramp_record(above=0.035, below=0.012, farad=5.4e-12, width=0.02):
     times = np.concatenate([np.linspace(0, 19.2e-9, 11), 19.2e-9 + np.arange(1, 26) * 10e-9])
     vin = np.interp(times, [0, 19.2e-9], [0.79, 1.31])
-    ladder = Ladder(1.0, 12.0).taps()
-    taus, shapes, projections = modes(1.0, 12.0, farad)
+    ladder = Ladder(1.0, 12.0, 4.3).taps()
+    taus, shapes, projections = modes(1.0, 12.0, 4.3, farad)
     motion = tap_motion(times, vin, ladder, taus, shapes, projections,
                         lambda values: share(values, ladder, width, above, below))
     slices = (8, 16, 32, 48, 56)
@@ -439,7 +493,7 @@ def ramp_record(above=0.035, below=0.012, farad=5.4e-12, width=0.02):
 
 def test_fit_drag_known():
     times, vin, recorded, slices, ladder = ramp_record()
-    found = fit_drag(times, vin, recorded, slices, ladder, 1.0, 12.0)
+    found = fit_drag(times, vin, recorded, slices, ladder, 1.0, 12.0, 4.3)
     assert found.above == pytest.approx(0.035, rel=1e-3)
     assert found.below == pytest.approx(0.012, rel=1e-3)
     assert found.farad == pytest.approx(5.4e-12, rel=1e-6)
@@ -449,7 +503,7 @@ def test_fit_drag_known():
 
 def test_fit_drag_twice_the_capacitance():
     times, vin, recorded, slices, ladder = ramp_record(farad=10.8e-12)
-    assert fit_drag(times, vin, recorded, slices, ladder, 1.0, 12.0).farad == pytest.approx(10.8e-12, rel=1e-6)
+    assert fit_drag(times, vin, recorded, slices, ladder, 1.0, 12.0, 4.3).farad == pytest.approx(10.8e-12, rel=1e-6)
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -461,7 +515,7 @@ def test_fit_drag_twice_the_capacitance():
 def test_fit_drag_garbled(damage, message):
     record = ramp_record()
     with pytest.raises(ValueError, match=message):
-        fit_drag(*damage(record), 1.0, 12.0)
+        fit_drag(*damage(record), 1.0, 12.0, 4.3)
 
 
 # the timing slice's two slopes and the edge of its slow bisection

@@ -233,4 +233,6 @@ def test_preamp_probes_and_tap_capacitors():
     assert pair.count("[gm]") == 4 and "xb1" not in pair
     capacitors = noise_bench.tap_capacitors(found, ["tap1", "tap2"]).split("\n")
     assert capacitors == ["xtapcap1_0 tap1 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=155",
-                          "xtapcap2_0 tap2 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=155"]
+                          "xtapcap1_1 0 tap1 sky130_fd_pr__cap_mim_m3_2 w=11 l=155",
+                          "xtapcap2_0 tap2 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=155",
+                          "xtapcap2_1 0 tap2 sky130_fd_pr__cap_mim_m3_2 w=11 l=155"]

@@ -29,7 +29,7 @@ def core_of(path, count):
 
 def moved(shifts):
     """Ideal taps at the nominal ladder with some thresholds moved by a number of LSB."""
-    taps = Ladder(1.0, 12.0).taps()
+    taps = Ladder(1.0, 12.0, 4.3).taps()
     lsb = (taps[-1] - taps[0]) / 62
     thresholds = taps.copy()
     for slice_number, shift in shifts.items():
@@ -44,32 +44,39 @@ def figures(thresholds, taps):
 # ladder and its ideal taps
 
 def test_ideal_taps_known():
-    ladder = Ladder(1.0, 12.0)
-    assert ladder.current == pytest.approx(0.5 / 2115.2, rel=1e-12)
+    ladder = Ladder(1.0, 12.0, 4.3)
+    assert ladder.current == pytest.approx(0.5 / 2119.5, rel=1e-12)
     taps = ladder.taps()
-    assert taps[0] == pytest.approx(0.8192180, abs=1e-7)
-    assert taps[31] == pytest.approx(1.0485817, abs=1e-7)
-    assert taps[62] == pytest.approx(1.2779454, abs=1e-7)
+    # 4.3 ohm dropped or moved to the refp end would shift tap 1 by 1 mV
+    assert taps[0] == pytest.approx(0.8201934, abs=1e-7)
+    assert taps[31] == pytest.approx(1.0490918, abs=1e-7)
+    assert taps[62] == pytest.approx(1.2779901, abs=1e-7)
 
 
 def test_ladder_from_operating_point():
-    current = 0.5 / (64 * 1.12 * 31.3 + 100 + 15.3)
+    current = 0.5 / (64 * 1.12 * 31.3 + 100 + 15.3 + 6.1)
     refn = 0.8 + 50 * current
-    top = refn + 64 * 1.12 * 31.3 * current
-    ladder = ladder_from_operating_point(top + 15.3 * current, top, refn, current)
+    bottom = refn + 6.1 * current
+    top = bottom + 64 * 1.12 * 31.3 * current
+    ladder = ladder_from_operating_point(top + 15.3 * current, top, bottom, refn, current)
     assert ladder.scale == pytest.approx(1.12, rel=1e-9)
     assert ladder.switch_ohm == pytest.approx(15.3, rel=1e-9)
+    assert ladder.switch_n_ohm == pytest.approx(6.1, rel=1e-9)
+    assert ladder.current == pytest.approx(current, rel=1e-12)
     # the taps come from the scale alone, so a slower ladder keeps its span
     taps = ladder.taps()
-    assert taps[0] == pytest.approx(refn + 1.12 * 31.3 * current, abs=1e-12)
+    assert taps[0] == pytest.approx(bottom + 1.12 * 31.3 * current, abs=1e-12)
     assert taps[62] == pytest.approx(top - 1.12 * 31.3 * current, abs=1e-12)
 
 
 @pytest.mark.parametrize("point", [
-    (1.288, 1.285, 0.812, 0.0),
-    (1.288, 1.285, 0.812, -2e-4),
-    (1.288, 1.290, 0.812, 2e-4),
-    (1.288, float("nan"), 0.812, 2e-4),
+    (1.288, 1.285, 0.813, 0.812, 0.0),
+    (1.288, 1.285, 0.813, 0.812, -2e-4),
+    (1.288, 1.290, 0.813, 0.812, 2e-4),
+    (1.288, 1.285, 0.811, 0.812, 2e-4),
+    (1.288, 1.285, 1.286, 0.812, 2e-4),
+    (1.288, float("nan"), 0.813, 0.812, 2e-4),
+    (1.288, 1.285, float("nan"), 0.812, 2e-4),
 ])
 def test_ladder_operating_point_garbled(point):
     with pytest.raises(ValueError):
@@ -161,7 +168,7 @@ def test_figures_worst_in_both_orders():
 
 
 def test_figures_latch_and_gain():
-    taps = Ladder(1.0, 12.0).taps()
+    taps = Ladder(1.0, 12.0, 4.3).taps()
     latch = np.where(CODES % 2 == 0, 3e-3, -3e-3)
     gains = np.where(CODES == 17, 6.5, 9.0)
     values = threshold_figures(refer(taps, gains, latch), taps, latch, gains)
@@ -194,11 +201,11 @@ def test_figures_garbled(damage):
 
 def test_shorted_unit_against_ideal_and_own_taps():
     """Unit 32 shorted: taps 31 and 32 are one net, and only the ideal reference shows it."""
-    current = 0.5 / (63 * 31.3 + 100 + 12.0)
+    current = 0.5 / (63 * 31.3 + 100 + 12.0 + 4.3)
     units = np.concatenate([np.arange(1, 32), np.arange(31, 63)])
-    own = 0.8 + current * (50 + units * 31.3)
-    refn, top = 0.8 + 50 * current, 0.8 + current * (50 + 63 * 31.3)
-    ladder = ladder_from_operating_point(top + 12.0 * current, top, refn, current)
+    own = 0.8 + current * (54.3 + units * 31.3)
+    refn, bottom, top = 0.8 + 50 * current, 0.8 + 54.3 * current, 0.8 + current * (54.3 + 63 * 31.3)
+    ladder = ladder_from_operating_point(top + 12.0 * current, top, bottom, refn, current)
     ideal = ladder.taps()
     measured = refer(own, np.full(63, 8.0), np.zeros(63))
 
@@ -220,19 +227,58 @@ def test_core_hierarchical():
     assert [item.outp for item in core.slices] == [f"xcore.xslice{k}.amplifiedp" for k in (1, 2, 3)]
     assert [item.outn for item in core.slices] == [f"xcore.xslice{k}.amplifiedn" for k in (1, 2, 3)]
     assert core.ladder_top == "xcore.xladder.top"
+    assert core.ladder_bottom == "xcore.xladder.bottom"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("xunit1 bottom tap1", "xunit1 refn tap1"),
+    ("refn vssa sky130_fd_pr__nfet_01v8_lvt", "refn vssa sky130_fd_pr__nfet_01v8"),
+    ("xswitchn bottom pdb refn", "xswitchn restb1 pdb refn"),
+    ("xinvp pdb", "xswitchm tap1 pdb refn vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15\nxinvp pdb"),
+    ("xunit4 tap3 top", "xunit0 refn bottom sky130_fd_pr__res_generic_po w=6 l=3.9\nxunit4 tap3 top"),
+])
+def test_core_refn_switch_damaged_fails(old, new):
+    """No lvt switch on refn, one that reaches no unit or two nodes, or a unit past it."""
+    text = (CASES / "core_hierarchical.sp").read_text()
+    assert text.count(old) == 1
+    cells = subcircuits(text.replace(old, new))
+    ports = ["0" if port == "vssa" else port for port in cells["core"][0]]
+    with pytest.raises(NetlistError):
+        find_core(flatten(cells, "core", ports, "xcore"), count=3)
 
 
 def test_preamp_load():
     load = preamp_load(subcircuits((CASES / "core_hierarchical.sp").read_text()))
-    assert load.model == "sky130_fd_pr__res_high_po"
-    assert load.nodes == ("vdda", "outp", "vssa")
-    assert load.parameters == ("w=1.41", "l=124")
+    assert [segment.name for segment in load] == [f"preamp.xloadp{j}" for j in (1, 2, 3, 4)]
+    assert [segment.model for segment in load] == ["sky130_fd_pr__res_high_po"] * 4
+    assert load[0].nodes == ("vdda", "preamp.loadp1", "vssa")
+    assert load[1].nodes == ("preamp.loadp2", "preamp.loadp1", "vssa")
+    assert load[3].nodes == ("preamp.loadp3", "outp", "vssa")
+    assert all(segment.parameters == ("w=1.41", "l=20.65") for segment in load)
 
 
-def test_preamp_load_missing_fails():
-    text = (CASES / "core_hierarchical.sp").read_text().replace("xloadp vdda outp", "xloadp vdda outn")
+@pytest.mark.parametrize("old, new", [
+    ("xloadp4 loadp3 outp", "xloadp4 loadp3 outn"),
+    ("xloadp3 loadp2 loadp3", "xloadp3 loadp2 loadpx"),
+    ("xloadp1 vdda loadp1", "xloadp1 outn loadp1"),
+    ("xloadp3 loadp2", "xextra loadp2 vssa vssa sky130_fd_pr__res_high_po w=1.41 l=1\nxloadp3 loadp2"),
+])
+def test_preamp_load_broken_chain_fails(old, new):
+    text = (CASES / "core_hierarchical.sp").read_text()
+    assert text.count(old) == 1
     with pytest.raises(NetlistError):
-        preamp_load(subcircuits(text))
+        preamp_load(subcircuits(text.replace(old, new)))
+
+
+def test_latch_stand_in_loads_in_series():
+    load = preamp_load(subcircuits((CASES / "core_hierarchical.sp").read_text()))
+    lines = model_bench.latch_instances([1e-3], load).split("\n")
+    resistor = "0 sky130_fd_pr__res_high_po w=1.41 l=20.65"
+    assert [line for line in lines if line.startswith("xloadp")] == [
+        f"xloadp1_1 drivep1 loadp1_1 {resistor}", f"xloadp1_2 loadp1_1 loadp1_2 {resistor}",
+        f"xloadp1_3 loadp1_2 loadp1_3 {resistor}", f"xloadp1_4 loadp1_3 inp1 {resistor}"]
+    assert [line.split()[1:3] for line in lines if line.startswith("xloadn")] == [
+        ["driven1", "loadn1_1"], ["loadn1_1", "loadn1_2"], ["loadn1_2", "loadn1_3"], ["loadn1_3", "inn1"]]
 
 
 def test_core_flat_with_shorted_unit():
@@ -241,10 +287,16 @@ def test_core_flat_with_shorted_unit():
     assert [item.outp for item in core.slices] == [f"xcore.xslice{k}_amplifiedp" for k in (1, 2, 3)]
     assert [item.outn for item in core.slices] == [f"xcore.xslice{k}_amplifiedn" for k in (1, 2, 3)]
     assert core.ladder_top == "xcore.xladder_top"
+    assert core.ladder_bottom == "xcore.xladder_bottom"
 
 
 def test_core_flat_finger_named_from_its_tail():
     assert core_of(CASES / "core_flat_swapped_finger.sp", 3) == core_of(CASES / "core_flat.sp", 3)
+
+
+def test_core_without_refn_switch_fails():
+    with pytest.raises(NetlistError, match="refn"):
+        core_of(CASES / "core_flat_no_switch_n.sp", 3)
 
 
 def test_core_broken_pair_fails():
@@ -261,6 +313,12 @@ def test_core_unterminated_subcircuit_fails():
     text = (CASES / "core_hierarchical.sp").read_text().replace(".ends core", "")
     with pytest.raises(NetlistError):
         subcircuits(text)
+
+
+def test_schematic_core_is_not_drawn():
+    """A core built of the project's cells takes the extraction's wiring figure, and a flat one its own nets."""
+    assert model_bench.read_cells(CASES / "core_hierarchical.sp")[1] is False
+    assert model_bench.read_cells(CASES / "core_flat.sp")[1] is True
 
 
 # simulator output readers of the bench

@@ -52,9 +52,9 @@ print levels real_parts imaginary_parts > input.txt
 alterparam low = @low@
 reset
 
-save v(vin) v(refp) v(@top@) v(refn) @outputs@ @taps@
+save v(vin) v(refp) v(@top@) v(@bottom@) v(refn) @outputs@ @taps@
 tran @step@ @stop@ 0 @max_step@
-wrdata sweep.txt v(vin) v(refp) v(@top@) v(refn) @outputs@ @taps@
+wrdata sweep.txt v(vin) v(refp) v(@top@) v(@bottom@) v(refn) @outputs@ @taps@
 rusage time
 .endc
 .end

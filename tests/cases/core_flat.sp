@@ -1,8 +1,17 @@
-* three-slice core as a flat extraction, its switch in two fingers and unit 2 shorted so that taps 1 and 2 are one net
+* three-slice core as a flat extraction, each ladder switch in two fingers and unit 2 shorted so that
+* taps 1 and 2 are one net
 .subckt core vdda vssa vin refp refn pd nbias ck t1 t2 t3
 X0 xladder_top pd refp refp sky130_fd_pr__pfet_01v8 ad=72 pd=538 as=72 ps=538 w=480 l=0.15
 X6 refp pd xladder_top refp sky130_fd_pr__pfet_01v8 ad=72 pd=538 as=72 ps=538 w=480 l=0.15
-X1 refn xladder_tap1 sky130_fd_pr__res_generic_po w=6 l=3.9
+X7 xladder_bottom xladder_pdb refn vssa sky130_fd_pr__nfet_01v8_lvt ad=72 pd=538 as=72 ps=538 w=480 l=0.15
+X8 refn xladder_pdb xladder_bottom vssa sky130_fd_pr__nfet_01v8_lvt ad=72 pd=538 as=72 ps=538 w=480 l=0.15
+X9 xladder_pdb pd vdda vdda sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15
+X40 xladder_pdb pd vssa vssa sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+X41 refp xladder_resta1 vssa sky130_fd_pr__res_high_po_0p35 l=50
+X42 xladder_resta1 xladder_top vssa sky130_fd_pr__res_high_po_0p35 l=50
+X43 xladder_bottom xladder_restb1 vssa sky130_fd_pr__res_high_po_0p35 l=50
+X44 xladder_restb1 refn vssa sky130_fd_pr__res_high_po_0p35 l=50
+X1 xladder_bottom xladder_tap1 sky130_fd_pr__res_generic_po w=6 l=3.9
 X2 xladder_tap1 xladder_tap1 sky130_fd_pr__res_generic_po w=6 l=3.9
 X3 xladder_tap1 xladder_tap3 sky130_fd_pr__res_generic_po w=6 l=3.9
 X4 xladder_tap3 xladder_top sky130_fd_pr__res_generic_po w=6 l=3.9
