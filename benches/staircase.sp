@@ -26,20 +26,23 @@ xclkbuf clk_in 0 0 vdda vdda ck sky130_fd_sc_hd__clkbuf_16
 vpd pd_source 0 0
 rpd pd_source pd 100
 
-* unit and switch resistance at the ladder current, so the code centres follow the corner
+* unit and switch resistances at the ladder current, so the code centres follow the corner
 .param ladder_current=238u
 iunit 0 unit {ladder_current}
 xunit unit 0 sky130_fd_pr__res_generic_po w=6 l=3.9
 vswitch switch_source 0 1.3
 iswitch switch_drain 0 {ladder_current}
 xswitch switch_drain 0 switch_source switch_source sky130_fd_pr__pfet_01v8 w=480 l=0.15 nf=48 ad=72 as=72 pd=538 ps=538
+vswitchn switchn_source 0 0.8125
+iswitchn 0 switchn_drain {ladder_current}
+xswitchn switchn_drain vdda switchn_source 0 sky130_fd_pr__nfet_01v8_lvt w=480 l=0.15 nf=48 ad=72 as=72 pd=538 ps=538
 
 * code index, a staircase that steps 8 ns before each rising clock edge in about 3 ns
 * and is flat to 1e-4 of a step at the edges, from three turns of x - sin(2 pi x) / (2 pi)
 .func stair(x) {x - sin(2*pi*x)/(2*pi)}
 .func code(t) {min(63, max(0, stair(stair(stair((t - clock_start + 20.5n)/25n))) - 1))}
-bvin vin_source 0 v = 0.8 + 0.5*(50 + (code(time) + 0.5)*v(unit)/ladder_current)
-+ / (100 + 64*v(unit)/ladder_current + (1.3 - v(switch_drain))/ladder_current)
+bvin vin_source 0 v = 0.8 + 0.5*(50 + (v(switchn_drain) - 0.8125)/ladder_current + (code(time) + 0.5)*v(unit)/ladder_current)
++ / (100 + 64*v(unit)/ladder_current + (1.3 - v(switch_drain))/ladder_current + (v(switchn_drain) - 0.8125)/ladder_current)
 rvin vin_source vin 50
 
 xdut vdda 0 vin refp refn pd nbias ck

@@ -37,7 +37,7 @@ xrow vpre 0 vin nbias tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 t
 
 * tail-line wiring as extracted: the capacitors on nbias in the reduced core netlist, and the
 * estimate of circuits/wires.sp from the bias block to the core
-cnbias nbias 0 489f
+cnbias nbias 0 494f
 cnbiaswire nbias 0 20f
 
 .control

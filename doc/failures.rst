@@ -347,3 +347,13 @@ Stacked tap capacitor
 ---------------------
 
 The first drawing of the second MIM capacitor over the first failed LVS with every tap on vssa, because its metal4 plate, with the kit's contact strip on its right, covered the first capacitor's bottom-plate strip on metal4. Turned by 180 degrees it passed LVS, but Magic's rule cap2m.8 refused it where the second capacitor's edge crossed the first one's contact array. The first capacitor now has its contacts on the left fifth of its plate and the second (11 um wide) lies to their right with its own contacts on its right side. Its top plate on metal5 first missed the strap that takes it down to vssa by 0.17 um, since the generator places the contacts of the turned cell elsewhere than its width suggested, so the strap is now placed from the contacts' measured position.
+
+Staircase centres without the refn switch
+-----------------------------------------
+
+The core's staircase computes each code's centre from a unit resistor and a copy of the refp switch at the ladder's current. With the refn switch added it missed that switch's 24 ohm at ss_cold, which lifts the taps by about 5.7 mV, so its inputs sat near the transitions of the low codes and it counted 41 thermometer errors at ss_cold (clean-clone CI run of commit 8771ec4, 0 at tt and ff_hot). The bench now holds a copy of the refn switch as well, and gives 0 errors at ss_cold and tt (``signoff sim signoff/core.toml staircase --corner ss_cold,tt``).
+
+Wake-up from a short power-down under mismatch
+----------------------------------------------
+
+From a power-down of 2 us at ss_cold, with the input at the nominal centre of code 32, mismatch samples 1 to 4 settled 129.9, 529.9, 129.9 and 254.9 ns after release (``signoff sim benches/wake.toml wake wake_code32 --corner ss_cold --samples 4``, extracted core of commit 8771ec4), against 144.9 to 169.9 ns from the settled power-down with the same samples. When pd rises the preamp tails turn off and the pairs' gate charge lifts the floating taps by about 10 mV, which the rest strings remove only over tens of microseconds (doc/wake.rst). At release that uniform error decays through the ladder's slowest mode, about 120 ns at ss_cold with the stacked tap capacitors, and a sample whose transition lies within a millivolt or two of the input waits for it. The wake row, which starts from the settled state, holds, and the project's row for the 2 us case stands as a listed miss. Holding the ladder on its references for the first microseconds of power-down, so that they absorb the tails' charge, has not been tried yet.
