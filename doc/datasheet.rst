@@ -3,7 +3,7 @@ Agamo: 6-bit 40 MS/s flash ADC for SKY130
 
 Agamo is a 6-bit, 40 MS/s flash analog-to-digital converter, delivered as a hard macro for the receive channel of a wearable ultrasound bladder monitor. It converts the echo signal beside the beamforming logic and is powered down between pulse-echo frames. Every code is present at 40 MS/s over process, supply and temperature with offsets untrimmed; the macro has no trim. It uses the kit's 1.8 V devices only.
 
-The input is compared with the 63 taps of a resistor ladder at once. Each tap feeds a slice of a resistor-loaded preamplifier with a common-centroid nfet_01v8_lvt pair in weak inversion, a StrongARM latch and a NAND SR latch. A bubble-suppressing fat-tree encoder, synthesised to sky130_fd_sc_hd, turns the 63-line thermometer code into the output code. A beta-multiplier reference with a start-up circuit biases the preamplifier tails through a tail line of its own. One pin powers the ladder, the preamplifiers, the bias and the comparator clock down.
+The input is compared with the 63 taps of a resistor ladder at once. Each tap holds about 8.5 pF of MIM capacitance, two capacitors stacked in one area, which keeps the moving input from dragging it, and feeds a slice of a resistor-loaded preamplifier with a common-centroid nfet_01v8_lvt pair in weak inversion, a StrongARM latch and a NAND SR latch. A bubble-suppressing fat-tree encoder, synthesised to sky130_fd_sc_hd, turns the 63-line thermometer code into the output code. A beta-multiplier reference with a start-up circuit biases the preamplifier tails through a tail line of its own. One pin powers the ladder, the preamplifiers, the bias and the comparator clock down. In power-down both ends of the ladder open, and two strings of about 270 kohm hold it between the references, so every tap rests near mid-scale and the ladder recovers quickly at release.
 
 Only the core (the ladder and the 63 slices) is drawn so far. The bias block and the clock driver are hand-written schematics placed beside the drawn core in every bench, and the macro, the core with those two blocks and the routed encoder in one GDS and LEF, is not assembled yet (Open items, below).
 
@@ -12,9 +12,9 @@ Block diagram
 
 ::
 
-    refp -50R- pfet switch (pd) -+
-                                 |  ladder, 64 res_generic_po units, 5 pF MIM capacitor at each tap
-    refn -50R--------------------+
+    refp -50R- pfet switch (pd) --+   a 270 kohm rest string beside each switch
+                                  |  ladder, 64 res_generic_po units, 8.5 pF of stacked MIM at each tap
+    refn -50R- nfet switch (pdb) -+
                    tap k --> slice k (k = 1..63): preamp -> StrongARM -> SR latch --> t[k]
                      ^ vin spine                       ^ ck spine                 ^ nbias tail line
     clk --> clock driver (gated by pd)                       bias: beta multiplier, pd-gated start-up
@@ -82,7 +82,7 @@ The StrongARM latches decide on rising clk edge n. The SR latches hold the decis
 Results
 -------
 
-Every figure comes from ``signoff run signoff/agamo.toml`` and ``signoff run signoff/core.toml`` as ``.ci/run`` ran them on a fresh clone of commit 951776d, unless it names another run. The transistor benches simulate the drawn core's extraction (capacitance only) with the bias block, the clock driver, the estimated wiring outside the core and the kit buffers as schematics, and the encoder's gate netlist in Icarus. The model's rows run the real-number model with parameters from block benches on the same extraction. Rows marked with samples hold over five fixed-seed mismatch samples at each corner; the worst is shown.
+Every figure comes from ``signoff run signoff/agamo.toml`` and ``signoff run signoff/core.toml`` as ``.ci/run`` ran them on a fresh clone of commit 7c18b1a, unless it names another run. The transistor benches simulate the drawn core's extraction (capacitance only) with the bias block, the clock driver, the estimated wiring outside the core and the kit buffers as schematics, and the encoder's gate netlist in Icarus. The model's rows run the real-number model with parameters from block benches on the same extraction. Rows marked with samples hold over five fixed-seed mismatch samples at each corner; the worst is shown.
 
 .. list-table::
    :header-rows: 1
@@ -101,34 +101,34 @@ Every figure comes from ``signoff run signoff/agamo.toml`` and ``signoff run sig
      - met
    * - largest \|DNL\|, 5 samples (model)
      - 0.9 LSB
-     - 0.559
-     - 0.536
-     - 0.539
-     - 0.341 LSB
+     - 0.451
+     - 0.468
+     - 0.461
+     - 0.432 LSB
    * - largest end-point \|INL\|, 5 samples (model)
      - 1.0 LSB
-     - 0.482
-     - 0.469
-     - 0.485
-     - 0.515 LSB
+     - 0.525
+     - 0.502
+     - 0.516
+     - 0.475 LSB
    * - SNDR of a 18.13 MHz full-scale sine, 4096 codes, 5 samples (model, stretch)
      - 35 dB
-     - 34.12
-     - 34.11
-     - 33.86
-     - missed by 1.14 dB
+     - 35.57
+     - 35.74
+     - 35.51
+     - 0.51 dB
    * - largest \|DNL\| without mismatch, the ladder fault's row (model)
      - 0.9 LSB
-     - 0.033
+     - 0.045
      -
      -
-     - 0.867 LSB
+     - 0.855 LSB
    * - model against transistors, eight servo levels (model without noise, and extracted)
      - 0.3 LSB
-     - 0.067
+     - 0.056
      -
      -
-     - 0.233 LSB
+     - 0.244 LSB
    * - 128-conversion ramp: missing codes, decreases, largest step (extracted)
      - 0, 0, 2
      - 0, 0, 1
@@ -137,43 +137,43 @@ Every figure comes from ``signoff run signoff/agamo.toml`` and ``signoff run sig
      - 1 code
    * - transistor thresholds: largest \|DNL\|, 5 samples (extracted)
      - 0.9 LSB
-     - 0.539
-     - 0.551
-     - 0.536
-     - 0.349 LSB
+     - 0.453
+     - 0.464
+     - 0.454
+     - 0.436 LSB
    * - transistor thresholds: largest end-point \|INL\|, 5 samples (extracted)
      - 1.0 LSB
-     - 0.475
-     - 0.488
-     - 0.499
-     - 0.501 LSB
+     - 0.506
+     - 0.516
+     - 0.501
+     - 0.484 LSB
    * - comparator noise, rms, an estimate from .noise (schematic slice, extracted wiring)
      - 0.4 mV
-     - 0.116
-     - 0.103
-     - 0.133
-     - 0.267 mV
+     - 0.114
+     - 0.102
+     - 0.131
+     - 0.269 mV
    * - mid-scale shift under a 50 mV, 10 MHz square supply ripple (extracted)
      - 3.7 mV
      - 0.717
      - 0.717
-     - 0.771
-     - 2.93 mV
-   * - wake-up after pd release, from a power-down of 200 ns (extracted; open, see below)
+     - 0.717
+     - 2.98 mV
+   * - wake-up after pd release, from the settled power-down (extracted)
      - 500 ns
-     - 379.9
-     - 454.9
-     - 329.9
-     - 45.1 ns from 200 ns; missed from a settled power-down
+     - 194.9
+     - 144.9
+     - 194.9
+     - 305 ns
    * - bias start-up, tail line loaded as extracted (schematic)
      - 500 ns
-     - 90.0
-     - 120.3
-     - 73.7
+     - 90.7
+     - 120.5
+     - 74.6
      - 380 ns
    * - active power at 40 MS/s, ladder included (extracted)
      - 10 mW
-     - 6.865
+     - 6.866
      -
      -
      - 3.13 mW
@@ -181,14 +181,14 @@ Every figure comes from ``signoff run signoff/agamo.toml`` and ``signoff run sig
      - 10 uA
      -
      -
-     - 5.83
-     - 4.17 uA
+     - 3.81
+     - 6.19 uA
    * - SNDR of a 3.125 MHz full-scale sine, 64 codes (extracted)
      - 35 dB
-     - 36.7
+     - 37.1
      -
      -
-     - 1.7 dB
+     - 2.1 dB
    * - staircase of 64 code centres on the core alone, thermometer errors (extracted)
      - 0
      - 0
@@ -196,9 +196,9 @@ Every figure comes from ``signoff run signoff/agamo.toml`` and ``signoff run sig
      - 0
      - met
 
-Empty cells were not run: the specification holds active power at tt and power-down current at ff_hot, and the 3.125 MHz sine row and the model's DNL without mismatch are the project's own at tt, as is the comparator noise row. The model's near-Nyquist SNDR is a stretch row and is missed (below). The transistor figures are noiseless, because ngspice's devices are silent in a transient, and the model's rows hold the comparator's noise as an estimate from .noise (Comparator noise, below). The transistor sine near Nyquist is run outside CI by ``make model-compare``: 35.14, 36.63 and 35.01 dB at tt, ss_cold and ff_hot, 64 codes without mismatch, against 37.9 dB for an ideal 6-bit quantiser.
+Empty cells were not run: the specification holds active power at tt and power-down current at ff_hot, and the 3.125 MHz sine row and the model's DNL without mismatch are the project's own at tt, as is the comparator noise row. The model's near-Nyquist SNDR is a stretch row, met in every run since the second tap capacitor. The transistor figures are noiseless, because ngspice's devices are silent in a transient, and the model's rows hold the comparator's noise as an estimate from .noise (Comparator noise, below). The transistor sine near Nyquist is run outside CI by ``make model-compare``: 35.14, 36.63 and 35.01 dB at tt, ss_cold and ff_hot, 64 codes without mismatch, against 37.9 dB for an ideal 6-bit quantiser.
 
-The wake-up row starts from a power-down of 200 ns, shorter than the macro ever has between frames, in which the taps with their 5 pF have not yet fallen to refn. From a settled power-down of 2 us the same deck on the extracted core gave 405, 480 and 355 ns at tt, ss_cold and ff_hot with the input at the centre of code 32, 555 ns at ss_cold with the bench's input of 1.054 V, and 480 to 555 ns at ss_cold with mismatch seeds 21 to 24 (the wake deck of commit 72841bf with pd held 2 us). The row is therefore not met from the macro's real starting state, and stands open (Open items).
+The wake-up row starts from the settled power-down, the operating point with pd high, in which both ladder switches are open and the rest strings hold every tap near mid-scale. It is the state after a power-down of a millisecond or more (doc/wake.rst). From a power-down of only 2 us, with the input at the centre of code 5, 32 or 58, every code settled within 205 ns of release at three corners without mismatch (``signoff sim benches/wake.toml wake_code5 wake_code32 wake_code58``, outside CI). Under mismatch at ss_cold the settled power-down woke in 144.9 to 169.9 ns over four samples, and the 2 us power-down at code 32 in 129.9, 529.9, 129.9 and 254.9 ns (doc/wake.rst). A power-down of a few microseconds can therefore wake later than the specification's 500 ns in some mismatch samples, and the macro should be powered down for tens of microseconds or more between frames.
 
 .. image:: datasheet_transfer.png
    :width: 75%
@@ -218,20 +218,20 @@ Spectra of a full-scale sine near Nyquist: the model (4096 codes, tt, mismatch s
 Power and wake-up
 -----------------
 
-The converter draws 6.865 mW at 40 MS/s at tt and 1.8 V with a full-scale 1 MHz sine, the references' share of the ladder included. Most of it is the 63 preamplifier tails. With pd high and clk running, the analog supply draws 5.83 uA at ff_hot, 85 C. After pd falls, the beta multiplier and the tail line settle within 120 ns at ss_cold, with the tail line loaded as extracted. The ladder's tap capacitors recharge last, and from a settled power-down that takes longer than the specification's 500 ns at ss_cold (Results, above).
+The converter draws 6.866 mW at 40 MS/s at tt and 1.8 V with a full-scale 1 MHz sine, the references' share of the ladder included. Most of it is the 63 preamplifier tails. With pd high and clk running, the analog supply draws 3.81 uA at ff_hot, 85 C, and each reference about 1.05 uA through the rest strings. After pd falls, the beta multiplier and the tail line settle within 121 ns at ss_cold, with the tail line loaded as extracted, and the tails are on 24 to 51 ns after release. The ladder then recovers from the tails' kick, and every code is right 145 to 195 ns after release from the settled power-down (Results, above).
 
 Real-number model
 -----------------
 
 ``model/agamo_model.sv`` models the converter for records too long for the transistors. Its parameters come from block simulations of the same corner and mismatch sample, run by the model bench (``benches/model.py``) in every sign-off run:
 
-* The ladder is 64 units of s x 31.3 ohm between the two 50 ohm sources, with the switch resistance r_sw at the refp end. s and r_sw come from the operating point of the core's ladder, and tap k sits at 0.8 V + i (50 ohm + k s 31.3 ohm) with i = 0.5 V / (64 s 31.3 ohm + 100 ohm + r_sw).
+* The ladder is 64 units of s x 31.3 ohm between the two 50 ohm sources, with the switch resistances r_sw at the refp end and r_swn at the refn end. s, r_sw and r_swn come from the operating point of the core's ladder, and tap k sits at 0.8 V + i (50 ohm + r_swn + k s 31.3 ohm) with i = 0.5 V / (64 s 31.3 ohm + 100 ohm + r_sw + r_swn).
 * The input reaches the comparators through the source's 50 ohm into the array's input capacitance C_in at mid-scale, from an ac run of the extracted core with every comparator in reset.
 * Comparator k decides at rising clk edge n on v_in(t_n - tau_k) - tap_k(t_n - tau_k) - os_k + h (d_k[n-1] - 1/2) + e_k[n] > 0, where v_in is the vin pin and tap_k(t) holds the taps' drag (below). Its offset os_k is its threshold on the extracted core (the preamp's zero crossing in a slow sweep of vin, plus the latch offset over the preamp gain) less the model's own tap_k, so ladder errors reach the model. The latch offsets come from 63 StrongARM and SR latch cells in a deck of their own, each behind a stand-in for its preamp, with the core's ck wiring. They share the sample's seed but not the devices of the core's latches, so latch k's offset is a draw of the same statistics, not the offset of the core's latch k.
 * The hysteresis h comes from one slice, from a slow ramp up and down, and is the same for every comparator.
 * The delay tau_k is the slice's delay plus the difference of slice k's lag from slice 32's. The slice's delay is a bisection of the decision on a full-scale sine, timed from the instant at which vin passes the slice's own tap to the clk pin's edge, the mean of rising and falling. It is bisected at the 27 mV/ns of the 18.13 MHz sine and again at the 4.7 mV/ns of the 3.125 MHz sine, and each comparator's delay moves along the line through those two points with the input's slope at its sampling instant, since a preamp that leaves saturation closer to the crossing decides earlier. The timed slice carries the extracted wiring of slice 32's preamp outputs, its ck the other 62 StrongARMs' clocked gates and the core's ck wiring, and its clock passes the kit buffer of the converter benches. The lags come from fast ramps of vin up and down across the extracted core at 27 mV/ns. Each preamp's zero crossing is timed against its own tap's voltage at that instant, so the tap's drag, which the model holds on its own, is not counted as lag, and the mean of the two ramps cancels static offsets. Slice 32 is the reference because the end slices' preamps are saturated when a fast ramp reaches them.
 * e_k[n] is a seeded Gaussian draw of the comparator's noise sigma_n (Comparator noise, below), drawn for every decision near its threshold. The agreement bench runs the model without it, since the transistors are silent in transient.
-* The moving input drags the taps. While vin is above a tap, that pair's tail follows vin and its gate capacitance pulls the tap. The 5 pF tap capacitors and the 2 kohm line return the taps over about 70 ns. The model holds the ladder's first six modes, driven by the share of the input's motion that each pair passes on. The drag above and below a tap, the share's width and the tap capacitance are fitted at every corner and sample to the taps' response to a fast ramp of vin in the threshold sweep.
+* The moving input drags the taps. While vin is above a tap, that pair's tail follows vin and its gate capacitance pulls the tap. The 8.5 pF tap capacitors and the 2 kohm line return the taps over about 120 ns. The model holds the ladder's first six modes, driven by the share of the input's motion that each pair passes on. The drag above and below a tap, the share's width and the tap capacitance are fitted at every corner and sample to the taps' response to a fast ramp of vin in the threshold sweep.
 * The threshold sweep, the latch offsets, the slice timing and the noise bench bias the tails from the bias block and clock through the clock driver, as in the converter.
 * The 63 decisions go to the encoder RTL itself, so latency and bubble handling are those of the macro.
 
@@ -364,23 +364,23 @@ The model bench (``benches/model.py``) finds the 63 thresholds of one mismatch s
      - latch offset sigma (at the latch)
      - lowest preamp gain
    * - tt
-     - 0.752 to 1.033 mV
-     - 0.92 mV
-     - 2.85 mV
-     - 2.58 to 3.00 mV
-     - 8.90
-   * - ss_cold
-     - 0.765 to 1.051 mV
+     - 0.744 to 1.235 mV
      - 0.93 mV
-     - 2.90 mV
-     - 2.52 to 2.98 mV
+     - 3.94 mV
+     - 2.79 to 3.66 mV
+     - 8.91
+   * - ss_cold
+     - 0.753 to 1.239 mV
+     - 0.93 mV
+     - 3.97 mV
+     - 2.65 to 3.62 mV
      - 8.00
    * - ff_hot
-     - 0.756 to 1.023 mV
-     - 0.92 mV
-     - 2.82 mV
-     - 2.59 to 3.17 mV
-     - 9.57
+     - 0.750 to 1.237 mV
+     - 0.93 mV
+     - 3.97 mV
+     - 2.88 to 3.62 mV
+     - 9.60
 
 The pooled sigma is the root mean square of the five samples' sigmas.
 
@@ -393,7 +393,7 @@ Parameters found by the model bench in the run above, ranges over the five sampl
    :header-rows: 1
 
    * - corner
-     - resistance scale s, switch
+     - resistance scale s, refp switch r_sw, refn switch r_swn
      - slice delay at 27 mV/ns, rising / falling
      - slice delay at 4.7 mV/ns
      - spread of the 63 lags
@@ -405,43 +405,43 @@ Parameters found by the model bench in the run above, ranges over the five sampl
      - best-straight-line INL
      - SFDR
    * - tt
-     - 1.007 to 1.012, 12.0 ohm
-     - 1.39 to 1.43 / 1.39 to 1.46 ns
-     - 1.59 to 1.63 ns
-     - 220 to 254 ps
-     - 1.34 to 1.62 ns
-     - 0.006 to 0.21 mV
-     - 0.043 to 0.044 / 0.009 to 0.010
-     - 5.3 pF, 40 mV (0.72 to 0.74 mV)
-     - 21.0 to 21.5 pF
-     - 0.25 to 0.40 LSB
-     - 39.0 to 39.7 dB
+     - 0.998 to 1.015, 12.0 ohm, 4.3 ohm
+     - 1.40 to 1.48 / 1.42 to 1.51 ns
+     - 1.62 to 1.65 ns
+     - 183 to 207 ps
+     - 1.36 to 1.59 ns
+     - 0.006 to 0.007 mV
+     - 0.026 / 0.006
+     - 8.8 to 8.9 pF, 35 to 40 mV (0.49 to 0.52 mV)
+     - 21.3 to 21.7 pF
+     - 0.23 to 0.32 LSB
+     - 42.0 to 43.7 dB
    * - ss_cold
-     - 1.120 to 1.125, 15.3 ohm
-     - 1.46 to 1.51 / 1.48 to 1.55 ns
-     - 1.76 to 1.81 ns
-     - 246 to 283 ps
-     - 1.41 to 1.72 ns
-     - 0.009 to 0.010 mV
-     - 0.034 to 0.035 / 0.008
-     - 5.9 pF, 25 mV (0.65 to 0.68 mV)
-     - 20.1 to 20.5 pF
-     - 0.27 to 0.39 LSB
-     - 38.7 to 39.4 dB
+     - 1.109 to 1.128, 15.3 ohm, 24.4 to 25.1 ohm
+     - 1.46 to 1.55 / 1.51 to 1.60 ns
+     - 1.79 to 1.84 ns
+     - 161 to 179 ps
+     - 1.43 to 1.63 ns
+     - 0.009 to 0.21 mV
+     - 0.021 / 0.005
+     - 9.8 to 9.9 pF, 25 to 30 mV (0.44 to 0.47 mV)
+     - 20.4 to 20.7 pF
+     - 0.24 to 0.32 LSB
+     - 41.7 to 42.8 dB
    * - ff_hot
-     - 0.924 to 0.929, 9.9 ohm
-     - 1.14 to 1.18 / 1.13 to 1.19 ns
-     - 1.27 to 1.29 ns
-     - 170 to 219 ps
-     - 1.11 to 1.34 ns
-     - 0.006 to 0.21 mV
-     - 0.050 to 0.053 / 0.012 to 0.015
-     - 4.7 to 4.8 pF, 50 to 55 mV (0.78 to 0.79 mV)
-     - 22.2 to 22.6 pF
-     - 0.27 to 0.41 LSB
-     - 38.5 to 39.3 dB
+     - 0.916 to 0.932, 9.9 ohm, 3.0 ohm
+     - 1.14 to 1.23 / 1.16 to 1.24 ns
+     - 1.30 to 1.34 ns
+     - 147 to 170 ps
+     - 1.14 to 1.31 ns
+     - 0.006 mV
+     - 0.030 to 0.032 / 0.007 to 0.009
+     - 7.7 to 7.9 pF, 55 mV (0.54 to 0.56 mV)
+     - 22.5 to 22.9 pF
+     - 0.23 to 0.32 LSB
+     - 41.6 to 43.6 dB
 
-The clk pin's edge lags the clock source by the kit buffer's 96 to 105 ps at tt, 141 to 156 ps at ss_cold and 75 to 81 ps at ff_hot. The lags of slices 8 to 57 lie within 45 to 54 ps of each other (sample 1 at each corner), and the end slices, whose preamps leave saturation as the fast ramps pass their taps, make up the rest of the spread. The hysteresis is at most about one step of the slice's slow ramp (0.2 mV) at every corner, so the ramp resolves none. The input capacitance is 20.3 to 23.2 pF at 0.812 V and 13.0 to 29.2 pF at 1.288 V, where it follows the offsets of the slices whose taps lie near the input.
+The clk pin's edge lags the clock source by the kit buffer's 96 to 105 ps at tt, 141 to 157 ps at ss_cold and 75 to 81 ps at ff_hot. The end slices, whose preamps leave saturation as the fast ramps pass their taps, make up the rest of the spread. The hysteresis is at most about one step of the slice's slow ramp (0.2 mV) at every corner, so the ramp resolves none. The input capacitance is 20.2 to 23.2 pF at 0.812 V and 13.0 to 29.4 pF at 1.288 V, where it follows the offsets of the slices whose taps lie near the input.
 
 Supply ripple
 ~~~~~~~~~~~~~
@@ -464,21 +464,21 @@ The ripple figure is the largest distance of the four phase levels from the leve
      - 0.717 mV
      - 0.235 mV
      - 0.086 mV
-     - 1.91 + 7.50 min
+     - 1.94 + 7.18 min
    * - ss_cold
-     - 0.568 mV
+     - 0.717 mV
+     - 0.717 mV
      - 0.717 mV
      - 0.235 mV
      - 0.235 mV
-     - 0.086 mV
-     - 1.95 + 7.56 min
+     - 1.90 + 6.91 min
    * - ff_hot
      - 0.717 mV
-     - 0.770 mV
+     - 0.717 mV
      - 0.717 mV
      - 0.235 mV
      - 0.235 mV
-     - 1.91 + 7.51 min
+     - 1.87 + 6.97 min
 
 Transition levels on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -510,7 +510,7 @@ Eight levels located by the servo at tt on the extracted core (``signoff sim sig
 Preamplifier gain and bandwidth
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From ``signoff sim benches/blocks/blocks.toml preamp_gain --corner tt,ss_cold,ff_hot`` (benches/blocks/preamp_gain.sp, schematic), with the StrongARM as load and the tail mirrored from a bench 100 uA into the W 40 L 1 diode.
+From ``signoff sim benches/blocks/blocks.toml preamp_gain --corner tt,ss_cold,ff_hot`` (benches/blocks/preamp_gain.sp, schematic, run into build/sim/crossings3/blocks), with the StrongARM as load and the tail mirrored from a bench 100 uA into the W 40 L 1 diode. Each load is four res_high_po segments in series as drawn, 20.0 kohm with their end terms.
 
 .. list-table::
    :header-rows: 1
@@ -520,16 +520,16 @@ From ``signoff sim benches/blocks/blocks.toml preamp_gain --corner tt,ss_cold,ff
      - -3 dB bandwidth
      - tail current
    * - tt
-     - 8.49 / 8.73 / 8.90
-     - 125 MHz
+     - 8.82 / 9.07 / 9.25
+     - 122 MHz
      - 42.9 uA
    * - ss_cold
-     - 9.92 / 10.20 / 10.37
-     - 104 MHz
+     - 10.30 / 10.59 / 10.75
+     - 102 MHz
      - 42.1 uA
    * - ff_hot
-     - 6.92 / 7.12 / 7.28
-     - 158 MHz
+     - 7.20 / 7.40 / 7.56
+     - 153 MHz
      - 43.5 uA
 
 Slice
@@ -570,39 +570,45 @@ The block configuration's mismatch rows, eight fixed-seed samples (``signoff sim
 Ladder
 ~~~~~~
 
-From ``signoff sim benches/blocks/blocks.toml ladder_dc --corner tt,ss_cold,ff_hot`` (schematic, operating point).
+From ``signoff sim benches/blocks/blocks.toml ladder_dc --corner tt,ss_cold,ff_hot`` (schematic, operating point). With pd high both switches open and the references drive only the two rest strings, which hold tap 32 at 1.050 V with the 63 taps spread over 2.0 to 2.1 mV.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - switch resistance
+     - refp switch
+     - refn switch
      - unit
      - LSB
      - span
      - ladder power
-     - current with pd high
+     - reference current with pd high
    * - tt
      - 12.0 ohm
+     - 4.3 ohm
      - 31.6 ohm
-     - 7.403 mV
-     - 0.8117 to 1.2855 V
+     - 7.388 mV
+     - 0.8127 to 1.2855 V
      - 0.117 mW
-     - 0.0005 nA
+     - 1.02 uA
    * - ss_cold
      - 15.3 ohm
+     - 24.4 ohm
      - 35.2 ohm
-     - 7.432 mV
-     - 0.8106 to 1.2862 V
-     - 0.106 mW
-     - 0.0005 nA
+     - 7.356 mV
+     - 0.8156 to 1.2863 V
+     - 0.105 mW
+     - 0.94 uA
    * - ff_hot
      - 9.9 ohm
+     - 3.0 ohm
      - 29.0 ohm
-     - 7.376 mV
-     - 0.8127 to 1.2848 V
+     - 7.365 mV
+     - 0.8135 to 1.2848 V
      - 0.127 mW
-     - 0.017 nA
+     - 1.12 uA
+
+The refn switch narrows the span by 1.0, 5.0 and 0.8 mV at its low end against the ladder without it (0.8117, 0.8106 and 0.8127 V), which is 0.13 to 0.68 LSB of offset and no change of linearity, since the switch sits outside the units.
 
 doc/crossings.rst gives the blocks at three more corners that the specification's ranges allow (fast and hot at 1.62 V, and the passives against the transistors).
 
@@ -618,16 +624,16 @@ The core's extraction holds 29,652 fF of wiring capacitance (figure core.wiring_
      - extracted
      - former estimate
    * - vin
-     - 2338 fF
+     - 2356 fF
      - 100 fF
    * - ck
-     - 858 fF
+     - 864 fF
      - 120 fF
    * - nbias
-     - 489 fF
+     - 494 fF
      - 100 fF
-   * - each ladder tap (besides its 5 pF capacitor)
-     - 272 to 277 fF
+   * - each ladder tap (besides its two capacitors)
+     - 346 to 349 fF
      - none
    * - each preamp output
      - 37 to 38 fF
@@ -636,7 +642,7 @@ The core's extraction holds 29,652 fF of wiring capacitance (figure core.wiring_
      - 12.1 fF
      - 15 fF (now for the wire to the encoder alone)
 
-Magic's extraction holds 2,193 transistor fingers, 318 of them shorted dummies, and 18 shorted dummy resistors. ``scripts/reduce_core.py`` merges the parallel fingers into one instance each (``m`` and ``mult``, so the kit's mismatch scales as for the fingers) and drops the shorted dummies, which leaves 1,387 transistors and every capacitor and net. The schematic has 1,765 transistors, because it gives each of the pair's four fingers a side an instance of its own; with those fingers merged too it has the same 1,387. signoff matches the reduced netlist with the schematic and holds its capacitance to Magic's. The ramp took 881 against 1,245 s of analysis at tt with it, with the same codes (doc/failures.rst).
+Magic's extraction holds 2,243 transistor fingers, 318 of them shorted dummies, and 18 shorted dummy resistors. ``scripts/reduce_core.py`` merges the parallel fingers into one instance each (``m`` and ``mult``, so the kit's mismatch scales as for the fingers) and drops the shorted dummies, which leaves 1,390 transistors and every capacitor and net. The schematic has 1,768 transistors, because it gives each of the pair's four fingers a side an instance of its own; with those fingers merged too it has the same 1,390. signoff matches the reduced netlist with the schematic and holds its capacitance to Magic's. The ramp took 881 against 1,245 s of analysis at tt with it, with the same codes (doc/failures.rst).
 
 Encoder
 -------
@@ -665,7 +671,7 @@ The same RTL runs inside the model, and its gate netlist runs in every transisto
 Layout
 ------
 
-The core (the ladder and the 63 slices) is drawn by ``layout/core.tcl`` in Magic from the kit's device generators as one row of 63 units, each a slice with the ladder unit of its tap, with a dummy unit at each end. Its bounding box is 1285.04 x 292.22 um (3.7551e5 um2, figure core.area_um2). The vin spine (metal4, 8 um) and the ck spine (metal5, 6 um) are fed at the middle of the row, 3.6 and 3.0 ohm typical to the farthest slice. The t[k] outputs leave at one long edge at the 19.2 um unit pitch. The core passes the kit's DRC and matches its schematic in LVS (``signoff run signoff/core.toml``), and every transistor figure above comes from its extraction (capacitance only), except the bias start-up, which runs the schematic ladder and preamps with the tail line loaded as extracted.
+The core (the ladder and the 63 slices) is drawn by ``layout/core.tcl`` in Magic from the kit's device generators as one row of 63 units, each a slice with the ladder unit of its tap, with a dummy unit at each end. Each unit carries its tap's capacitors above the ladder: a MIM capacitor on metal3 (16 x 155 um) and a second on metal4 stacked over it (11 x 155 um), whose top plate reaches vssa beyond the top edge. The refn end holds the nfet switch with its gate inverter and one rest string, and the refp end holds the 64th unit, the pfet switch and the other rest string; pd runs along the top edge from its pin at the refp end to the inverter. The bounding box is 1332.88 x 297.27 um (3.9623e5 um2, figure core.area_um2). The vin spine (metal4, 8 um) and the ck spine (metal5, 6 um) are fed at the middle of the row, 3.5 and 2.9 ohm typical to the farthest slice (layout/spines.md). The t[k] outputs leave at one long edge at the 19.2 um unit pitch. The core passes the kit's DRC and matches its schematic in LVS (``signoff run signoff/core.toml``), and every transistor figure above comes from its extraction (capacitance only), except the bias start-up, which runs the schematic ladder and preamps with the tail line loaded as extracted.
 
 .. image:: core_layout.png
    :width: 100%
@@ -675,7 +681,7 @@ The whole row, drawn from build/layout/core.gds by ``make layout-picture``.
 .. image:: core_layout_end.png
    :width: 40%
 
-The refn end of the row: the dummy unit and the first four units.
+The refn end of the row: the refn switch with its gate inverter and rest string, the dummy unit and the first two units.
 
 Verification
 ------------
@@ -687,8 +693,7 @@ Open items
 
 ``signoff/pending`` lists every row and part that is not met or not built yet:
 
-* The wake-up row is met only from a power-down of 200 ns. From a settled power-down of 2 us the extracted core settled 480 ns after release at ss_cold with the input at the centre of code 32 and up to 555 ns under mismatch seeds 21 to 24, over the 500 ns limit (the wake deck of commit 72841bf with pd held 2 us). The ladder's rest at mid-scale in power-down, which should mend it, is not built yet (wake_settled_powerdown).
-* The model's SNDR near Nyquist, a stretch row, is missed in every run: 33.86 dB at worst (ff_hot sample 4), over 15 runs from 33.86 to 34.45 dB. The taps' drag costs the model 2.5 to 3.1 dB there, and no design change has been tried yet (model_sndr_stretch).
+* From a power-down of only 2 us at ss_cold, with the input at the nominal centre of code 32, mismatch sample 2 settled 529.9 ns after release and sample 4 254.9 ns, because the taps still sit about 10 mV above their rest then (doc/wake.rst). The wake row, which starts from the settled power-down, holds under the same samples. It is a listed miss of the project's configuration benches/wake.toml, outside CI (wake:spec:wake_code32_mismatch).
 * The bias block is not drawn, so its configuration with the locked row bias_alone_startup is not built, and every bench simulates its schematic (bias_layout).
 * The clock driver is not drawn, so its configuration with the locked row clkdrv_gating is not built, and every bench simulates its schematic (clkdrv_layout).
 * The macro is not assembled: no GDS or LEF holds the core, the bias block, the clock driver and the routed encoder together, and its configuration with the locked row macro_codes is not built (macro).

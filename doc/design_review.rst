@@ -145,7 +145,7 @@ The converter as signed off with its drawn core and model was read again on its 
      - The wake bench releases pd 200 ns after it rises, before the taps with their 5 pF have fallen to refn. From a 2 us power-down at ss_cold every code was right only 480 ns after release with the input at the centre of code 32, and with mismatch the settling reached 555 ns.
      - serious
      - The ladder rests at mid-scale in power-down, and the wake bench starts from a settled power-down at each corner's centre of code 32, repeated at codes 5 and 58.
-     - wake_settle at every corner from the operating point with pd high (the state after a power-down of 1 ms or more), and the project's wake runs at codes 5, 32 and 58 from a power-down of 2 us at three corners (doc/wake.rst), with the taps' spread at release. The refn switch, the rest strings and a second tap capacitor are drawn in ``layout/core.tcl``.
+     - wake_settle at every corner from the operating point with pd high (the state after a power-down of 1 ms or more): 194.9, 144.9 and 194.9 ns at tt, ss_cold and ff_hot in the clean-clone CI run of commit 7c18b1a. The project's wake runs at codes 5, 32 and 58 from a power-down of 2 us settled within 205 ns at three corners (doc/wake.rst), with the taps' spread at release. Under mismatch at ss_cold the 2 us power-down at code 32 took up to 529.9 ns, a listed miss (wake:spec:wake_code32_mismatch). The refn switch, the rest strings and a second tap capacitor are drawn in ``layout/core.tcl``.
    * - E2
      - The model's parameter benches fed the tail line from a bench 100 uA and clocked the slice from an ideal pulse, so every model parameter came from another operating point than the converter's (34.8 to 66.6 uA a tail from the bias block against 43.5 to 44.6 uA).
      - serious
@@ -170,7 +170,7 @@ The converter as signed off with its drawn core and model was read again on its 
      - CI took 45 to 47 minutes of wall time and 143 to 150 CPU minutes, against the specification's 30 minutes, and the README did not say so.
      - moderate
      - The cheaper ladder fault now, and the configurations run at once with the costly runs made cheaper.
-     - CI's wall and CPU time in the README. The clean-clone CI run of commit 76e8c16, with the configurations at once, took 1566 s of wall time and 121.4 CPU minutes on 8 cores, against 1870 s and 119.9 minutes one after another at commit 951776d. The ramp and the model bench are over their per-run budgets (README).
+     - CI's wall and CPU time in the README. The clean-clone CI run of commit 7c18b1a, with the configurations at once, took 1728 s of wall time and 137.0 CPU minutes on 8 cores: the 30 minutes are met, and the plan's 130 CPU minutes for the converter's configurations are missed by 7.0 minutes (README, CPU time). The ramp, the ripple and the model bench are over their per-run budgets.
    * - E7
      - The datasheet gives no input capacitance, reference current, dvdd range or current, clock-to-code delay, pd timing or macro area.
      - moderate
