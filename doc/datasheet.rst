@@ -196,7 +196,7 @@ Every figure comes from ``signoff run signoff/agamo.toml`` and ``signoff run sig
      - 0
      - met
 
-Empty cells were not run: the specification holds active power at tt and power-down current at ff_hot, and the 3.125 MHz sine row and the model's DNL without mismatch are the project's own at tt, as is the comparator noise row. The model's near-Nyquist SNDR is a stretch row, met in every run since the second tap capacitor. The transistor figures are noiseless, because ngspice's devices are silent in a transient, and the model's rows hold the comparator's noise as an estimate from .noise (Comparator noise, below). The transistor sine near Nyquist is run outside CI by ``make model-compare``: 35.14, 36.63 and 35.01 dB at tt, ss_cold and ff_hot, 64 codes without mismatch, against 37.9 dB for an ideal 6-bit quantiser.
+Empty cells were not run: the specification holds active power at tt and power-down current at ff_hot, and the 3.125 MHz sine row and the model's DNL without mismatch are the project's own at tt, as is the comparator noise row. The model's near-Nyquist SNDR is a stretch row, met in every run since the second tap capacitor. The transistor figures are noiseless, because ngspice's devices are silent in a transient, and the model's rows hold the comparator's noise as an estimate from .noise (Comparator noise, below). The transistor sine near Nyquist is run outside CI by ``make model-compare``: 34.45, 34.48 and 36.69 dB at tt, ss_cold and ff_hot, 64 codes without mismatch (code of commit 0a77073), against 37.9 dB for an ideal 6-bit quantiser.
 
 The wake-up row starts from the settled power-down, the operating point with pd high, in which both ladder switches are open and the rest strings hold every tap near mid-scale. It is the state after a power-down of a millisecond or more (doc/wake.rst). From a power-down of only 2 us, with the input at the centre of code 5, 32 or 58, every code settled within 205 ns of release at three corners without mismatch (``signoff sim benches/wake.toml wake_code5 wake_code32 wake_code58``, outside CI). Under mismatch at ss_cold the settled power-down woke in 144.9 to 169.9 ns over four samples, and the 2 us power-down at code 32 in 129.9, 529.9, 129.9 and 254.9 ns (doc/wake.rst). A power-down of a few microseconds can therefore wake later than the specification's 500 ns in some mismatch samples, and the macro should be powered down for tens of microseconds or more between frames.
 
@@ -237,7 +237,7 @@ Real-number model
 
 Agreement with the transistors: the agreement bench at tt locates eight transition levels (codes 4 to 60) with the servo, 8 updates each, on the model without its noise and on the transistor converter with the extracted core. The largest difference is 0.067 LSB, at code 28 (run above).
 
-The model's sine was compared code by code with the transistor sines of 64 codes at three corners, both without mismatch and the model without its noise (``make model-compare`` on the code of commit 951776d, doc/model_compare.rst, outside CI). The model's clock rises at the clk pin's edge, behind the kit buffer of the transistor benches, and its input passes 50 ohm into the array's input capacitance, so no shift is fitted:
+The model's sine was compared code by code with the transistor sines of 64 codes at three corners, both without mismatch and the model without its noise (``make model-compare`` on the code of commit 0a77073, doc/model_compare.rst, outside CI). The model's clock rises at the clk pin's edge, behind the kit buffer of the transistor benches, and its input passes 50 ohm into the array's input capacitance, so no shift is fitted:
 
 .. list-table::
    :header-rows: 1
@@ -250,42 +250,42 @@ The model's sine was compared code by code with the transistor sines of 64 codes
      - shift of the model's clock with the fewest differing codes
    * - tt
      - 3.125 MHz
-     - 4 of 64 (1)
-     - 36.70 dB
-     - 37.07 dB
-     - 0.56 ns (3 of 64)
+     - 14 of 64 (1)
+     - 37.10 dB
+     - 36.55 dB
+     - 0.60 ns (2 of 64)
    * - tt
      - 18.125 MHz
+     - 57 of 64 (3)
+     - 34.45 dB
+     - 35.30 dB
+     - 0.56 ns (22 of 64)
+   * - ss_cold
+     - 3.125 MHz
+     - 17 of 64 (1)
+     - 36.42 dB
+     - 37.02 dB
+     - 0.92 ns (5 of 64)
+   * - ss_cold
+     - 18.125 MHz
+     - 57 of 64 (4)
+     - 34.48 dB
+     - 39.32 dB
+     - 1.08 ns (24 of 64)
+   * - ff_hot
+     - 3.125 MHz
+     - 7 of 64 (1)
+     - 37.16 dB
+     - 36.13 dB
+     - 0.32 ns (1 of 64)
+   * - ff_hot
+     - 18.125 MHz
      - 54 of 64 (3)
-     - 35.14 dB
-     - 34.86 dB
-     - 0.60 ns (23 of 64)
-   * - ss_cold
-     - 3.125 MHz
-     - 23 of 64 (1)
-     - 36.64 dB
-     - 37.40 dB
-     - 0.76 ns (2 of 64)
-   * - ss_cold
-     - 18.125 MHz
-     - 58 of 64 (4)
-     - 36.63 dB
-     - 34.86 dB
-     - 1.00 ns (18 of 64)
-   * - ff_hot
-     - 3.125 MHz
-     - 3 of 64 (1)
-     - 35.43 dB
-     - 35.79 dB
-     - 0.28 ns (1 of 64)
-   * - ff_hot
-     - 18.125 MHz
-     - 54 of 64 (2)
-     - 35.01 dB
-     - 34.85 dB
-     - 0.60 ns (23 of 64)
+     - 36.69 dB
+     - 36.96 dB
+     - 0.56 ns (20 of 64)
 
-The model's SNDR over those 64 codes is within 0.8 dB of the transistors' at 3.125 MHz and within 1.8 dB near Nyquist. Near Nyquist the model still decides 0.6 to 1.0 ns too early: its clock must be moved that much later for its codes to meet the transistors'. Bisected on the converter itself with the extracted core (``signoff sim signoff/agamo.toml aperture --corner tt`` on the code of commit 951776d), slice 32 decides on the vin pin as it was 1.13 ns before the clk pin's edge at 18.125 MHz and 1.36 ns at 3.125 MHz, against 1.41 and 1.60 ns for the model's timed slice, and the pin lags the source by 1.17 ns there against the model's 1.06 ns. The rest of the shift is not found (doc/failures.rst).
+The model's SNDR over those 64 codes is within 1.1 dB of the transistors' at 3.125 MHz, and near Nyquist within 0.9 dB at tt and ff_hot and 4.8 dB above them at ss_cold. Near Nyquist the model still decides 0.56 to 1.08 ns too early: its clock must be moved that much later for its codes to meet the transistors'. The bisection of the aperture on the converter itself (``signoff sim signoff/agamo.toml aperture --corner tt`` on the code of commit 951776d, before the second tap capacitor) gave slice 32 deciding on the vin pin as it was 1.13 ns before the clk pin's edge at 18.125 MHz and 1.36 ns at 3.125 MHz, against 1.41 and 1.60 ns for the model's timed slice, and the pin lagging the source by 1.17 ns there against the model's 1.06 ns. The rest of the shift is not found (doc/failures.rst).
 
 Aperture delay, from the clk pin's edge to the instant at which the transistors sample the vin pin, taken as slice 32's sampling instant in the model at the shift with the fewest differing codes (negative: before the edge):
 
@@ -297,15 +297,15 @@ Aperture delay, from the clk pin's edge to the instant at which the transistors 
      - ss_cold
      - ff_hot
    * - 3.125 MHz
-     - -1.04 ns
-     - -1.02 ns
-     - -1.01 ns
+     - -1.03 ns
+     - -0.90 ns
+     - -1.00 ns
    * - 18.125 MHz
-     - -0.81 ns
-     - -0.49 ns
-     - -0.55 ns
+     - -0.89 ns
+     - -0.44 ns
+     - -0.63 ns
 
-The model's SNDR near Nyquist over five samples at three corners is 33.86 to 34.45 dB, under the specification's 35 dB stretch row in every run (the run above). The taps' drag by the moving input costs the model 2.5 to 3.1 dB there at three corners without mismatch (``make model-compare``, drags set to zero: 37.33, 36.90 and 37.31 dB against 34.50, 34.42 and 34.18 dB with them), and the transistor sines near Nyquist without mismatch reach only 35.0 to 36.6 dB.
+The model's SNDR near Nyquist over five samples at three corners is 35.51 to 35.97 dB, over the specification's 35 dB stretch row in every run (the run above). The taps' drag by the moving input costs the model 1.29, 0.41 and 1.36 dB there at tt, ss_cold and ff_hot without mismatch (``make model-compare`` on the code of commit 0a77073, drags set to zero: 37.42, 36.66 and 37.43 dB against 36.13, 36.25 and 36.07 dB with them), against 2.5 to 3.1 dB before the second tap capacitor (the same comparison on the code of commit 951776d). The transistor sines of 64 codes near Nyquist without mismatch gave 34.45, 34.48 and 36.69 dB in the same run, against 35.14, 36.63 and 35.01 dB at commit 951776d. The specification holds the near-Nyquist SNDR on the model over 4096 codes, and these 64-code transistor runs serve the comparison with the model. The fall at tt and ss_cold, where the model's 64-code SNDR did not fall, was not traced.
 
 Comparator noise
 ----------------

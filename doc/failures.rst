@@ -269,7 +269,7 @@ Model without the taps' drag
 
 The first model held offsets, hysteresis and one delay for each comparator. Compared code by code with the transistor sines (``make model-compare``, nominal, extracted core), 11 to 17 of 64 codes differed at 3.125 MHz after the best common shift of the sampling instants, and at 18.125 MHz 40 to 46 differed, by up to three codes. The transistors' fitted amplitude near Nyquist was 30.7 LSB against the model's 32.0, and the best common shift was 0.4 ns at 18 MHz but more than 1.6 ns at 3 MHz, which no fixed delay gives. The cause is the taps' drag: while vin is above a tap, that pair's tail follows vin and its gate capacitance pulls the tap, and the 5 pF tap capacitors and the 2 kohm ladder return the taps over about 70 ns. A fast ramp in the threshold sweep showed tap 32 moving 16 mV for a 0.52 V step of vin. The model now holds the ladder's first six modes, driven by each pair's share of the input's motion, with the drags, the share's width and the tap capacitance fitted to that ramp (0.6 to 0.7 mV rms misfit over five taps). After it, 1 to 4 codes differ at 3.125 MHz and the model's SNDR there agrees within 0.12 dB; near Nyquist 29 to 34 codes still differ by one or two (doc/model_compare.rst, from the nominal runs of commit a3c05b0).
 
-With the drag in it, the model's SNDR near Nyquist over five samples at three corners is 34.39 to 35.62 dB (clean-clone CI run of commit a3c05b0), and eight of the 15 runs miss the specification's 35 dB stretch row. The transistor sines without mismatch give 35.0 (ff_hot) to 36.6 dB. A larger tap capacitor would lower the drag but slow the ladder's recovery from power-down, which the wake row holds at 455 ns of its 500 ns at ss_cold (extracted). No design change has been tried yet, so the row stands in signoff/pending.
+With the drag in it, the model's SNDR near Nyquist over five samples at three corners is 34.39 to 35.62 dB (clean-clone CI run of commit a3c05b0), and eight of the 15 runs miss the specification's 35 dB stretch row. The transistor sines without mismatch give 35.0 (ff_hot) to 36.6 dB. A larger tap capacitor would lower the drag but slow the ladder's recovery from power-down, which the wake row holds at 455 ns of its 500 ns at ss_cold (extracted). No design change had been tried then, so the row stood in signoff/pending. Once the ladder rested at mid-scale in power-down and the wake had time to spare, a second MIM capacitor was stacked over each tap's first (8.5 pF a tap in all), which cut the drag's cost near Nyquist to 0.4 to 1.4 dB at three corners without mismatch (``make model-compare`` on the code of commit 0a77073), and the 15 runs of the clean-clone CI run of commit 7c18b1a gave 35.51 to 35.97 dB, so the row is met.
 
 Ladder short not seen as a missing code
 ---------------------------------------
