@@ -95,6 +95,7 @@ Other targets, outside CI:
 | `make layout`, `make reduced`, `make layout-picture` | draws the core in Magic, extracts it and writes the reduced netlist that the benches simulate, draws doc/core_layout*.png |
 | `make servo-levels` | locates eight transition levels on the transistors at tt with the servo |
 | `make encoder-flow`, `make encoder-bench` | the encoder through the stock OpenROAD flow, timed at the slow and fast corners, and the encoder's logic bench and reset test as the sign-off runs them |
+| `make encoder-integration` | after `make encoder-flow`: the routed encoder's slacks at more liberty corners and lower supplies, its clk-to-code and pd-to-code delays, and its dvdd current in each mode from the liberty power model |
 | `make model-compare` | the transistor sines at three corners against the model, code by code, into doc/model_compare.rst |
 | `make datasheet-plots` | the datasheet's plots from the last sign-off run and `make model-compare` (needs matplotlib) |
 | `make step-check STEP_CORNER=C` | the ramp codes and servo levels at corner C with the benches' step control against a 250 ps cap and trtol 1 |
