@@ -7,7 +7,7 @@ xinvn pdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 * beta multiplier
 * lvt pair of the preamp's kind and density, so gm/id and the gain track it
 xmn1 n1 n1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=4 ad=14 as=14 pd=108 ps=108
-* k = 4
+* k = 4, drawn round mn1 on one centroid between dummies, since the current moves almost one for one with k
 xmn2 pg n1 ns vssa sky130_fd_pr__nfet_01v8_lvt w=384 l=1 nf=16 ad=56 as=56 pd=420 ps=420
 * res_high_po like the preamp loads, so tail current times load holds over corners
 xrs ns vssa vssa sky130_fd_pr__res_high_po w=1.41 l=9

@@ -5,7 +5,7 @@ Agamo is a 6-bit, 40 MS/s flash analog-to-digital converter, delivered as a hard
 
 The input is compared with the 63 taps of a resistor ladder at once. Each tap holds about 8.5 pF of MIM capacitance, two capacitors stacked in one area, which keeps the moving input from dragging it, and feeds a slice of a resistor-loaded preamplifier with a common-centroid nfet_01v8_lvt pair in weak inversion, a StrongARM latch and a NAND SR latch. A bubble-suppressing fat-tree encoder, synthesised to sky130_fd_sc_hd, turns the 63-line thermometer code into the output code. A beta-multiplier reference with a start-up circuit biases the preamplifier tails through a tail line of its own. One pin powers the ladder, the preamplifiers, the bias and the comparator clock down. In power-down both ends of the ladder open, and two strings of about 270 kohm hold it between the references, so every tap rests near mid-scale and the ladder recovers quickly at release.
 
-Only the core (the ladder and the 63 slices) is drawn so far. The bias block and the clock driver are hand-written schematics placed beside the drawn core in every bench, and the macro, the core with those two blocks and the routed encoder in one GDS and LEF, is not assembled yet (Open items, below).
+The core (the ladder and the 63 slices), the bias block and the clock driver are drawn, and every converter figure comes from their extractions. The macro, those three blocks and the routed encoder in one GDS and LEF, is not assembled yet (Open items, below).
 
 Block diagram
 -------------
@@ -642,7 +642,7 @@ The core's extraction holds 29,652 fF of wiring capacitance (figure core.wiring_
      - 12.1 fF
      - 15 fF (now for the wire to the encoder alone)
 
-Magic's extraction holds 2,243 transistor fingers, 318 of them shorted dummies, and 18 shorted dummy resistors. ``scripts/reduce_core.py`` merges the parallel fingers into one instance each (``m`` and ``mult``, so the kit's mismatch scales as for the fingers) and drops the shorted dummies, which leaves 1,390 transistors and every capacitor and net. The schematic has 1,768 transistors, because it gives each of the pair's four fingers a side an instance of its own; with those fingers merged too it has the same 1,390. signoff matches the reduced netlist with the schematic and holds its capacitance to Magic's. The ramp took 881 against 1,245 s of analysis at tt with it, with the same codes (doc/failures.rst).
+Magic's extraction holds 2,243 transistor fingers, 318 of them shorted dummies, and 18 shorted dummy resistors. ``scripts/reduce_extraction.py`` merges the parallel fingers into one instance each (``m`` and ``mult``, so the kit's mismatch scales as for the fingers) and drops the shorted dummies, which leaves 1,390 transistors and every capacitor and net. The schematic has 1,768 transistors, because it gives each of the pair's four fingers a side an instance of its own; with those fingers merged too it has the same 1,390. signoff matches the reduced netlist with the schematic and holds its capacitance to Magic's. The ramp took 881 against 1,245 s of analysis at tt with it, with the same codes (doc/failures.rst).
 
 Encoder
 -------
@@ -682,6 +682,20 @@ The whole row, drawn from build/layout/core.gds by ``make layout-picture``.
    :width: 40%
 
 The refn end of the row: the refn switch with its gate inverter and rest string, the dummy unit and the first two units.
+
+The bias block (``layout/bias.tcl``, 42.28 x 49.80 um, 2105.5 um2) holds mn1 and mn2 as ten units of two 24 um fingers in the order k k a k k k k a k k (a for mn1, k for mn2), so both share one centroid, since the unit current moves almost one for one with their ratio. mp1, mp2 and the five tail-line legs lie in one pfet row in the order c c mp1 c mp2 c c (c for a leg), the beta multiplier's resistor between two dummy bars, and the start-up, the pd inverter and the clamps below. Every dummy has all its terminals on one rail. vdda and vssa are metal4 rails along the top and bottom edges, pd a metal2 pin on the left edge and nbias a metal3 pin on the right edge (layout/bias.md).
+
+The clock driver (``layout/clkdrv.tcl``, 41.80 x 11.90 um, 497.4 um2) is one row: the pd inverter, the NAND gate and the three taper stages. The last stage's 54 pfet and 50 nfet fingers run along the ck plate, and ck leaves on metal5 at the right edge. vdda and vssa are straps of metal3 and metal4 over the whole width, 4.05 and 2.30 um wide, sized for a 34.5 mA peak (vssa, ff_hot) with at most 9.7 mV of drop (layout/clkdrv.md). Into the core's ck load the extracted driver gives ck edges of 110 and 95 ps (rise and fall) at tt, 155 and 113 ps at ss_cold and 157 and 87 ps at ff_hot, and a clk-to-ck delay of 369, 526 and 337 ps rising, against 306, 428 and 292 ps for the schematic (``benches/gating.sp`` with a 10 ps step, run outside the sign-off).
+
+Both blocks pass the kit's DRC, match their schematics in LVS and hold their rows alone in ``signoff run signoff/bias.toml`` and ``signoff run signoff/clkdrv.toml``, and every converter bench simulates their extractions, reduced like the core's (16 transistors in the bias block, 12 in the clock driver).
+
+.. image:: bias_layout.png
+   :width: 45%
+
+.. image:: clkdrv_layout.png
+   :width: 60%
+
+The bias block and the clock driver, drawn from build/layout by ``make layout-picture``.
 
 Verification
 ------------

@@ -110,7 +110,7 @@ Review of the drawn core and the model
      - The first landing's CI took 162 CPU minutes, and the drawn core, the model and its fault would take a two-core machine past CI's 120 minutes.
      - serious
      - Every transient states its maximum step, and the converter decks keep ngspice's default trtol under the XSPICE bridges. The ripple searches are shortened. The benches simulate the extracted core with its shorted dummies dropped and its parallel fingers merged. CI is budgeted at 150 CPU minutes.
-     - ``make step-check`` (ramp codes and servo levels with a 1 ns cap and ngspice's default trtol, against a 250 ps cap and the trtol of 1 that the XSPICE bridges set), the extracted core reduced to the schematic's device count by ``scripts/reduce_core.py`` (``tests/test_reduce.py``), and the CPU time of every bench and of the whole CI in the README: 143.3 CPU minutes in the clean-clone CI run of commit a3c05b0, with the model, its ladder fault and the agreement bench.
+     - ``make step-check`` (ramp codes and servo levels with a 1 ns cap and ngspice's default trtol, against a 250 ps cap and the trtol of 1 that the XSPICE bridges set), the extracted core reduced to the schematic's device count by ``scripts/reduce_extraction.py`` (``tests/test_reduce.py``), and the CPU time of every bench and of the whole CI in the README: 143.3 CPU minutes in the clean-clone CI run of commit a3c05b0, with the model, its ladder fault and the agreement bench.
    * - D3
      - A tap equation that scales the measured span again by s counts the resistance twice, and at ss_cold the servo misses codes 21 to 63.
      - serious
@@ -125,7 +125,7 @@ Review of the drawn core and the model
      - Dummies with gates tied to sources keep their devices after LVS reduction, so the end units and the pair's dummy fingers fail LVS.
      - moderate
      - Every dummy device has drain, gate and source (a dummy resistor, both ends) on one rail.
-     - The core's LVS in ``signoff run signoff/core.toml`` (match, with the dummies of both end units and the pair's dummy fingers dropped as shorted), and ``scripts/reduce_core.py``, which drops the same shorted dummies from the netlist that the converter benches simulate.
+     - The core's LVS in ``signoff run signoff/core.toml`` (match, with the dummies of both end units and the pair's dummy fingers dropped as shorted), and ``scripts/reduce_extraction.py``, which drops the same shorted dummies from the netlist that the converter benches simulate.
 
 Review of the signed-off converter
 ----------------------------------

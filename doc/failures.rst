@@ -223,7 +223,7 @@ matrix, that is evaluating the transistors.
 Two changes, each measured on the first 500 ns of the ramp deck at tt (copies of the deck in a debug
 folder, one ngspice thread each):
 
-* ``scripts/reduce_core.py`` drops the shorted dummies and merges the parallel fingers of each device
+* ``scripts/reduce_extraction.py`` drops the shorted dummies and merges the parallel fingers of each device
   into one instance with ``m`` and ``mult`` (the kit scales mismatch by the square root of ``mult``), and
   keeps every capacitor and net. The core then holds 1,387 transistors, as many as the schematic. The
   whole ramp took 881 s of analysis at tt, against 1,245 s, with the same codes. ``signoff run
@@ -357,3 +357,13 @@ Wake-up from a short power-down under mismatch
 ----------------------------------------------
 
 From a power-down of 2 us at ss_cold, with the input at the nominal centre of code 32, mismatch samples 1 to 4 settled 129.9, 529.9, 129.9 and 254.9 ns after release (``signoff sim benches/wake.toml wake wake_code32 --corner ss_cold --samples 4``, extracted core of commit 8771ec4), against 144.9 to 169.9 ns from the settled power-down with the same samples. When pd rises the preamp tails turn off and the pairs' gate charge lifts the floating taps by about 10 mV, which the rest strings remove only over tens of microseconds (doc/wake.rst). At release that uniform error decays through the ladder's slowest mode, about 120 ns at ss_cold with the stacked tap capacitors, and a sample whose transition lies within a millivolt or two of the input waits for it. The wake row, which starts from the settled state, holds, and the project's row for the 2 us case stands as a listed miss. Holding the ladder on its references for the first microseconds of power-down, so that they absorb the tails' charge, has not been tried yet.
+
+Bias block fault not caught over a stale view
+---------------------------------------------
+
+The bias block's fault, a via1 left out at the top of the beta multiplier's resistor, first passed LVS. Magic loaded the bias.mag that an earlier run had left in build/layout and the generators drew over it, so the via was still there. ``make layout`` now removes every .mag view before each cell's script, and the fault fails LVS as it must (``signoff run signoff/bias.toml``).
+
+Clock driver slower once drawn
+------------------------------
+
+The schematic's last stage was sized for ck edges under 150 ps into the core's 1.3 pF at ss_cold, and gave 141 ps. Drawn and extracted, the rising edge takes 155 ps at ss_cold and 157 ps at ff_hot, and the clk-to-ck delay grows by 45 to 110 ps, mostly from about 57 fF of wiring on the second stage's output (``benches/gating.sp`` with a 10 ps step, extracted against schematic). No row holds the edge time, the gating row holds at three corners, and the converter's rows were run on the extraction, so the stage was left as drawn and its comment gives the extracted edges.

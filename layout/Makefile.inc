@@ -8,24 +8,38 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 all: layout reduced
 unit-test: layout-test
 
-# magic exits 0 after a script error, so the log is searched and the GDS must be new
+# magic exits 0 after a script error, so each log is searched and each GDS must be new. every cell's
+# script starts from no .mag views, because the kit's generators draw over a view that is left
+LAYOUT_CELLS := core bias clkdrv
+
 layout:
 	mkdir -p $(LAYOUT_BUILD)
-	rm -f $(LAYOUT_BUILD)/*.mag $(LAYOUT_BUILD)/core.gds
-	cd $(LAYOUT_BUILD) && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/core.tcl > magic.log 2>&1 < /dev/null
-	@if grep -q "Error" $(LAYOUT_BUILD)/magic.log || ! test -s $(LAYOUT_BUILD)/core.gds; then \
-	  grep -B2 -A2 "Error" $(LAYOUT_BUILD)/magic.log; echo "layout: magic failed, see $(LAYOUT_BUILD)/magic.log"; exit 1; fi
-	@grep "^core:" $(LAYOUT_BUILD)/magic.log
+	rm -f $(LAYOUT_BUILD)/*.gds
+	@for cell in $(LAYOUT_CELLS); do \
+	  rm -f $(LAYOUT_BUILD)/*.mag; \
+	  echo "magic ../../layout/$$cell.tcl"; \
+	  (cd $(LAYOUT_BUILD) && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/$$cell.tcl > $$cell.log 2>&1 < /dev/null); \
+	  if grep -q "Error" $(LAYOUT_BUILD)/$$cell.log || ! test -s $(LAYOUT_BUILD)/$$cell.gds; then \
+	    grep -B2 -A2 "Error" $(LAYOUT_BUILD)/$$cell.log; echo "layout: magic failed, see $(LAYOUT_BUILD)/$$cell.log"; exit 1; fi; \
+	  grep "^$$cell:" $(LAYOUT_BUILD)/$$cell.log || { echo "layout: $$cell.tcl printed no size"; exit 1; }; \
+	done
 
-# the converter benches simulate the extracted core with its shorted dummies dropped and its parallel
-# fingers merged (m and mult), every capacitor and net kept: about a third fewer devices for ngspice
+# the converter benches simulate each drawn cell's extraction with its shorted dummies dropped and its
+# parallel fingers merged (m and mult), every capacitor and net kept: about a third fewer devices in the
+# core, and 12 in place of 134 in the clock driver
 reduced: layout
 	signoff extract signoff/core.toml core -D extracted_core= --out build/signoff/core.extract --to build/extracted
+	signoff extract signoff/bias.toml bias --out build/signoff/bias.extract --to build/extracted
+	signoff extract signoff/clkdrv.toml clkdrv --out build/signoff/clkdrv.extract --to build/extracted
 	mkdir -p build/reduced
-	$(PYTHON) scripts/reduce_core.py build/extracted/core.spice build/reduced/core.spice
+	for cell in $(LAYOUT_CELLS); do \
+	  $(PYTHON) scripts/reduce_extraction.py build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \
+	done
 
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT_BUILD)/core.gds doc/core_layout.png doc/core_layout_end.png
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT_BUILD)/bias.gds doc/bias_layout.png
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT_BUILD)/clkdrv.gds doc/clkdrv_layout.png
 
 layout-test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_staircase.py tests/test_reduce.py

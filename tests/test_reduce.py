@@ -6,13 +6,13 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-SPEC = importlib.util.spec_from_file_location("reduce_core", ROOT / "scripts" / "reduce_core.py")
-reduce_core = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(reduce_core)
+SPEC = importlib.util.spec_from_file_location("reduce_extraction", ROOT / "scripts" / "reduce_extraction.py")
+reduce_extraction = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(reduce_extraction)
 
 
 def elements(text):
-    lines, report = reduce_core.reduce_netlist(text)
+    lines, report = reduce_extraction.reduce_netlist(text)
     return {line.split()[0]: line for line in lines if not line.startswith(".")}, report
 
 
@@ -52,5 +52,5 @@ def test_everything_else_kept():
     lambda text: "* no subcircuit\nC0 a b 1f\n",
 ])
 def test_garbled_netlist_fails(damage):
-    with pytest.raises(reduce_core.ReduceError):
-        reduce_core.reduce_netlist(damage((CASES / "core_extracted_fingers.sp").read_text()))
+    with pytest.raises(reduce_extraction.ReduceError):
+        reduce_extraction.reduce_netlist(damage((CASES / "core_extracted_fingers.sp").read_text()))

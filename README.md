@@ -15,7 +15,7 @@ refn -50R---------+       ^ vin spine (metal4)      ^ ck spine (metal5)       ^ 
 t[63:1] --> encoder (falling-edge register, bubble suppression, fat tree, rising-edge register) --> code[5:0]
 ```
 
-Only the core is drawn so far. The bias block and the clock driver are hand-written schematics placed beside it in every bench, and the macro (the core, those two blocks and the routed encoder in one GDS and LEF) is not assembled yet.
+The core, the bias block and the clock driver are drawn, each by a Magic script of its own, and every converter bench simulates their extractions. The macro (those three and the routed encoder in one GDS and LEF) is not assembled yet.
 
 ## Ports
 
@@ -33,7 +33,7 @@ The transistor top cell is `agamo` (circuits/agamo.sp) with ports vdda vssa vin 
 
 ## Results
 
-The figures below come from `signoff run signoff/agamo.toml` and `signoff run signoff/core.toml` as `.ci/run` ran them on a fresh clone of commit 7c18b1a. They simulate the drawn core extracted by Magic (capacitance only, key `extracted` of signoff/agamo.toml), reduced by `scripts/reduce_core.py` to one instance for each set of parallel fingers with the shorted dummies dropped, and the schematic of everything outside the core (bias, clock driver, wire estimates, kit buffers, the encoder's gate netlist in Icarus). Corners: tt is typical at 1.8 V and 27 C, ss_cold is slow at 1.62 V and -20 C with high resistance and capacitance, ff_hot is fast at 1.98 V and 85 C with low resistance and capacitance.
+The figures below come from `signoff run signoff/agamo.toml` and `signoff run signoff/core.toml` as `.ci/run` ran them on a fresh clone of commit 7c18b1a. They simulate the drawn core extracted by Magic (capacitance only, key `extracted` of signoff/agamo.toml), reduced by `scripts/reduce_extraction.py` to one instance for each set of parallel fingers with the shorted dummies dropped, and the schematic of everything outside the core (bias, clock driver, wire estimates, kit buffers, the encoder's gate netlist in Icarus). Corners: tt is typical at 1.8 V and 27 C, ss_cold is slow at 1.62 V and -20 C with high resistance and capacitance, ff_hot is fast at 1.98 V and 85 C with low resistance and capacitance.
 
 | row | limit | tt | ss_cold | ff_hot | bench (netlist) |
 |---|---|---|---|---|---|
@@ -92,7 +92,7 @@ Other targets, outside CI:
 
 | command | what it does |
 |---|---|
-| `make layout`, `make reduced`, `make layout-picture` | draws the core in Magic, extracts it and writes the reduced netlist that the benches simulate, draws doc/core_layout*.png |
+| `make layout`, `make reduced`, `make layout-picture` | draws the core, the bias block and the clock driver in Magic, extracts them and writes the reduced netlists that the benches simulate, draws doc/*_layout*.png |
 | `make servo-levels` | locates eight transition levels on the transistors at tt with the servo |
 | `make encoder-flow`, `make encoder-bench` | the encoder through the stock OpenROAD flow, timed at the slow and fast corners, and the encoder's logic bench and reset test as the sign-off runs them |
 | `make encoder-integration` | after `make encoder-flow`: the routed encoder's slacks at more liberty corners and lower supplies, its clk-to-code and pd-to-code delays, and its dvdd current in each mode from the liberty power model |
@@ -132,7 +132,7 @@ The whole of `.ci/run` took 137.0 CPU minutes (8075 s user and 142 s system, fro
 | folder | contents |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE; core.sp, ladder.sp, wires.sp and agamo.sp are typed out by scripts/netlists.py |
-| layout/ | layout/core.tcl (Magic script of the core), spines.md (spine resistance), picture.py |
+| layout/ | Magic scripts of the core, the bias block and the clock driver (core.tcl, bias.tcl, clkdrv.tcl) with their drawing primitives (primitives.tcl), notes on the spines, the bias block's ports and the clock driver's straps, picture.py |
 | rtl/ | encoder RTL and its co-simulation wrapper |
 | model/ | real-number model of the converter and its two Icarus benches (servo, sine) |
 | flow/ | configuration, constraints and timing script of the encoder's OpenROAD flow |
