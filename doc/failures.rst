@@ -366,4 +366,4 @@ The bias block's fault, a via1 left out at the top of the beta multiplier's resi
 Clock driver slower once drawn
 ------------------------------
 
-The schematic's last stage was sized for ck edges under 150 ps into the core's 1.3 pF at ss_cold, and gave 141 ps. Drawn and extracted, the rising edge takes 155 ps at ss_cold and 157 ps at ff_hot, and the clk-to-ck delay grows by 45 to 110 ps, mostly from about 57 fF of wiring on the second stage's output (``benches/gating.sp`` with a 10 ps step, extracted against schematic). No row holds the edge time, the gating row holds at three corners, and the converter's rows were run on the extraction, so the stage was left as drawn and its comment gives the extracted edges.
+The schematic's last stage was sized for ck edges under 150 ps into the core's 1.3 pF at ss_cold, and gave 141 ps. Drawn and extracted, the rising edge takes 155 ps at ss_cold and 157 ps at ff_hot, and the clk-to-ck delay grows by 45 to 110 ps (``benches/gating.sp`` with a 10 ps step, extracted against schematic). The schematic with the extracted wiring capacitances added gave 46 ps of the 63 ps at tt; the largest of them is about 57 fF on the second stage's output. No row holds the edge time, the gating row holds at three corners, and the converter's rows were run on the extraction, so the stage was left as drawn and its comment gives the extracted edges.
