@@ -12,13 +12,7 @@ vvdda vdda 0 {vdd}
 vpd pd_source 0 pwl(0 {dvdd} 100n {dvdd} 100.1n 0)
 
 * centre of code 32 as this corner's ladder puts it, from a copy of the ladder in use
-vrefpcopy refp_copy_source 0 1.3
-vrefncopy refn_copy_source 0 0.8
-rrefpcopy refp_copy_source refp_copy 50
-rrefncopy refn_copy_source refn_copy 50
-xcopy vdda 0 refp_copy refn_copy 0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20
-+ c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 c31 c32 c33 c34 c35 c36 c37 c38 c39 c40 c41 c42 c43 c44 c45 c46
-+ c47 c48 c49 c50 c51 c52 c53 c54 c55 c56 c57 c58 c59 c60 c61 c62 c63 ladder
+.include copy_ladder.sp
 bvin vin_source 0 v = 0.5 * (v(c32) + v(c33))
 
 .option klu

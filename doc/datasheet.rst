@@ -220,6 +220,182 @@ Power and wake-up
 
 The converter draws 6.866 mW at 40 MS/s at tt and 1.8 V with a full-scale 1 MHz sine, the references' share of the ladder included. Most of it is the 63 preamplifier tails. With pd high and clk running, the analog supply draws 3.81 uA at ff_hot, 85 C, and each reference about 1.05 uA through the rest strings. After pd falls, the beta multiplier and the tail line settle within 121 ns at ss_cold, with the tail line loaded as extracted, and the tails are on 24 to 51 ns after release. The ladder then recovers from the tails' kick, and every code is right 145 to 195 ns after release from the settled power-down (Results, above).
 
+Integration
+-----------
+
+The figures below come from the runs that each names, on the reduced extractions of the core, the bias block and the clock driver, with the schematics of the wiring outside the core and of the benches' kit buffers, at tt, ss_cold and ff_hot and without mismatch. ``benches/integration.toml`` holds the input and supply benches, outside CI (doc/integration_runs.rst)::
+
+    signoff sim benches/integration.toml input_cap input_cap_kick5 input_cap_kick32 input_cap_kick58 supplies --corner tt,ss_cold,ff_hot -j 2 --out build/dev/integration/runs
+
+Input
+~~~~~
+
+vin drives the gates of the 63 preamplifier pairs and the vin spine. Every figure of this datasheet assumes a 50 ohm source, which with the input capacitance gives an RC of about 1.1 ns, and a source of lower impedance can only lessen the kickback below. At tt and ss_cold the capacitance falls towards the top of the range, and at ff_hot it stays near 23 pF, as in the model bench's ac runs (Model parameters).
+
+.. list-table:: Input capacitance at 10 MHz, clk low (ac analysis, every StrongARM in reset) and clk high after a conversion (a 2 mV sine in a transient)
+   :header-rows: 1
+
+   * - input at the centre of
+     - tt
+     - ss_cold
+     - ff_hot
+   * - code 5 (about 0.854 V)
+     - 22.66 / 22.64 pF
+     - 21.50 / 21.48 pF
+     - 24.05 / 24.04 pF
+   * - code 32 (about 1.053 V)
+     - 21.43 / 21.41 pF
+     - 20.49 / 20.47 pF
+     - 22.63 / 22.61 pF
+   * - code 58 (about 1.245 V)
+     - 16.19 / 16.16 pF
+     - 14.83 / 14.82 pF
+     - 22.91 / 22.86 pF
+
+Over a conversion the capacitance hardly changes between the two phases, but the StrongARMs' reset, when ck falls, kicks charge back through the pairs into the pin. With vin at DC through 50 ohm the pin moves by up to the peak below and has recovered to within 0.04 to 0.25 mV when clk next rises (benches ``input_cap_kick5``, ``input_cap_kick32`` and ``input_cap_kick58``):
+
+.. list-table:: Kickback at the vin pin through 50 ohm: peak excursion and charge drawn per conversion
+   :header-rows: 1
+
+   * - input at the centre of
+     - tt
+     - ss_cold
+     - ff_hot
+   * - code 5
+     - 28.6 mV, 0.64 pC
+     - 19.9 mV, 0.52 pC
+     - 35.9 mV, 0.73 pC
+   * - code 32
+     - 24.4 mV, 0.52 pC
+     - 17.3 mV, 0.42 pC
+     - 30.8 mV, 0.59 pC
+   * - code 58
+     - 24.2 mV, 0.50 pC
+     - 16.9 mV, 0.38 pC
+     - 34.0 mV, 0.64 pC
+
+A driver of higher output impedance, or a filter capacitor at the pin, must settle this kick within the half period before the next rising clk edge.
+
+References and supplies
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The references feed the ladder, 0.5 V across about 2.1 kohm with the two 50 ohm sources, and in power-down only the two rest strings. vdda carries the preamplifiers, latches, bias block and clock driver (bench ``supplies``: active at 40 MS/s with a full-scale 1 MHz sine, power-down settled from the operating point with pd high and clk running).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - vdda current, active
+     - 3.769 mA
+     - 2.828 mA
+     - 5.089 mA
+   * - current into refp / out of refn, active
+     - 234.2 / 232.8 uA
+     - 209.7 / 208.6 uA
+     - 254.4 / 253.0 uA
+   * - active power, vdda and both references
+     - 6.90 mW
+     - 4.69 mW
+     - 10.21 mW
+   * - vdda current, settled power-down
+     - 0.008 uA
+     - 0.003 uA
+     - 0.96 uA
+   * - vdda current, 200 to 300 ns after pd rises
+     - 2.29 uA
+     - 1.89 uA
+     - 3.83 uA
+   * - current into refp / out of refn, power-down
+     - 1.02 / 1.02 uA
+     - 0.94 / 0.94 uA
+     - 1.12 / 1.12 uA
+
+The specification holds active power at tt, where it is met. At ff_hot (1.98 V, 85 C) the converter draws 10.21 mW, over the 10 mW of the tt row. The power-down row (powerdown bench) reads vdda 200 to 300 ns after pd rises, while the current still falls towards its settled value over microseconds. After pd is released the tail line overshoots for about 30 ns, to about 10 mA at tt and 11.9 mA at ff_hot, before it settles (``signoff run signoff/bias.toml``, bias block alone).
+
+The encoder's dvdd current comes from the routed encoder's Liberty power model with its extracted wiring (``make encoder-integration``), not from a transistor run. The thermometer lines toggle about 0.9 times a period for a full-scale input near Nyquist and 0.05 times for a 1 MHz sine. pd gates only the converter's clock, so with clk running in power-down the encoder's clock tree and registers still draw most of their active current. Stopping clk during power-down leaves leakage alone.
+
+.. list-table:: dvdd current of the encoder at 40 MHz (Liberty model)
+   :header-rows: 1
+
+   * - Liberty corner
+     - full-scale input near Nyquist
+     - 1 MHz sine
+     - power-down, clk running
+     - leakage, clk stopped
+   * - tt, 25 C, 1.80 V
+     - 358 uA
+     - 153 uA
+     - 141 uA
+     - under 0.01 uA
+   * - ss, -40 C, 1.60 V
+     - 310 uA
+     - 132 uA
+     - 122 uA
+     - under 0.01 uA
+   * - ff, 100 C, 1.95 V
+     - 403 uA
+     - 174 uA
+     - 161 uA
+     - 2.7 uA
+
+Every converter bench runs dvdd equal to vdda, 1.62 to 1.98 V. The clk pin drives the clock driver's gate on vdda and the t lines reach the encoder at vdda levels, so dvdd should follow vdda, and other combinations were not simulated. The encoder alone meets its timing down to 1.44 V at -40 C (setup slack 1.78 ns) and 1.40 V at 100 C (2.77 ns), and misses it at 1.40 V and -40 C (-0.06 ns).
+
+Timing at the pins
+~~~~~~~~~~~~~~~~~~
+
+.. list-table:: The routed encoder's delays with its extracted wiring and a 5% derate (``make encoder-integration``)
+   :header-rows: 1
+
+   * - Liberty corner
+     - rising clk to code, earliest to latest
+     - pd rising to code 0
+   * - tt, 25 C, 1.80 V
+     - 1.29 to 1.51 ns
+     - 1.33 ns
+   * - ss, -40 C, 1.60 V
+     - 2.54 to 3.07 ns
+     - 2.58 ns
+   * - ss, 100 C, 1.60 V
+     - 2.45 to 2.98 ns
+     - 2.66 ns
+   * - ff, -40 C, 1.95 V
+     - 0.87 to 0.99 ns
+     - 0.88 ns
+   * - ff, 100 C, 1.95 V
+     - 0.90 to 1.03 ns
+     - 0.94 ns
+
+The code of the sample taken at rising clk edge n is therefore valid from 3.1 ns after edge n+1 until 0.87 ns after edge n+2. A receiver that registers code on a rising clk edge needs a hold time under 0.87 ns, and its setup time and wiring must fit in the remaining 21.9 ns.
+
+pd is asynchronous. When it rises, the clock gate forces ck low within the clock driver's delay, the StrongARMs reset, the SR latches keep their last decisions and both encoder registers clear, so a conversion in flight is lost and code reads 0 within the delays above. When pd falls, the bias block starts, the tails turn on and the ladder recovers, and every code loaded from 145 to 195 ns after release is right from the settled power-down (Results). A receiver should discard the codes loaded in the first 500 ns after pd falls, the specification's wake limit, because a power-down of only a few microseconds can take longer (Power and wake-up). A release close to a clk edge only delays the first code, because both registers restart from zero.
+
+Area
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - size
+     - area
+   * - core (ladder and 63 slices)
+     - 1332.88 x 297.27 um
+     - 0.3962 mm2
+   * - bias block
+     - 42.28 x 49.80 um
+     - 2106 um2
+   * - clock driver
+     - 41.80 x 11.90 um
+     - 497 um2
+   * - encoder, 386 cells and 93 tap cells
+     - 4170 um2 of cells on a 100 x 100 um die
+     - 0.0100 mm2 as routed now
+
+The macro is not assembled yet. With the encoder as a strip of two cell rows along the core's t edge, about 20 um high with its pins, and the bias block and clock driver beside the middle of the row where the core's ck and nbias spines are fed, its outline would be about 1.34 x 0.37 mm (about 0.50 mm2). That is an estimate from the block sizes above, not a drawn outline.
+
 Real-number model
 -----------------
 
@@ -700,7 +876,7 @@ The bias block and the clock driver, drawn from build/layout by ``make layout-pi
 Verification
 ------------
 
-``signoff run signoff/agamo.toml`` and ``signoff run signoff/core.toml`` are the sign-off; ``.ci/run`` calls them through ``make test`` on every landing. Only a run whose last line is SIGNOFF PASS is signed off. Planted faults check that the rows can fail: a start-up injector left unconnected (bias_startup), ladder unit 32 drawn at a third of its width in the layout and the schematic (model_dnl_nominal, one model run at tt without mismatch; code 31 spans three units), a bubble filter that repeats its lower pair of taps (encoder_bench) and a tap via left out of the layout (the core's LVS). The model's own terms each have a unit test that fails on a copy of the model without the term (``tests/test_model.py`` and ``tests/test_hysteresis.py``).
+``signoff run`` on signoff/agamo.toml, core.toml, bias.toml and clkdrv.toml is the sign-off; ``.ci/run`` calls the four at once through ``make test`` on every landing. Only a run whose last line is SIGNOFF PASS is signed off. Planted faults check that the rows can fail: a start-up injector left unconnected (bias_startup), ladder unit 32 drawn at a third of its width in the layout and the schematic (model_dnl_nominal, one model run at tt without mismatch; code 31 spans three units), a bubble filter that repeats its lower pair of taps (encoder_bench), and a via left out of each drawn block, a tap's in the core, one at the beta multiplier's resistor in the bias block and one at the clock driver's last stage (each block's LVS). The model's own terms each have a unit test that fails on a copy of the model without the term (``tests/test_model.py`` and ``tests/test_hysteresis.py``).
 
 Open items
 ----------
@@ -708,8 +884,5 @@ Open items
 ``signoff/pending`` lists every row and part that is not met or not built yet:
 
 * From a power-down of only 2 us at ss_cold, with the input at the nominal centre of code 32, mismatch sample 2 settled 529.9 ns after release and sample 4 254.9 ns, because the taps still sit about 10 mV above their rest then (doc/wake.rst). The wake row, which starts from the settled power-down, holds under the same samples. It is a listed miss of the project's configuration benches/wake.toml, outside CI (wake:spec:wake_code32_mismatch).
-* The bias block is not drawn, so its configuration with the locked row bias_alone_startup is not built, and every bench simulates its schematic (bias_layout).
-* The clock driver is not drawn, so its configuration with the locked row clkdrv_gating is not built, and every bench simulates its schematic (clkdrv_layout).
 * The macro is not assembled: no GDS or LEF holds the core, the bias block, the clock driver and the routed encoder together, and its configuration with the locked row macro_codes is not built (macro).
-* The datasheet has no integration section yet: input capacitance over the range, reference current, dvdd range and current, clock-to-code delay, pd timing and the macro's area (integration).
 * Two rows of the project's block configuration (benches/blocks/blocks.toml, outside CI, schematic) are listed misses: the slice offset sigma of 1.17 mV at ff_hot against its own 1.1 mV line, and the StrongARM offset sigma of 3.04 and 3.09 mV at tt and ss_cold against its own 3 mV line (agamo_blocks:spec:slice_offset_sigma, agamo_blocks:spec:strongarm_offset_sigma). The converter's threshold and model rows hold with them.

@@ -175,7 +175,7 @@ The converter as signed off with its drawn core and model was read again on its 
      - The datasheet gives no input capacitance, reference current, dvdd range or current, clock-to-code delay, pd timing or macro area.
      - moderate
      - The datasheet's integration section, from runs on the extracted core with the drawn blocks.
-     - Open, with the drawn bias block and clock driver and the assembled macro.
+     - The datasheet's Integration section: input capacitance at codes 5, 32 and 58 in both clock phases and the kickback (``benches/integration.toml``, doc/integration_runs.rst), reference and vdda currents in each mode at three corners (bench ``supplies``), dvdd range, current and the encoder's clk-to-code and pd-to-code delays (``make encoder-integration``), pd timing, and each block's area. The macro's outline is an estimate until the macro is assembled.
 
 Review of the plan for the wake, the model's parameters and the drawn macro
 ----------------------------------------------------------------------------

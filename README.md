@@ -2,16 +2,16 @@
 
 Agamo is a 6-bit, 40 MS/s flash ADC hard macro on SKY130 for the receive channel of a wearable ultrasound bladder monitor. It sits beside the beamforming logic and is powered down between pulse-echo frames. Its main figure is no missing code at 40 MS/s over corners with offsets untrimmed, because the macro has no trim. All devices are the kit's 1.8 V devices, for an analog supply of 1.62 to 1.98 V and -20 to 85 C.
 
-The input is compared with the 63 taps of a 64-unit res_generic_po ladder at once. Each tap holds a 5 pF MIM capacitor that keeps the moving input from dragging it through the preamplifiers' gate capacitance. Each slice holds a resistor-loaded preamplifier with a common-centroid nfet_01v8_lvt pair in weak inversion, a StrongARM latch and a NAND SR latch. The ladder and the 63 slices form the drawn core. A beta multiplier with a start-up circuit biases the preamplifier tails through a tail line of its own. A bubble-suppressing fat-tree encoder, written in SystemVerilog and synthesised to sky130_fd_sc_hd, turns the thermometer code into the output code. One pin, pd, turns off the ladder, the preamplifiers, the bias and the comparator clock.
+The input is compared with the 63 taps of a 64-unit res_generic_po ladder at once. Each tap holds about 8.5 pF of MIM capacitance, two capacitors stacked in one area, that keeps the moving input from dragging it through the preamplifiers' gate capacitance. In power-down both ends of the ladder open and two rest strings hold every tap near mid-scale. Each slice holds a resistor-loaded preamplifier with a common-centroid nfet_01v8_lvt pair in weak inversion, a StrongARM latch and a NAND SR latch. The ladder and the 63 slices form the drawn core. A beta multiplier with a start-up circuit biases the preamplifier tails through a tail line of its own. A bubble-suppressing fat-tree encoder, written in SystemVerilog and synthesised to sky130_fd_sc_hd, turns the thermometer code into the output code. One pin, pd, turns off the ladder, the preamplifiers, the bias and the comparator clock.
 
 ```
                   +------------------------------- core (drawn, layout/core.tcl) ------------------------------+
-refp -50R- pfet --+- ladder, 64 res_generic_po units; tap k has a 5 pF MIM capacitor to vssa                  |
-  switch (pd)     |  tap k --> slice k (k = 1..63): preamp -> StrongARM -> SR latch --------------------------+--> t[63:1]
-refn -50R---------+       ^ vin spine (metal4)      ^ ck spine (metal5)       ^ nbias (tail line)             |
+refp -50R- pfet --+- ladder, 64 res_generic_po units; tap k has 8.5 pF of stacked MIM to vssa               |
+  switches (pd)   |  tap k --> slice k (k = 1..63): preamp -> StrongARM -> SR latch --------------------------+--> t[63:1]
+refn -50R- nfet --+       ^ vin spine (metal4)      ^ ck spine (metal5)       ^ nbias (tail line)             |
                   +-------|-------------------------|-------------------------|-------------------------------+
-                          vin              clk --> clock driver            bias: beta multiplier with a pd-gated
-                                           pd  --> clock gate              start-up and a 100 uA tail-line leg
+                          vin              clk --> clock driver (drawn)    bias (drawn): beta multiplier, pd-gated
+                                           pd  --> clock gate              start-up, 100 uA tail-line leg
 t[63:1] --> encoder (falling-edge register, bubble suppression, fat tree, rising-edge register) --> code[5:0]
 ```
 
@@ -64,17 +64,14 @@ The figures below come from `signoff run signoff/agamo.toml` and `signoff run si
 
 The specification holds ramp missing codes and active power at tt alone and power-down current at ff_hot alone. The ramp runs at every corner for its other rows, so its missing codes are shown there too, and the empty cells were not run. The three threshold rows, the model's DNL without mismatch, the comparator noise and the 3.125 MHz sine are the project's own rows. The transistor figures are noiseless, since ngspice's devices are silent in a transient, and the model's rows hold the comparator's noise as an estimate from .noise. A full-scale sine through an ideal 6-bit quantiser gives about 37.9 dB (6.02 N + 1.76 dB, `tests/test_sndr.py` on a long record). The model's SNDR near Nyquist is a stretch row of the specification, met in all 15 runs since the second tap capacitor was stacked over the first. The wake row starts from the settled power-down, in which the ladder rests at mid-scale, and the project's wake runs from a power-down of 2 us at codes 5, 32 and 58 settled within 205 ns at three corners (doc/wake.rst). The core's DRC, LVS and extraction pass in `signoff run signoff/core.toml`, and the tap-via fault fails its LVS as it must.
 
-doc/datasheet.rst gives the margins, the comparator thresholds, the model's parameters and its comparison with the transistors, the noise estimate, the supply-ripple leads, the transition levels, the block benches and the drawn core.
+doc/datasheet.rst gives the margins, what an integrator needs to connect the macro (input capacitance and kickback, reference and supply currents, dvdd, timing at the pins and pd, area), the comparator thresholds, the model's parameters and its comparison with the transistors, the noise estimate, the supply-ripple leads, the transition levels, the block benches and the drawn core.
 
 ### Open items
 
 signoff/pending holds every row and part that is not met or not built yet, and every run prints it:
 
 - From a power-down of only 2 us at ss_cold, with the input at the nominal centre of code 32, mismatch sample 2 settled 529.9 ns after release and sample 4 254.9 ns, because the taps still sit about 10 mV above their rest then (doc/wake.rst). The wake row, which starts from the settled power-down, holds under the same samples. This is a listed miss of the project's configuration benches/wake.toml, outside CI (wake:spec:wake_code32_mismatch).
-- The bias block is not drawn, so its configuration with the locked row bias_alone_startup is not built, and every bench simulates its schematic (bias_layout).
-- The clock driver is not drawn, so its configuration with the locked row clkdrv_gating is not built, and every bench simulates its schematic (clkdrv_layout).
 - The macro is not assembled: no GDS or LEF holds the core, the bias block, the clock driver and the routed encoder together, and its configuration with the locked row macro_codes is not built (macro).
-- The datasheet has no integration section yet: input capacitance over the range, reference current, dvdd range and current, clock-to-code delay, pd timing and the macro's area (integration).
 - Two rows of the project's block configuration (benches/blocks/blocks.toml, outside CI, schematic) are listed misses: the slice offset sigma of 1.17 mV at ff_hot against its own 1.1 mV line, and the StrongARM offset sigma of 3.04 and 3.09 mV at tt and ss_cold against its own 3 mV line (agamo_blocks:spec:slice_offset_sigma, agamo_blocks:spec:strongarm_offset_sigma). The converter's threshold and model rows hold with them.
 
 ## Use
