@@ -367,3 +367,8 @@ Clock driver slower once drawn
 ------------------------------
 
 The schematic's last stage was sized for ck edges under 150 ps into the core's 1.3 pF at ss_cold, and gave 141 ps. Drawn and extracted, the rising edge takes 155 ps at ss_cold and 157 ps at ff_hot, and the clk-to-ck delay grows by 45 to 110 ps (``benches/gating.sp`` with a 10 ps step, extracted against schematic). The schematic with the extracted wiring capacitances added gave 46 ps of the 63 ps at tt; the largest of them is about 57 fF on the second stage's output. No row holds the edge time, the gating row holds at three corners, and the converter's rows were run on the extraction, so the stage was left as drawn and its comment gives the extracted edges.
+
+Start-up fault on a schematic that no bench simulates
+-----------------------------------------------------
+
+The start-up fault left the injector's drain open in circuits/bias.sp alone. Once the converter benches simulated the drawn bias block's extraction, the patched schematic no longer matched it, so every run of bias_startup stopped with an error instead of failing, and the clean-clone CI run of commit d42926f failed its faults check. The fault now draws the injector's drain onto its own source in layout/bias.tcl and in the schematic alike, so LVS still matches, the extraction carries the fault and bias_startup reads the run's length (1300 ns at tt, ``signoff sim signoff/agamo.toml startup --corner tt`` on a patched copy). The bias block's own configuration holds the same fault on bias_alone_startup.

@@ -14,9 +14,8 @@ LAYOUT_CELLS := core bias clkdrv
 
 layout:
 	mkdir -p $(LAYOUT_BUILD)
-	rm -f $(LAYOUT_BUILD)/*.gds
 	@for cell in $(LAYOUT_CELLS); do \
-	  rm -f $(LAYOUT_BUILD)/*.mag; \
+	  rm -f $(LAYOUT_BUILD)/*.mag $(LAYOUT_BUILD)/$$cell.gds; \
 	  echo "magic ../../layout/$$cell.tcl"; \
 	  (cd $(LAYOUT_BUILD) && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/$$cell.tcl > $$cell.log 2>&1 < /dev/null); \
 	  if grep -q "Error" $(LAYOUT_BUILD)/$$cell.log || ! test -s $(LAYOUT_BUILD)/$$cell.gds; then \
@@ -28,11 +27,10 @@ layout:
 # parallel fingers merged (m and mult), every capacitor and net kept: about a third fewer devices in the
 # core, and 12 in place of 134 in the clock driver
 reduced: layout
-	signoff extract signoff/core.toml core -D extracted_core= --out build/signoff/core.extract --to build/extracted
-	signoff extract signoff/bias.toml bias --out build/signoff/bias.extract --to build/extracted
-	signoff extract signoff/clkdrv.toml clkdrv --out build/signoff/clkdrv.extract --to build/extracted
 	mkdir -p build/reduced
 	for cell in $(LAYOUT_CELLS); do \
+	  signoff extract signoff/$$cell.toml $$cell $$(test $$cell = core && echo -D extracted_core=) \
+	    --out build/signoff/$$cell.extract --to build/extracted || exit 1; \
 	  $(PYTHON) scripts/reduce_extraction.py build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \
 	done
 
