@@ -82,7 +82,7 @@ The StrongARM latches decide on rising clk edge n. The SR latches hold the decis
 Results
 -------
 
-Every figure comes from ``signoff run signoff/agamo.toml`` and ``signoff run signoff/core.toml`` as ``.ci/run`` ran them on a fresh clone of commit 7c18b1a, unless it names another run. The transistor benches simulate the drawn core's extraction (capacitance only) with the bias block, the clock driver, the estimated wiring outside the core and the kit buffers as schematics, and the encoder's gate netlist in Icarus. The model's rows run the real-number model with parameters from block benches on the same extraction. Rows marked with samples hold over five fixed-seed mismatch samples at each corner; the worst is shown.
+Every figure comes from ``signoff run`` on signoff/agamo.toml, core.toml, bias.toml and clkdrv.toml as ``.ci/run`` ran them on a fresh clone of commit 94ef992, unless it names another run. The transistor benches simulate the extractions of the drawn core, bias block and clock driver (capacitance only), with the estimated wiring between the blocks and the kit buffers as schematics, and the encoder's gate netlist in Icarus. The model's rows run the real-number model with parameters from block benches on the same extraction. Rows marked with samples hold over five fixed-seed mismatch samples at each corner; the worst is shown.
 
 .. list-table::
    :header-rows: 1
@@ -101,22 +101,22 @@ Every figure comes from ``signoff run signoff/agamo.toml`` and ``signoff run sig
      - met
    * - largest \|DNL\|, 5 samples (model)
      - 0.9 LSB
-     - 0.451
-     - 0.468
-     - 0.461
-     - 0.432 LSB
+     - 0.457
+     - 0.465
+     - 0.466
+     - 0.434 LSB
    * - largest end-point \|INL\|, 5 samples (model)
      - 1.0 LSB
-     - 0.525
-     - 0.502
-     - 0.516
-     - 0.475 LSB
+     - 0.488
+     - 0.488
+     - 0.482
+     - 0.512 LSB
    * - SNDR of a 18.13 MHz full-scale sine, 4096 codes, 5 samples (model, stretch)
      - 35 dB
-     - 35.57
+     - 35.64
      - 35.74
-     - 35.51
-     - 0.51 dB
+     - 35.56
+     - 0.56 dB
    * - largest \|DNL\| without mismatch, the ladder fault's row (model)
      - 0.9 LSB
      - 0.045
@@ -125,10 +125,10 @@ Every figure comes from ``signoff run signoff/agamo.toml`` and ``signoff run sig
      - 0.855 LSB
    * - model against transistors, eight servo levels (model without noise, and extracted)
      - 0.3 LSB
-     - 0.056
+     - 0.063
      -
      -
-     - 0.244 LSB
+     - 0.237 LSB
    * - 128-conversion ramp: missing codes, decreases, largest step (extracted)
      - 0, 0, 2
      - 0, 0, 1
@@ -137,16 +137,16 @@ Every figure comes from ``signoff run signoff/agamo.toml`` and ``signoff run sig
      - 1 code
    * - transistor thresholds: largest \|DNL\|, 5 samples (extracted)
      - 0.9 LSB
-     - 0.453
-     - 0.464
-     - 0.454
-     - 0.436 LSB
+     - 0.436
+     - 0.457
+     - 0.428
+     - 0.443 LSB
    * - transistor thresholds: largest end-point \|INL\|, 5 samples (extracted)
      - 1.0 LSB
-     - 0.506
-     - 0.516
-     - 0.501
-     - 0.484 LSB
+     - 0.494
+     - 0.492
+     - 0.500
+     - 0.500 LSB
    * - comparator noise, rms, an estimate from .noise (schematic slice, extracted wiring)
      - 0.4 mV
      - 0.114
@@ -162,34 +162,46 @@ Every figure comes from ``signoff run signoff/agamo.toml`` and ``signoff run sig
    * - wake-up after pd release, from the settled power-down (extracted)
      - 500 ns
      - 194.9
-     - 144.9
+     - 169.9
      - 194.9
      - 305 ns
-   * - bias start-up, tail line loaded as extracted (schematic)
+   * - bias start-up, tail line loaded as extracted (extracted bias block)
      - 500 ns
-     - 90.7
-     - 120.5
-     - 74.6
-     - 380 ns
+     - 108.3
+     - 147.9
+     - 87.4
+     - 352 ns
    * - active power at 40 MS/s, ladder included (extracted)
      - 10 mW
-     - 6.866
+     - 6.902
      -
      -
-     - 3.13 mW
+     - 3.10 mW
    * - analog supply current in power-down (extracted)
      - 10 uA
      -
      -
-     - 3.81
-     - 6.19 uA
+     - 3.82
+     - 6.18 uA
    * - SNDR of a 3.125 MHz full-scale sine, 64 codes (extracted)
      - 35 dB
-     - 37.1
+     - 37.5
      -
      -
-     - 2.1 dB
+     - 2.5 dB
    * - staircase of 64 code centres on the core alone, thermometer errors (extracted)
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+   * - bias block alone, start-up from a supply ramp and a pd release (extracted)
+     - 500 ns
+     - 104.2
+     - 143.8
+     - 83.0
+     - 356 ns
+   * - clock driver gating errors over 40 periods, the core's ck load (extracted)
      - 0
      - 0
      - 0
@@ -218,7 +230,7 @@ Spectra of a full-scale sine near Nyquist: the model (4096 codes, tt, mismatch s
 Power and wake-up
 -----------------
 
-The converter draws 6.866 mW at 40 MS/s at tt and 1.8 V with a full-scale 1 MHz sine, the references' share of the ladder included. Most of it is the 63 preamplifier tails. With pd high and clk running, the analog supply draws 3.81 uA at ff_hot, 85 C, and each reference about 1.05 uA through the rest strings. After pd falls, the beta multiplier and the tail line settle within 121 ns at ss_cold, with the tail line loaded as extracted, and the tails are on 24 to 51 ns after release. The ladder then recovers from the tails' kick, and every code is right 145 to 195 ns after release from the settled power-down (Results, above).
+The converter draws 6.902 mW at 40 MS/s at tt and 1.8 V with a full-scale 1 MHz sine, the references' share of the ladder included. Most of it is the 63 preamplifier tails. With pd high and clk running, the analog supply draws 3.82 uA at ff_hot, 85 C, 200 to 300 ns after pd rises, and each reference about 1.05 uA through the rest strings (Integration, below, gives the settled figures). After pd falls, the beta multiplier and the tail line settle within 148 ns at ss_cold, with the tail line loaded as extracted, and the tails are on 33 to 72 ns after release. The ladder then recovers from the tails' kick, and every code is right 170 to 195 ns after release from the settled power-down (Results, above).
 
 Integration
 -----------
@@ -370,7 +382,7 @@ Timing at the pins
 
 The code of the sample taken at rising clk edge n is therefore valid from 3.1 ns after edge n+1 until 0.87 ns after edge n+2. A receiver that registers code on a rising clk edge needs a hold time under 0.87 ns, and its setup time and wiring must fit in the remaining 21.9 ns.
 
-pd is asynchronous. When it rises, the clock gate forces ck low within the clock driver's delay, the StrongARMs reset, the SR latches keep their last decisions and both encoder registers clear, so a conversion in flight is lost and code reads 0 within the delays above. When pd falls, the bias block starts, the tails turn on and the ladder recovers, and every code loaded from 145 to 195 ns after release is right from the settled power-down (Results). A receiver should discard the codes loaded in the first 500 ns after pd falls, the specification's wake limit, because a power-down of only a few microseconds can take longer (Power and wake-up). A release close to a clk edge only delays the first code, because both registers restart from zero.
+pd is asynchronous. When it rises, the clock gate forces ck low within the clock driver's delay, the StrongARMs reset, the SR latches keep their last decisions and both encoder registers clear, so a conversion in flight is lost and code reads 0 within the delays above. When pd falls, the bias block starts, the tails turn on and the ladder recovers, and every code loaded from 170 to 195 ns after release is right from the settled power-down (Results). A receiver should discard the codes loaded in the first 500 ns after pd falls, the specification's wake limit, because a power-down of only a few microseconds can take longer (Power and wake-up). A release close to a clk edge only delays the first code, because both registers restart from zero.
 
 Area
 ~~~~
@@ -540,23 +552,23 @@ The model bench (``benches/model.py``) finds the 63 thresholds of one mismatch s
      - latch offset sigma (at the latch)
      - lowest preamp gain
    * - tt
-     - 0.744 to 1.235 mV
-     - 0.93 mV
-     - 3.94 mV
-     - 2.79 to 3.66 mV
-     - 8.91
+     - 0.881 to 1.148 mV
+     - 1.01 mV
+     - 3.34 mV
+     - 2.63 to 3.46 mV
+     - 8.82
    * - ss_cold
-     - 0.753 to 1.239 mV
-     - 0.93 mV
-     - 3.97 mV
-     - 2.65 to 3.62 mV
-     - 8.00
+     - 0.869 to 1.152 mV
+     - 1.01 mV
+     - 3.32 mV
+     - 2.60 to 3.50 mV
+     - 7.93
    * - ff_hot
-     - 0.750 to 1.237 mV
-     - 0.93 mV
-     - 3.97 mV
-     - 2.88 to 3.62 mV
-     - 9.60
+     - 0.890 to 1.149 mV
+     - 1.01 mV
+     - 3.35 mV
+     - 2.80 to 3.61 mV
+     - 9.51
 
 The pooled sigma is the root mean square of the five samples' sigmas.
 
@@ -581,43 +593,43 @@ Parameters found by the model bench in the run above, ranges over the five sampl
      - best-straight-line INL
      - SFDR
    * - tt
-     - 0.998 to 1.015, 12.0 ohm, 4.3 ohm
-     - 1.40 to 1.48 / 1.42 to 1.51 ns
-     - 1.62 to 1.65 ns
-     - 183 to 207 ps
-     - 1.36 to 1.59 ns
-     - 0.006 to 0.007 mV
+     - 1.000 to 1.014, 12.0 ohm, 4.3 ohm
+     - 1.31 to 1.44 / 1.36 to 1.44 ns
+     - 1.56 to 1.63 ns
+     - 198 to 207 ps
+     - 1.30 to 1.54 ns
+     - 0.007 to 0.21 mV
      - 0.026 / 0.006
-     - 8.8 to 8.9 pF, 35 to 40 mV (0.49 to 0.52 mV)
-     - 21.3 to 21.7 pF
-     - 0.23 to 0.32 LSB
-     - 42.0 to 43.7 dB
+     - 8.8 to 8.9 pF, 35 to 40 mV (0.50 to 0.52 mV)
+     - 21.2 to 21.6 pF
+     - 0.33 to 0.35 LSB
+     - 41.9 to 44.1 dB
    * - ss_cold
-     - 1.109 to 1.128, 15.3 ohm, 24.4 to 25.1 ohm
-     - 1.46 to 1.55 / 1.51 to 1.60 ns
-     - 1.79 to 1.84 ns
-     - 161 to 179 ps
-     - 1.43 to 1.63 ns
-     - 0.009 to 0.21 mV
+     - 1.112 to 1.127, 15.3 ohm, 24.9 to 25.3 ohm
+     - 1.34 to 1.49 / 1.42 to 1.50 ns
+     - 1.69 to 1.78 ns
+     - 168 to 180 ps
+     - 1.33 to 1.56 ns
+     - 0.010 to 0.011 mV
      - 0.021 / 0.005
-     - 9.8 to 9.9 pF, 25 to 30 mV (0.44 to 0.47 mV)
-     - 20.4 to 20.7 pF
-     - 0.24 to 0.32 LSB
-     - 41.7 to 42.8 dB
+     - 9.8 to 9.9 pF, 25 to 30 mV (0.44 to 0.46 mV)
+     - 20.3 to 20.7 pF
+     - 0.32 to 0.36 LSB
+     - 41.6 to 43.2 dB
    * - ff_hot
-     - 0.916 to 0.932, 9.9 ohm, 3.0 ohm
-     - 1.14 to 1.23 / 1.16 to 1.24 ns
-     - 1.30 to 1.34 ns
-     - 147 to 170 ps
-     - 1.14 to 1.31 ns
-     - 0.006 mV
-     - 0.030 to 0.032 / 0.007 to 0.009
-     - 7.7 to 7.9 pF, 55 mV (0.54 to 0.56 mV)
-     - 22.5 to 22.9 pF
-     - 0.23 to 0.32 LSB
-     - 41.6 to 43.6 dB
+     - 0.918 to 0.931, 9.9 ohm, 3.0 ohm
+     - 1.08 to 1.20 / 1.12 to 1.20 ns
+     - 1.26 to 1.30 ns
+     - 149 to 168 ps
+     - 1.08 to 1.28 ns
+     - 0.006 to 0.007 mV
+     - 0.031 to 0.032 / 0.007 to 0.009
+     - 7.8 to 7.9 pF, 55 mV (0.55 to 0.56 mV)
+     - 22.4 to 22.8 pF
+     - 0.34 to 0.39 LSB
+     - 41.6 to 44.5 dB
 
-The clk pin's edge lags the clock source by the kit buffer's 96 to 105 ps at tt, 141 to 157 ps at ss_cold and 75 to 81 ps at ff_hot. The end slices, whose preamps leave saturation as the fast ramps pass their taps, make up the rest of the spread. The hysteresis is at most about one step of the slice's slow ramp (0.2 mV) at every corner, so the ramp resolves none. The input capacitance is 20.2 to 23.2 pF at 0.812 V and 13.0 to 29.4 pF at 1.288 V, where it follows the offsets of the slices whose taps lie near the input.
+The clk pin's edge lags the clock source by the kit buffer's 99 to 106 ps at tt, 146 to 155 ps at ss_cold and 77 to 82 ps at ff_hot. The end slices, whose preamps leave saturation as the fast ramps pass their taps, make up the rest of the spread. The hysteresis is at most about one step of the slice's slow ramp (0.2 mV) at every corner, so the ramp resolves none. The input capacitance is 20.2 to 23.1 pF at 0.812 V and 13.0 to 27.8 pF at 1.288 V, where it follows the offsets of the slices whose taps lie near the input.
 
 Supply ripple
 ~~~~~~~~~~~~~
@@ -637,24 +649,24 @@ The ripple figure is the largest distance of the four phase levels from the leve
    * - tt
      - 0.568 mV
      - 0.717 mV
-     - 0.717 mV
      - 0.235 mV
-     - 0.086 mV
-     - 1.94 + 7.18 min
+     - 0.235 mV
+     - 0.235 mV
+     - 1.80 + 6.34 min
    * - ss_cold
      - 0.717 mV
      - 0.717 mV
      - 0.717 mV
      - 0.235 mV
      - 0.235 mV
-     - 1.90 + 6.91 min
+     - 1.86 + 6.31 min
    * - ff_hot
      - 0.717 mV
      - 0.717 mV
      - 0.717 mV
      - 0.235 mV
      - 0.235 mV
-     - 1.87 + 6.97 min
+     - 1.86 + 6.46 min
 
 Transition levels on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -170,7 +170,7 @@ The converter as signed off with its drawn core and model was read again on its 
      - CI took 45 to 47 minutes of wall time and 143 to 150 CPU minutes, against the specification's 30 minutes, and the README did not say so.
      - moderate
      - The cheaper ladder fault now, and the configurations run at once with the costly runs made cheaper.
-     - CI's wall and CPU time in the README. The clean-clone CI run of commit 7c18b1a, with the configurations at once, took 1728 s of wall time and 137.0 CPU minutes on 8 cores: the 30 minutes are met, and the plan's 130 CPU minutes for the converter's configurations are missed by 7.0 minutes (README, CPU time). The ramp, the ripple and the model bench are over their per-run budgets.
+     - CI's wall and CPU time in the README. The clean-clone CI run of commit 94ef992, with the four configurations at once, took 1472 s of wall time and 125.0 CPU minutes on 8 cores, within the 30 minutes and the plan's 130 CPU minutes (README, CPU time); the run of commit 7c18b1a took 1728 s and 137.0 minutes, so the same work moves by about 10% with the machine's load. The ramp is over its per-run budget.
    * - E7
      - The datasheet gives no input capacitance, reference current, dvdd range or current, clock-to-code delay, pd timing or macro area.
      - moderate

@@ -9,7 +9,10 @@ three codes, and the bench that follows the taps through 10 ms of power-down. Th
 three sign-off corners (tt; ss at 1.62 V and -20 C with high resistance and capacitance; ff at 1.98 V and
 85 C with low resistance and capacitance). Every figure on this page is from the extracted core with its
 stacked tap capacitors (``build/reduced/core.spice`` of commit 8771ec4), with no mismatch unless it says
-so.
+so, and the schematics of the bias block and the clock driver. Drawn and extracted, those two make the sign-off
+wake bench settle in 194.9, 169.9 and 194.9 ns at tt, ss_cold and ff_hot (clean-clone CI run of commit
+94ef992), against 194.9, 144.9 and 194.9 ns on their schematics, and the extracted bias block turns the
+tails on later (72 against 51 ns after release at ss_cold).
 
 Wake-up at codes 5, 32 and 58
 -----------------------------

@@ -33,7 +33,7 @@ The transistor top cell is `agamo` (circuits/agamo.sp) with ports vdda vssa vin 
 
 ## Results
 
-The figures below come from `signoff run signoff/agamo.toml` and `signoff run signoff/core.toml` as `.ci/run` ran them on a fresh clone of commit 7c18b1a. They simulate the drawn core extracted by Magic (capacitance only, key `extracted` of signoff/agamo.toml), reduced by `scripts/reduce_extraction.py` to one instance for each set of parallel fingers with the shorted dummies dropped, and the schematic of everything outside the core (bias, clock driver, wire estimates, kit buffers, the encoder's gate netlist in Icarus). Corners: tt is typical at 1.8 V and 27 C, ss_cold is slow at 1.62 V and -20 C with high resistance and capacitance, ff_hot is fast at 1.98 V and 85 C with low resistance and capacitance.
+The figures below come from `signoff run` on the four configurations in signoff/ (agamo, core, bias and clkdrv) as `.ci/run` ran them on a fresh clone of commit 94ef992. They simulate the drawn core, bias block and clock driver extracted by Magic (capacitance only, keys `extracted` of signoff/agamo.toml), each reduced by `scripts/reduce_extraction.py` to one instance for each set of parallel fingers with the shorted dummies dropped, and the schematic of everything else (wire estimates between the blocks, kit buffers, the encoder's gate netlist in Icarus). Corners: tt is typical at 1.8 V and 27 C, ss_cold is slow at 1.62 V and -20 C with high resistance and capacitance, ff_hot is fast at 1.98 V and 85 C with low resistance and capacitance.
 
 | row | limit | tt | ss_cold | ff_hot | bench (netlist) |
 |---|---|---|---|---|---|
@@ -41,28 +41,30 @@ The figures below come from `signoff run signoff/agamo.toml` and `signoff run si
 | ramp first and last code | 0, 63 | 0, 63 | 0, 63 | 0, 63 | ramp (extracted core) |
 | ramp decreases, largest step | 0, 2 | 0, 1 | 0, 1 | 0, 1 | ramp (extracted core) |
 | model missing codes, 5 samples | 0 | 0 | 0 | 0 | model (model, parameters from the extracted core) |
-| model largest \|DNL\|, 5 samples | 0.9 LSB | 0.4506 | 0.4680 | 0.4611 | model (model, parameters from the extracted core) |
-| model largest end-point \|INL\|, 5 samples | 1.0 LSB | 0.5250 | 0.5021 | 0.5155 | model (model, parameters from the extracted core) |
-| model SNDR near Nyquist, 5 samples (stretch) | 35 dB | 35.57 to 35.93 dB | 35.74 to 35.97 dB | 35.51 to 35.87 dB | model (model, parameters from the extracted core) |
+| model largest \|DNL\|, 5 samples | 0.9 LSB | 0.4572 | 0.4646 | 0.4662 | model (model, parameters from the extracted core) |
+| model largest end-point \|INL\|, 5 samples | 1.0 LSB | 0.4884 | 0.4884 | 0.4823 | model (model, parameters from the extracted core) |
+| model SNDR near Nyquist, 5 samples (stretch) | 35 dB | 35.64 to 36.11 dB | 35.74 to 36.04 dB | 35.56 to 36.19 dB | model (model, parameters from the extracted core) |
 | model largest \|DNL\| without mismatch (project's row, judges the ladder fault) | 0.9 LSB | 0.0450 | | | model (model, parameters from the extracted core) |
-| model against transistors, eight servo levels | 0.3 LSB | 0.0563 LSB | | | agree (model without noise, and transistors with the extracted core) |
+| model against transistors, eight servo levels | 0.3 LSB | 0.0626 LSB | | | agree (model without noise, and transistors with the extracted core) |
 | threshold missing codes, 5 samples | 0 | 0 | 0 | 0 | model (extracted core) |
-| threshold largest \|DNL\|, 5 samples | 0.9 LSB | 0.4533 | 0.4638 | 0.4539 | model (extracted core) |
-| threshold largest end-point \|INL\|, 5 samples | 1.0 LSB | 0.5059 | 0.5164 | 0.5014 | model (extracted core) |
-| comparator noise, rms (project's row, an estimate from .noise) | 0.4 mV | 0.1140 mV | 0.1020 mV | 0.1306 mV | noise (schematic slice, extracted output wiring) |
+| threshold largest \|DNL\|, 5 samples | 0.9 LSB | 0.4363 | 0.4574 | 0.4280 | model (extracted core) |
+| threshold largest end-point \|INL\|, 5 samples | 1.0 LSB | 0.4944 | 0.4917 | 0.5000 | model (extracted core) |
+| comparator noise, rms (project's row, an estimate from .noise) | 0.4 mV | 0.1139 mV | 0.1017 mV | 0.1307 mV | noise (schematic slice, extracted output wiring) |
 | supply-ripple shift of the mid-scale transition | 3.7 mV | 0.7170 mV | 0.7170 mV | 0.7170 mV | ripple (extracted core) |
-| wake settle, from the settled power-down | 500 ns | 194.9 ns | 144.9 ns | 194.9 ns | wake (extracted core) |
-| power-down current | 10 uA | | | 3.809 uA | powerdown (extracted core) |
-| active power | 10 mW | 6.8660 mW | | | power (extracted core) |
-| bias start-up | 500 ns | 90.65 ns | 120.45 ns | 74.57 ns | startup (schematic bias, ladder and 63 preamps, tail line loaded as extracted) |
-| SNDR, 3.125 MHz sine, 64 samples (project's row) | 35 dB | 37.1 dB | | | sine_3mhz (extracted core) |
+| wake settle, from the settled power-down | 500 ns | 194.9 ns | 169.9 ns | 194.9 ns | wake (extracted core) |
+| power-down current | 10 uA | | | 3.815 uA | powerdown (extracted core) |
+| active power | 10 mW | 6.9016 mW | | | power (extracted core) |
+| bias start-up | 500 ns | 108.25 ns | 147.85 ns | 87.38 ns | startup (extracted bias block, schematic ladder and 63 preamps, tail line loaded as extracted) |
+| SNDR, 3.125 MHz sine, 64 samples (project's row) | 35 dB | 37.5 dB | | | sine_3mhz (extracted core) |
 | encoder bench failures | 0 | 0 | | | logic (Icarus, no corner) |
 | encoder unknown outputs after reset | 0 | 0 | | | logic (Icarus, no corner) |
 | encoder setup and hold slack, slow and fast with 5% derate | 0 ns | 3.426 ns, 0.318 ns | | | flow (routed encoder) |
 | encoder routing and DRC violations | 0 | 0 | | | flow (routed encoder) |
 | staircase thermometer errors | 0 | 0 | 0 | 0 | staircase, `signoff run signoff/core.toml` (extracted core alone) |
+| bias block alone, start-up from a supply ramp and a pd release | 500 ns | 104.24 ns | 143.79 ns | 82.96 ns | startup, `signoff run signoff/bias.toml` (extracted bias block, 63 tail gates) |
+| clock driver gating errors, 40 periods | 0 | 0 | 0 | 0 | gating, `signoff run signoff/clkdrv.toml` (extracted clock driver, the core's ck load) |
 
-The specification holds ramp missing codes and active power at tt alone and power-down current at ff_hot alone. The ramp runs at every corner for its other rows, so its missing codes are shown there too, and the empty cells were not run. The three threshold rows, the model's DNL without mismatch, the comparator noise and the 3.125 MHz sine are the project's own rows. The transistor figures are noiseless, since ngspice's devices are silent in a transient, and the model's rows hold the comparator's noise as an estimate from .noise. A full-scale sine through an ideal 6-bit quantiser gives about 37.9 dB (6.02 N + 1.76 dB, `tests/test_sndr.py` on a long record). The model's SNDR near Nyquist is a stretch row of the specification, met in all 15 runs since the second tap capacitor was stacked over the first. The wake row starts from the settled power-down, in which the ladder rests at mid-scale, and the project's wake runs from a power-down of 2 us at codes 5, 32 and 58 settled within 205 ns at three corners (doc/wake.rst). The core's DRC, LVS and extraction pass in `signoff run signoff/core.toml`, and the tap-via fault fails its LVS as it must.
+The specification holds ramp missing codes and active power at tt alone and power-down current at ff_hot alone. The ramp runs at every corner for its other rows, so its missing codes are shown there too, and the empty cells were not run. The three threshold rows, the model's DNL without mismatch, the comparator noise and the 3.125 MHz sine are the project's own rows. The transistor figures are noiseless, since ngspice's devices are silent in a transient, and the model's rows hold the comparator's noise as an estimate from .noise. A full-scale sine through an ideal 6-bit quantiser gives about 37.9 dB (6.02 N + 1.76 dB, `tests/test_sndr.py` on a long record). The model's SNDR near Nyquist is a stretch row of the specification, met in all 15 runs since the second tap capacitor was stacked over the first. The wake row starts from the settled power-down, in which the ladder rests at mid-scale, and the project's wake runs from a power-down of 2 us at codes 5, 32 and 58 settled within 205 ns at three corners (doc/wake.rst). The core's, the bias block's and the clock driver's DRC, LVS and extraction pass in their own configurations, and the via left out of each fails its LVS as it must.
 
 doc/datasheet.rst gives the margins, what an integrator needs to connect the macro (input capacitance and kickback, reference and supply currents, dvdd, timing at the pins and pd, area), the comparator thresholds, the model's parameters and its comparison with the transistors, the noise estimate, the supply-ripple leads, the transition levels, the block benches and the drawn core.
 
@@ -103,26 +105,28 @@ Other targets, outside CI:
 
 Every transient states its maximum step: 1 ns in the converter benches and 50 ps in the model bench's slice runs, whose decisions lie near the latch's balance. The converter decks keep ngspice's default trtol of 7, which the XSPICE bridges would lower to 1, with `set xtrtol=7`. `make step-check` compares that with a 250 ps cap and trtol 1: at tt the 128 ramp codes were equal and the eight servo levels within 0.0001 LSB, and at ss_cold the codes were equal and the levels within 0.0022 LSB (`make step-check STEP_CORNER=ss_cold` on the code of commit 951776d, extracted core, 7.3 and 10.1 CPU minutes for the benches' runs against 14.5 and 18.4 for the fine ones), so the 1 ns cap stands at both corners.
 
-`make test` prints each bench's CPU time from its logs (`scripts/cpu_report.py`: ngspice's analysis time of a deck bench, the printed CPU of a command bench), and `.ci/run` prints the CPU time of the whole CI. CPU time of each bench in `.ci/run` on a fresh clone of commit 7c18b1a (8 cores, both configurations at once, every bench's runs at once as signoff schedules them):
+`make test` prints each bench's CPU time from its logs (`scripts/cpu_report.py`: ngspice's analysis time of a deck bench, the printed CPU of a command bench), and `.ci/run` prints the CPU time of the whole CI. CPU time of each bench in `.ci/run` on a fresh clone of commit 94ef992 (8 cores, the four configurations at once, every bench's runs at once as signoff schedules them):
 
 | bench | runs | CPU minutes | budget |
 |---|---|---|---|
-| ramp | 3 corners | 27.1 (9.0 a corner) | 6 a corner |
-| ripple | 3 corners, 2 ngspice runs each | 26.8 (8.9 a corner) | 10 a corner |
-| model (block benches, noise and model) | 3 corners x 5 samples, and tt without mismatch | 33.6 (2.1 a run) | 2 a run |
-| agree | tt | 9.7 | |
-| sine_3mhz | tt | 4.2 | |
-| wake | 3 corners | 5.3 (1.8 a corner) | 3 a corner |
-| power | tt | 2.5 | |
-| powerdown | ff_hot | 0.6 | |
-| startup | 3 corners | 1.8 | |
+| ramp | 3 corners | 24.8 (8.3 a corner) | 6 a corner |
+| ripple | 3 corners, 2 ngspice runs each | 23.4 (7.8 a corner) | 10 a corner |
+| model (block benches, noise and model) | 3 corners x 5 samples, and tt without mismatch | 32.0 (2.0 a run) | 2 a run |
+| agree | tt | 7.7 | |
+| sine_3mhz | tt | 3.4 | |
+| wake | 3 corners | 4.9 (1.6 a corner) | 3 a corner |
+| power | tt | 2.3 | |
+| powerdown | ff_hot | 0.7 | |
+| startup | 3 corners | 1.5 | |
 | noise | 3 corners | 0.1 | |
-| flow | no corner | 1.7 | |
+| flow | no corner | 1.6 | |
 | logic | Icarus | not logged (seconds) | |
-| staircase (signoff/core.toml) | 3 corners | 12.8 (4.3 a corner) | 4 a corner |
-| all benches | | 126.2 | |
+| staircase (signoff/core.toml) | 3 corners | 12.0 (4.0 a corner) | 4 a corner |
+| startup (signoff/bias.toml) | 3 corners | 0.1 | |
+| gating (signoff/clkdrv.toml) | 3 corners | 1.6 | |
+| all benches | | 116.0 | |
 
-The whole of `.ci/run` took 137.0 CPU minutes (8075 s user and 142 s system, from `/usr/bin/time`) and 1728 s of wall time on 8 cores. It meets the specification's aim of 30 minutes (1800 s) of wall time, by 72 s, and the budget of 150 CPU minutes. It misses the plan's 130 CPU minutes for the converter's configurations by 7.0 minutes, which leaves 13 minutes for the whole macro's staircase that the plan budgets at 20. `make test` starts the two configurations at once: the converter's rows took 1325 s and its faults 280 s, and the core's checks (DRC 164 s, LVS and extraction 110 s each) and its staircase (420 s) ran beside them. The run of commit 76e8c16 took 1566 s and 121.4 CPU minutes, with the ramp at 7.3 and the ripple at 6.4 CPU minutes a corner. Those two benches have grown to 9.0 and 8.9 a corner since, with the ladder's refn switch and rest strings and the second tap capacitor in the extraction. How much of that growth comes from the design and how much from the machine's load was not measured: the same benches vary by about 5% between runs (doc/failures.rst), and the ramp took 17.9 CPU minutes in the run of commit 951776d. The ramp and the model bench are over their budgets. With the tap capacitors and the extracted wiring, most of the ramp's time points fall on the 63 latches' decisions at every clock edge, and the settings that would have saved more (trtol 14, device bypass) moved codes or levels (doc/failures.rst).
+The whole of `.ci/run` took 125.0 CPU minutes (7356 s user and 143 s system, from `/usr/bin/time`) and 1472 s of wall time on 8 cores. It meets the specification's aim of 30 minutes (1800 s) of wall time, by 328 s, the budget of 150 CPU minutes, and the plan's 130 CPU minutes for the converter's configurations, by 5.0 minutes. `make test` starts the four configurations at once: the converter's rows and faults took most of the wall time (its faults 247 s), and the core's checks and staircase and the two blocks' configurations ran beside them. The run of commit 7c18b1a, with two configurations and the bias block and the clock driver as schematics, took 1728 s and 137.0 CPU minutes, and the run of commit 76e8c16 took 1566 s and 121.4 CPU minutes. The same benches moved by up to 10% between these runs (the ramp from 9.0 to 8.3 CPU minutes a corner, the ripple from 8.9 to 7.8). The CPU time of a run grows with the machine's load: the ramp deck of this design took 406 and 413 s of analysis at ss_cold and ff_hot with six runs at once on the same machine (``signoff sim`` outside CI), against about 496 s a corner in this CI run. The ramp is over its budget in every run. With the tap capacitors and the extracted wiring, most of the ramp's time points fall on the 63 latches' decisions at every clock edge, and the settings that would have saved more (trtol 14, device bypass) moved codes or levels (doc/failures.rst).
 
 ## Layout of the repository
 
