@@ -82,15 +82,11 @@ def settle_time(time, current, start, stop, design):
     return 0.0 if outside.size == 0 else span_time[outside[-1]] - start
 
 
-def main():
-    try:
-        design = tail_line_design(BIAS.read_text(), PREAMP.read_text(), ROW.read_text())
-    except (OSError, NetlistError) as error:
-        sys.exit(f"startup: design current of the tail line: {error}")
-
-    data = np.loadtxt(Path(os.environ["SIGNOFF_DIR"]) / "startup.txt", skiprows=1)
+def report(record, design):
+    """Print the settling figures of a start-up record written by wrdata: time and the tail-line source's current."""
+    data = np.loadtxt(Path(os.environ["SIGNOFF_DIR"]) / record, skiprows=1)
     if data.ndim != 2 or data.shape[1] != 2 or data[-1, 0] < RUN_END * 0.999:
-        sys.exit("startup.txt is not a whole run")
+        sys.exit(f"{record} is not a whole run")
     time, current = data[:, 0], -data[:, 1]
 
     after_ramp = settle_time(time, current, RAMP_END, POWER_DOWN, design)
@@ -104,6 +100,14 @@ def main():
     print(f"ramp_settle_ns = {after_ramp * 1e9:.2f}")
     print(f"release_settle_ns = {after_release * 1e9:.2f}")
     print(f"settle_ns = {max(after_ramp, after_release) * 1e9:.2f}")
+
+
+def main():
+    try:
+        design = tail_line_design(BIAS.read_text(), PREAMP.read_text(), ROW.read_text())
+    except (OSError, NetlistError) as error:
+        sys.exit(f"startup: design current of the tail line: {error}")
+    report("startup.txt", design)
 
 
 if __name__ == "__main__":
