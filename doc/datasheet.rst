@@ -338,22 +338,22 @@ The encoder's dvdd current comes from the routed encoder's Liberty power model w
      - power-down, clk running
      - leakage, clk stopped
    * - tt, 25 C, 1.80 V
-     - 358 uA
-     - 153 uA
+     - 446 uA
+     - 158 uA
      - 141 uA
      - under 0.01 uA
    * - ss, -40 C, 1.60 V
-     - 310 uA
-     - 132 uA
+     - 390 uA
+     - 137 uA
      - 122 uA
      - under 0.01 uA
    * - ff, 100 C, 1.95 V
-     - 403 uA
-     - 174 uA
-     - 161 uA
+     - 494 uA
+     - 179 uA
+     - 160 uA
      - 2.7 uA
 
-Every converter bench runs dvdd equal to vdda, 1.62 to 1.98 V. The clk pin drives the clock driver's gate on vdda and the t lines reach the encoder at vdda levels, so dvdd should follow vdda, and other combinations were not simulated. The encoder alone meets its timing down to 1.44 V at -40 C (setup slack 1.78 ns) and 1.40 V at 100 C (2.77 ns), and misses it at 1.40 V and -40 C (-0.06 ns).
+Every converter bench runs dvdd equal to vdda, 1.62 to 1.98 V. The clk pin drives the clock driver's gate on vdda and the t lines reach the encoder at vdda levels, so dvdd should follow vdda, and other combinations were not simulated. The encoder alone meets its timing down to 1.44 V at -40 C (setup slack 1.13 ns) and 1.40 V at 100 C (2.87 ns), and misses it at 1.40 V and -40 C (-0.74 ns).
 
 Timing at the pins
 ~~~~~~~~~~~~~~~~~~
@@ -365,22 +365,22 @@ Timing at the pins
      - rising clk to code, earliest to latest
      - pd rising to code 0
    * - tt, 25 C, 1.80 V
-     - 1.29 to 1.51 ns
-     - 1.33 ns
+     - 1.34 to 1.57 ns
+     - 1.68 ns
    * - ss, -40 C, 1.60 V
-     - 2.54 to 3.07 ns
-     - 2.58 ns
+     - 2.65 to 3.19 ns
+     - 3.21 ns
    * - ss, 100 C, 1.60 V
-     - 2.45 to 2.98 ns
-     - 2.66 ns
+     - 2.54 to 3.08 ns
+     - 3.31 ns
    * - ff, -40 C, 1.95 V
-     - 0.87 to 0.99 ns
-     - 0.88 ns
+     - 0.90 to 1.02 ns
+     - 1.12 ns
    * - ff, 100 C, 1.95 V
-     - 0.90 to 1.03 ns
-     - 0.94 ns
+     - 0.93 to 1.07 ns
+     - 1.19 ns
 
-The code of the sample taken at rising clk edge n is therefore valid from 3.1 ns after edge n+1 until 0.87 ns after edge n+2. A receiver that registers code on a rising clk edge needs a hold time under 0.87 ns, and its setup time and wiring must fit in the remaining 21.9 ns.
+The code of the sample taken at rising clk edge n is therefore valid from 3.2 ns after edge n+1 until 0.90 ns after edge n+2. A receiver that registers code on a rising clk edge needs a hold time under 0.90 ns, and its setup time and wiring must fit in the remaining 21.8 ns.
 
 pd is asynchronous. When it rises, the clock gate forces ck low within the clock driver's delay, the StrongARMs reset, the SR latches keep their last decisions and both encoder registers clear, so a conversion in flight is lost and code reads 0 within the delays above. When pd falls, the bias block starts, the tails turn on and the ladder recovers, and every code loaded from 170 to 195 ns after release is right from the settled power-down (Results). A receiver should discard the codes loaded in the first 500 ns after pd falls, the specification's wake limit, because a power-down of only a few microseconds can take longer (Power and wake-up). A release close to a clk edge only delays the first code, because both registers restart from zero.
 
@@ -402,11 +402,11 @@ Area
    * - clock driver
      - 41.80 x 11.90 um
      - 497 um2
-   * - encoder, 386 cells and 93 tap cells
-     - 4170 um2 of cells on a 100 x 100 um die
-     - 0.0100 mm2 as routed now
+   * - encoder, 400 cells and 440 tap cells
+     - 1240 x 43.52 um
+     - 0.0540 mm2
 
-The macro is not assembled yet. With the encoder as a strip of two cell rows along the core's t edge, about 20 um high with its pins, and the bias block and clock driver beside the middle of the row where the core's ck and nbias spines are fed, its outline would be about 1.34 x 0.37 mm (about 0.50 mm2). That is an estimate from the block sizes above, not a drawn outline.
+The macro is not assembled yet. With the encoder's strip under the core's t edge and the bias block and clock driver beside the middle of the row, where the core's ck and nbias spines are fed, its outline would be about 1.34 x 0.40 mm (about 0.54 mm2). That is an estimate from the block sizes above, not a drawn outline.
 
 Real-number model
 -----------------
@@ -837,7 +837,7 @@ Encoder
 
 The encoder registers the 63 thermometer lines on the falling clk edge, suppresses any lone bubble by a three-input majority, finds the one transition, encodes it through a fat OR tree and registers the code on the rising edge. pd clears both registers asynchronously, because the clock may be stopped between frames.
 
-It is synthesised to sky130_fd_sc_hd and placed and routed by the kit's stock OpenROAD flow (``make encoder-flow``), on a 100 x 100 um die with 386 cells besides the tap and fill cells, 69 of them flip-flops. The routed design is timed one corner at a time with a 5% derate, at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, against a 25 ns clock, thermometer lines arriving 0.5 to 3.0 ns after the rising edge and the code read 5 ns before the next one.
+It is synthesised to sky130_fd_sc_hd and placed and routed by the kit's stock OpenROAD flow (``make encoder-flow``), as a strip of 1240 x 43.52 um to lie under the core's row, with 400 cells besides the 440 tap cells and the fill, 69 of them flip-flops. Its 63 thermometer pins lie on the top edge at the core's 19.2 um pitch and in its order, each under its t output (``flow/encoder/io.tcl``), and clk, pd and code[5:0] on the bottom edge. The supply is met1 rails under metal4 straps across the strip at a 27.14 um pitch, which carry its supply pins (``flow/encoder/pdn.tcl``), since the kit platform's metal5 straps need more height than the strip has. The routed design is timed one corner at a time with a 5% derate, at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, against a 25 ns clock, thermometer lines arriving 0.5 to 3.0 ns after the rising edge and the code read 5 ns before the next one.
 
 .. list-table::
    :header-rows: 1
@@ -846,13 +846,13 @@ It is synthesised to sky130_fd_sc_hd and placed and routed by the kit's stock Op
      - setup slack
      - hold slack
    * - slow (ss, 100 C, 1.60 V, maximum RC)
-     - 3.426 ns
-     - 1.903 ns
+     - 3.493 ns
+     - 1.987 ns
    * - fast (ff, -40 C, 1.95 V, minimum RC)
-     - 4.346 ns
-     - 0.318 ns
+     - 4.392 ns
+     - 0.349 ns
 
-Slacks of the flow bench in the CI run above, on the routed gate netlist with its extracted wiring RC. The worst setup path is pd to the clear pins of the thermometer registers, bounded at 5 ns; the worst hold paths are the code outputs. The routed encoder has no routing, DRC or antenna violation.
+Slacks of the flow bench in the CI run above, on the routed gate netlist with its extracted wiring RC. The worst setup path is pd to the clear pins of the registers, bounded at 5 ns; the worst hold paths are the code outputs. The routed encoder has no routing, DRC or antenna violation.
 
 The same RTL runs inside the model, and its gate netlist runs in every transistor bench through ngspice's d_cosim.
 

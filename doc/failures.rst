@@ -372,3 +372,8 @@ Start-up fault on a schematic that no bench simulates
 -----------------------------------------------------
 
 The start-up fault left the injector's drain open in circuits/bias.sp alone. Once the converter benches simulated the drawn bias block's extraction, the patched schematic no longer matched it, so every run of bias_startup stopped with an error instead of failing, and the clean-clone CI run of commit d42926f failed its faults check. The fault now draws the injector's drain onto its own source in layout/bias.tcl and in the schematic alike, so LVS still matches, the extraction carries the fault and bias_startup reads the run's length (1300 ns at tt, ``signoff sim signoff/agamo.toml startup --corner tt`` on a patched copy). The bias block's own configuration holds the same fault on bias_alone_startup.
+
+Encoder strip without room for the kit's metal5 straps
+------------------------------------------------------
+
+The encoder was reshaped into a strip of 1240 x 43.52 um to lie under the core's row. The kit platform's power grid stopped the flow at its first step (PDN-0185): its metal5 straps, at a 27.2 um pitch with a 13.6 um offset, need more than the strip's 21.76 um of rows. The strip now has a grid of its own (``flow/encoder/pdn.tcl``) with the met1 rails and the platform's metal4 straps, which carry the supply pins. The thermometer pins were first placed with their centres on the die's top edge, so half of each lay outside the die; they now lie inside it, with their top on the edge. The flow then met its rows (``make encoder-flow``: setup slack 3.493 ns, hold slack 0.349 ns, no routing or DRC violation).

@@ -22,8 +22,12 @@ SLOW_RCX_RULES = $(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A.ma
 FAST_RCX_RULES = $(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A.min.calibre
 
 # floorplan
-export DIE_AREA = 0 0 100 100
-export CORE_AREA = 5.52 10.88 94.3 89.76
+# a strip under the core's row, as long as its 63 t outputs, with the thermometer pins on the top edge
+# under them (io.tcl) and clk, pd and code on the bottom edge
+export DIE_AREA = 0 0 1240 43.52
+export CORE_AREA = 5.52 10.88 1233.72 32.64
+export IO_CONSTRAINTS = $(ENCODER_FLOW)/io.tcl
+export PDN_TCL = $(ENCODER_FLOW)/pdn.tcl
 
 # port buffer named, since buffer_ports otherwise puts the delay cell clkdlybuf4s15_1 on every port
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2

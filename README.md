@@ -58,7 +58,7 @@ The figures below come from `signoff run` on the four configurations in signoff/
 | SNDR, 3.125 MHz sine, 64 samples (project's row) | 35 dB | 37.5 dB | | | sine_3mhz (extracted core) |
 | encoder bench failures | 0 | 0 | | | logic (Icarus, no corner) |
 | encoder unknown outputs after reset | 0 | 0 | | | logic (Icarus, no corner) |
-| encoder setup and hold slack, slow and fast with 5% derate | 0 ns | 3.426 ns, 0.318 ns | | | flow (routed encoder) |
+| encoder setup and hold slack, slow and fast with 5% derate | 0 ns | 3.493 ns, 0.349 ns | | | flow (routed encoder, a 1240 x 43.52 um strip) |
 | encoder routing and DRC violations | 0 | 0 | | | flow (routed encoder) |
 | staircase thermometer errors | 0 | 0 | 0 | 0 | staircase, `signoff run signoff/core.toml` (extracted core alone) |
 | bias block alone, start-up from a supply ramp and a pd release | 500 ns | 104.24 ns | 143.79 ns | 82.96 ns | startup, `signoff run signoff/bias.toml` (extracted bias block, 63 tail gates) |
