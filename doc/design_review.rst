@@ -198,7 +198,7 @@ Review of the plan for the wake, the model's parameters and the drawn macro
      - The core's vssa and the encoder's dvss share one substrate, the flow's final netlist holds port and clock-tree buffers that the synthesis netlist lacks, and pins on 0.46 um tracks miss straight straps on a 19.2 um grid.
      - serious
      - The encoder's substrate marked as its own or dvss joined to vssa, the macro's schematic from the flow's final netlist, and each strap from its pin's position in the LEF.
-     - Open, with the assembled macro.
+     - In part. The encoder is routed as a strip whose 63 thermometer pins are placed at the core's 19.2 um pitch, each under its t output (``flow/encoder/io.tcl``, ``make encoder-flow``), so the straps can run straight. The substrate, the macro's schematic and its LVS are open, with the assembled macro.
    * - F3
      - The wake budget's parts add to 270 ns, not 250, and the tails turning on kick the taps, which recover through the ladder's slowest odd mode.
      - moderate

@@ -119,14 +119,14 @@ Every transient states its maximum step: 1 ns in the converter benches and 50 ps
 | powerdown | ff_hot | 0.7 | |
 | startup | 3 corners | 1.5 | |
 | noise | 3 corners | 0.1 | |
-| flow | no corner | 1.6 | |
+| flow | no corner | 1.6 (2.2 as a strip, commit 2aac4f8) | |
 | logic | Icarus | not logged (seconds) | |
 | staircase (signoff/core.toml) | 3 corners | 12.0 (4.0 a corner) | 4 a corner |
 | startup (signoff/bias.toml) | 3 corners | 0.1 | |
 | gating (signoff/clkdrv.toml) | 3 corners | 1.6 | |
 | all benches | | 116.0 | |
 
-The whole of `.ci/run` took 125.0 CPU minutes (7356 s user and 143 s system, from `/usr/bin/time`) and 1472 s of wall time on 8 cores. It meets the specification's aim of 30 minutes (1800 s) of wall time, by 328 s, the budget of 150 CPU minutes, and the plan's 130 CPU minutes for the converter's configurations, by 5.0 minutes. `make test` starts the four configurations at once: the converter's rows and faults took most of the wall time (its faults 247 s), and the core's checks and staircase and the two blocks' configurations ran beside them. The run of commit 7c18b1a, with two configurations and the bias block and the clock driver as schematics, took 1728 s and 137.0 CPU minutes, and the run of commit 76e8c16 took 1566 s and 121.4 CPU minutes. The same benches moved by up to 10% between these runs (the ramp from 9.0 to 8.3 CPU minutes a corner, the ripple from 8.9 to 7.8). The CPU time of a run grows with the machine's load: the ramp deck of this design took 406 and 413 s of analysis at ss_cold and ff_hot with six runs at once on the same machine (``signoff sim`` outside CI), against about 496 s a corner in this CI run. The ramp is over its budget in every run. With the tap capacitors and the extracted wiring, most of the ramp's time points fall on the 63 latches' decisions at every clock edge, and the settings that would have saved more (trtol 14, device bypass) moved codes or levels (doc/failures.rst).
+The whole of `.ci/run` took 125.0 CPU minutes (7356 s user and 143 s system, from `/usr/bin/time`) and 1472 s of wall time on 8 cores. It meets the specification's aim of 30 minutes (1800 s) of wall time, by 328 s, the budget of 150 CPU minutes, and the plan's 130 CPU minutes for the converter's configurations, by 5.0 minutes. `make test` starts the four configurations at once: the converter's rows and faults took most of the wall time (its faults 247 s), and the core's checks and staircase and the two blocks' configurations ran beside them. The run of commit 2aac4f8, with the encoder routed as a strip under the core (its flow 2.2 CPU minutes), took 1465 s and 121.9 CPU minutes and gave the same figures for every other row. The run of commit 7c18b1a, with two configurations and the bias block and the clock driver as schematics, took 1728 s and 137.0 CPU minutes, and the run of commit 76e8c16 took 1566 s and 121.4 CPU minutes. The same benches moved by up to 10% between these runs (the ramp from 9.0 to 8.3 CPU minutes a corner, the ripple from 8.9 to 7.8). The CPU time of a run grows with the machine's load: the ramp deck of this design took 406 and 413 s of analysis at ss_cold and ff_hot with six runs at once on the same machine (``signoff sim`` outside CI), against about 496 s a corner in this CI run. The ramp is over its budget in every run. With the tap capacitors and the extracted wiring, most of the ramp's time points fall on the 63 latches' decisions at every clock edge, and the settings that would have saved more (trtol 14, device bypass) moved codes or levels (doc/failures.rst).
 
 ## Layout of the repository
 
