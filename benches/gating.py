@@ -45,20 +45,9 @@ def edge_time(time, wave, vdd, rising):
     return np.array(times)
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    data = np.loadtxt(folder / "gating.txt", ndmin=2)
-    if data.shape[1] != 8:
-        sys.exit(f"gating.txt: {data.shape[1]} columns, not 8")
-    time, clk, _, ck, vdda, dvdd, supply, ground = data.T
-    vdd = float(np.median(vdda))
-    clock_level = float(np.median(dvdd))
-    end = CLOCK_START - LEAD + PERIOD * sum(count for _, count in SCHEDULE)
-    if time[-1] < end:
-        sys.exit(f"gating.txt: run ends at {time[-1] * 1e9:.1f} ns, before the last period at {end * 1e9:.1f} ns")
-
-    # a period with pd low needs exactly one rising and one falling crossing of mid-supply;
-    # one with pd high must keep ck within 10% of vdda above vssa
+def gate_errors(time, ck, vdd):
+    """Indices of the periods in which ck fails: with pd low it must cross mid-supply exactly once each
+    way, and with pd high it must stay within 10% of vdda above vssa."""
     rises = crossings(time, ck, vdd / 2, True)
     falls = crossings(time, ck, vdd / 2, False)
     errors = []
@@ -72,6 +61,24 @@ def main():
             failed = count_rises != 1 or count_falls != 1
         if failed:
             errors.append(index)
+    return errors
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    data = np.loadtxt(folder / "gating.txt", ndmin=2)
+    if data.shape[1] != 8:
+        sys.exit(f"gating.txt: {data.shape[1]} columns, not 8")
+    time, clk, _, ck, vdda, dvdd, supply, ground = data.T
+    vdd = float(np.median(vdda))
+    clock_level = float(np.median(dvdd))
+    end = CLOCK_START - LEAD + PERIOD * sum(count for _, count in SCHEDULE)
+    if time[-1] < end:
+        sys.exit(f"gating.txt: run ends at {time[-1] * 1e9:.1f} ns, before the last period at {end * 1e9:.1f} ns")
+
+    rises = crossings(time, ck, vdd / 2, True)
+    falls = crossings(time, ck, vdd / 2, False)
+    errors = gate_errors(time, ck, vdd)
     if errors:
         print(f"periods with a gating error: {' '.join(str(index) for index in errors)}")
     print(f"gate_errors = {len(errors)}")

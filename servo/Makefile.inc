@@ -13,7 +13,7 @@ servo-test: $(SERVO_BUILD)/servo.vvp
 measure-test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_measure.py tests/test_sndr.py tests/test_spectrum.py tests/test_thresholds.py \
 	  tests/test_model.py tests/test_cpu_report.py tests/test_lags.py tests/test_hysteresis.py tests/test_noise.py tests/test_input.py \
-	  tests/test_wake.py
+	  tests/test_wake.py tests/test_gating.py
 
 # servo and encoder netlist in one vvp for d_cosim
 $(SERVO_BUILD)/agamo_servo_cosim.vvp: servo/agamo_servo_cosim.sv servo/servo.sv rtl/agamo_encoder_cosim.sv $(ENCODER_BUILD)/agamo_encoder_gates.v
