@@ -210,7 +210,7 @@ Every figure comes from ``signoff run`` on signoff/agamo.toml, core.toml, bias.t
 
 Empty cells were not run: the specification holds active power at tt and power-down current at ff_hot, and the 3.125 MHz sine row and the model's DNL without mismatch are the project's own at tt, as is the comparator noise row. The model's near-Nyquist SNDR is a stretch row, met in every run since the second tap capacitor. The transistor figures are noiseless, because ngspice's devices are silent in a transient, and the model's rows hold the comparator's noise as an estimate from .noise (Comparator noise, below). The transistor sine near Nyquist is run outside CI by ``make model-compare``: 34.45, 34.48 and 36.69 dB at tt, ss_cold and ff_hot, 64 codes without mismatch (code of commit 0a77073), against 37.9 dB for an ideal 6-bit quantiser.
 
-The wake-up row starts from the settled power-down, the operating point with pd high, in which both ladder switches are open and the rest strings hold every tap near mid-scale. It is the state after a power-down of a millisecond or more (doc/wake.rst). From a power-down of only 2 us, with the input at the centre of code 5, 32 or 58, every code settled within 205 ns of release at three corners without mismatch (``signoff sim benches/wake.toml wake_code5 wake_code32 wake_code58``, outside CI). Under mismatch at ss_cold the settled power-down woke in 144.9 to 169.9 ns over four samples, and the 2 us power-down at code 32 in 129.9, 529.9, 129.9 and 254.9 ns (doc/wake.rst). A power-down of a few microseconds can therefore wake later than the specification's 500 ns in some mismatch samples, and the macro should be powered down for tens of microseconds or more between frames.
+The wake-up row starts from the settled power-down, the operating point with pd high, in which both ladder switches are open and the rest strings hold every tap near mid-scale. It is the state after a power-down of a millisecond or more (doc/wake.rst). From a power-down of only 2 us, with the input at the centre of code 5, 32 or 58, every code settled within 205 ns of release at three corners without mismatch (``signoff sim benches/wake.toml wake_code5 wake_code32 wake_code58``, outside CI). Under mismatch at ss_cold the settled power-down woke in 144.9 to 169.9 ns over four samples, and the 2 us power-down at code 32 in 129.9, 529.9, 129.9 and 254.9 ns (doc/wake.rst). A power-down of a few microseconds can therefore wake later than the specification's 500 ns in some mismatch samples, so the wake-up time is shown only after a power-down of a millisecond or more, and power-downs between 2 us and 1 ms were not run.
 
 .. image:: datasheet_transfer.png
    :width: 75%
