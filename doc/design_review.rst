@@ -88,6 +88,11 @@ Second review
      - serious
      - The integrator moves by exactly one step up or down, whatever the code.
      - The narrow-code case (code 40 of the 8-bit chain) in ``tests/servo``.
+   * - S4
+     - The datasheet advised power-downs of tens of microseconds between frames, a length never run.
+     - moderate
+     - Wake-up shown only after 1 ms of power-down; 2 us to 1 ms stated as not run.
+     - No run; a change to the documents.
 
 Review of the drawn core and the model
 --------------------------------------
@@ -254,8 +259,3 @@ The model biased by the bias block and clocked by the clock driver, with a delay
      - moderate
      - The model's input passes 50 ohm into the array's input capacitance from an ac run of the extracted core, its clock rises at the clk pin's edge behind the bench's kit buffer, and each delay grows as the input's slope falls, from a second bisection of the slice at the slope of the 3.125 MHz sine.
      - ``make model-compare`` (unshifted, 4, 23 and 3 of 64 codes differ at 3.125 MHz and 54, 58 and 54 near Nyquist at tt, ss_cold and ff_hot, where 39, 22 and 37 and 56, 53 and 59 differed before. The shift with the fewest differing codes is 0.56 and 0.60 ns at tt, 0.76 and 1.00 ns at ss_cold and 0.28 and 0.60 ns at ff_hot, at 3.125 MHz and near Nyquist, where it was -1.56 and -0.84 ns, -0.96 and -0.40 ns and -1.20 and -0.96 ns), and ``tests/test_model.py`` (the input's RC and the slope's delay each checked code by code, each failing on a copy of the model without it). The common offset that remains is recorded in ``doc/failures.rst``.
-   * - G7
-     - The datasheet advised power-downs of tens of microseconds between frames, a length never run.
-     - moderate
-     - Wake-up shown only after 1 ms of power-down; 2 us to 1 ms stated as not run.
-     - No run; a change to the documents.
