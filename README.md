@@ -126,7 +126,7 @@ Every transient states its maximum step: 1 ns in the converter benches and 50 ps
 | gating (signoff/clkdrv.toml) | 3 corners | 1.6 | |
 | all benches | | 116.0 | |
 
-The whole of `.ci/run` took 125.0 CPU minutes (7356 s user and 143 s system, from `/usr/bin/time`) and 1472 s of wall time on 8 cores. It meets the specification's aim of 30 minutes (1800 s) of wall time, by 328 s, the budget of 150 CPU minutes, and the plan's 130 CPU minutes for the converter's configurations, by 5.0 minutes. `make test` starts the four configurations at once: the converter's rows and faults took most of the wall time (its faults 247 s), and the core's checks and staircase and the two blocks' configurations ran beside them. The run of commit 2aac4f8, with the encoder routed as a strip under the core (its flow 2.2 CPU minutes), took 1465 s and 121.9 CPU minutes and gave the same figures for every other row. The run of commit 7c18b1a, with two configurations and the bias block and the clock driver as schematics, took 1728 s and 137.0 CPU minutes, and the run of commit 76e8c16 took 1566 s and 121.4 CPU minutes. The same benches moved by up to 10% between these runs (the ramp from 9.0 to 8.3 CPU minutes a corner, the ripple from 8.9 to 7.8). The CPU time of a run grows with the machine's load: the ramp deck of this design took 406 and 413 s of analysis at ss_cold and ff_hot with six runs at once on the same machine (``signoff sim`` outside CI), against about 496 s a corner in this CI run. The ramp is over its budget in every run. With the tap capacitors and the extracted wiring, most of the ramp's time points fall on the 63 latches' decisions at every clock edge, and the settings that would have saved more (trtol 14, device bypass) moved codes or levels (doc/failures.rst).
+The whole of `.ci/run` took 125.0 CPU minutes (7356 s user and 143 s system, from `/usr/bin/time`) and 1472 s of wall time on 8 cores. It meets the specification's aim of 30 minutes (1800 s) of wall time, by 328 s, the budget of 150 CPU minutes, and the plan's 130 CPU minutes for the converter's configurations, by 5.0 minutes. The latest run, of commit 7bc4d33 on a fresh clone with an empty HOME, missed both: 3206 s of wall time and 252.0 CPU minutes (248m58s user and 3m03s system, from bash's times). Its benches are those of commit 8ba192b, whose run took 1654 s, and each took 1.6 to 3.3 times its CPU time in the table above (226.3 CPU minutes of benches against 116.0, the ramp 46.2 against 24.8, the encoder's OpenROAD flow 5.0 against 2.2), and the converter's start-up deck alone at tt on the otherwise idle machine (`signoff sim signoff/agamo.toml startup --corner tt` on the clean clone) took 85 s of analysis, against about 30 s a corner in the table's run. A slowdown of the same size in ngspice and in OpenROAD points to the machine rather than the benches; its cause was not found, and no bench was changed for it. `make test` starts the four configurations at once: the converter's rows and faults took most of the wall time (its faults 247 s), and the core's checks and staircase and the two blocks' configurations ran beside them. The run of commit 2aac4f8, with the encoder routed as a strip under the core (its flow 2.2 CPU minutes), took 1465 s and 121.9 CPU minutes and gave the same figures for every other row. The run of commit 7c18b1a, with two configurations and the bias block and the clock driver as schematics, took 1728 s and 137.0 CPU minutes, and the run of commit 76e8c16 took 1566 s and 121.4 CPU minutes. The same benches moved by up to 10% between these runs (the ramp from 9.0 to 8.3 CPU minutes a corner, the ripple from 8.9 to 7.8). The CPU time of a run grows with the machine's load: the ramp deck of this design took 406 and 413 s of analysis at ss_cold and ff_hot with six runs at once on the same machine (``signoff sim`` outside CI), against about 496 s a corner in this CI run. The ramp is over its budget in every run. With the tap capacitors and the extracted wiring, most of the ramp's time points fall on the 63 latches' decisions at every clock edge, and the settings that would have saved more (trtol 14, device bypass) moved codes or levels (doc/failures.rst).
 
 ## Layout of the repository
 
